@@ -1,0 +1,97 @@
+set here [file dirname [file normalize [info script]]]
+source $here/util.tcl
+source $here/pair.tcl
+source $here/mirrors.tcl
+source $here/pass_array.tcl
+source $here/capacitors.tcl
+
+# met3 lines: vin along the left edge, the others in a spine right of the devices
+array set line {
+    vin    {1.5 2.0}
+    vout   {44.5 1.0}
+    gate   {47.0 3.0}
+    a      {49.6 1.0}
+    vsh    {51.2 1.0}
+    vg     {52.8 1.0}
+    vref   {54.4 1.0}
+    vbc    {56.0 1.0}
+    vbp    {57.6 1.0}
+    vbn    {59.2 1.0}
+    gnd    {60.8 1.0}
+    vsense {63.15 2.5}
+}
+
+# vout and vsense pins side by side, the level above joins them there
+set load_x 61.3
+
+cellname create core
+load core
+
+# devices, bottom up: mirrors, the common-centroid row, the pass array
+set mirrors_top [mirrors 31.0 5.0]
+set pair_y [expr {$mirrors_top + 14.0}]
+pair_row 22.0 $pair_y
+lassign [pass_array 8.6 [expr {$pair_y + 22.0}]] pass_left pass_right vin_bar vout_bar
+
+# vin from its bar along the left edge
+lassign $vin_bar y1 y2
+rect metal3 0.5 $y1 $pass_left $y2
+reach vin $y1 $y2
+pin vin metal3 0.5 $y1 2.5 $y2
+
+# vout on met4 over the spine to the load point: 0.20 ohm, 4.3 squares at 0.047 ohm/sq
+lassign $vout_bar y1 y2
+set vout_x [lindex $line(vout) 0]
+rect metal4 [expr {$pass_right - 6.0}] $y1 $load_x $y2
+rect via3 [expr {$pass_right - 5.9}] [expr {$y1 + 0.1}] [expr {$pass_right - 0.1}] [expr {$y2 - 0.1}]
+rect via3 [expr {$vout_x - 0.4}] [expr {$y1 + 0.1}] [expr {$vout_x + 0.4}] [expr {$y2 - 0.1}]
+reach vout $y1 $y2
+pin vout metal4 [expr {$load_x - 2.0}] $y1 $load_x $y2
+
+# vsense from the load point down to the M_EA track: 0.21 ohm, 4.5 squares of met3
+# at 0.047 ohm/sq, with the C_M bottom plates alongside
+reach vsense $y1 $y2
+pin vsense metal3 [expr {$load_x + 0.6}] $y1 [expr {$load_x + 3.1}] $y2
+
+# capacitors top-aligned: C_M against the sense line, C_C beside it with its bottom plates bridged
+set top [expr {max([lindex $vin_bar 1], max($cm_units, $cc_units) * $mim_pitch_y + 0.4)}]
+set cm_x [expr {[lindex $line(vsense) 0] + 1.25 + 15.93}]
+set cc_x [expr {$cm_x + $mim_pitch_x}]
+set cm_low [mim_column C_M $cm_units $cm_x $top]
+set cc_low [mim_column C_C $cc_units $cc_x $top]
+rect metal3 [expr {$cm_x + 15.9}] [expr {$top - $cm_units * $mim_pitch_y + 0.6}] [expr {$cc_x - 15.9}] [expr {$top - 0.6}]
+
+# top plates: gate on met4 into C_M, node a on met5 over C_M into C_C; the via4 lands
+# between the two lowest C_C units, clear of the via3 array under each plate
+set gate_x [lindex $line(gate) 0]
+set gate_y [expr {$cm_low + 6.0}]
+rect metal4 [expr {$gate_x - 1.5}] [expr {$gate_y - 1.5}] [expr {$cm_x - 14.5}] [expr {$gate_y + 1.5}]
+rect via3 [expr {$gate_x - 1.4}] [expr {$gate_y - 1.4}] [expr {$gate_x + 1.4}] [expr {$gate_y + 1.4}]
+reach gate [expr {$gate_y - 1.5}] [expr {$gate_y + 1.5}]
+
+set a_x [lindex $line(a) 0]
+set a_y [expr {$cc_low + $mim_pitch_y / 2.0}]
+set plate_x [expr {$cc_x - 0.73}]
+rect via3 [expr {$a_x - 0.4}] [expr {$a_y - 0.6}] [expr {$a_x + 0.4}] [expr {$a_y + 0.6}]
+rect metal4 [expr {$a_x - 0.8}] [expr {$a_y - 0.8}] [expr {$a_x + 0.8}] [expr {$a_y + 0.8}]
+rect via4 [expr {$a_x - 0.6}] [expr {$a_y - 0.6}] [expr {$a_x + 0.6}] [expr {$a_y + 0.6}]
+rect metal5 [expr {$a_x - 1.0}] [expr {$a_y - 1.0}] [expr {$plate_x + 1.0}] [expr {$a_y + 1.0}]
+rect metal4 [expr {$plate_x - 0.8}] [expr {$a_y - 1.1}] [expr {$plate_x + 0.8}] [expr {$a_y + 1.1}]
+rect via4 [expr {$plate_x - 0.6}] [expr {$a_y - 0.6}] [expr {$plate_x + 0.6}] [expr {$a_y + 0.6}]
+reach a [expr {$a_y - 0.6}] [expr {$a_y + 0.6}]
+
+# other ports at the bottom edge, inner nets labelled where the benches probe them
+set bottom_pins {vref vsh vg vbn vbp vbc gnd}
+lines 0.0 $bottom_pins
+foreach net $bottom_pins {
+    set x [lindex $line($net) 0]
+    pin $net metal3 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.0
+}
+foreach net {gate a} {
+    lassign $line($net) x width
+    lassign $span($net) low high
+    net_label $net metal3 [expr {$x - $width / 2.0}] [expr {$high - 1.0}] [expr {$x + $width / 2.0}] $high
+}
+
+gds write build/layout/core.gds
+quit -noprompt
