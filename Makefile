@@ -8,12 +8,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := bias ref_filter level_shift cafvf_loop pass_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematics sim psrr noise pz check test pending clean
+.PHONY: deps netlist schematics layout layout-plot pex sim psrr noise pz check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -25,6 +27,18 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 
 schematics:
 	cd cells && for cell in $(CELLS); do $(PYTHON) $$cell.py || exit 1; done
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/core_layout.py
+
+pex: netlist layout
+	signoff run signoff/core.toml -j 2
 
 sim: netlist
 	signoff sim $(CONFIG) top --corner $(CORNER) --samples 0 $(at) $(temp)
@@ -48,7 +62,7 @@ pending:
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-check: deps netlist test
+check: deps netlist layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
