@@ -59,3 +59,20 @@ schematic.write_text(text)
 Deliberate test bug: the bottom plate of C_C is returned to vout instead of the sense line.
 The path through C_C and M_CN then never crosses the Tian probe of the stab bench.
 TEXT
+
+typeout merged_wells '
+import pathlib, sys
+script = pathlib.Path(sys.argv[1]) / "layout/pair.tcl"
+text = script.read_text()
+loop = """        pair_unit [lindex $pair_names $i] [lindex $pair_order $i] [expr {$first + $i * $pair_pitch}] $y
+    }
+"""
+well = """    rect nwell [expr {$first + $pair_pitch - 1.48}] [expr {$y - $pair_w / 2.0 - 0.92}] \\
+        [expr {$first + ($count - 2) * $pair_pitch + 1.48}] [expr {$y + $pair_w / 2.0 + 0.92}]
+"""
+assert text.count(loop) == 1, "unit loop of pair_row not found"
+script.write_text(text.replace(loop, loop + well))
+' layout/pair.tcl <<'TEXT'
+Deliberate test bug: one n-well is drawn under M_EA1 to M_EA4 and M_R instead of an island for each unit.
+The wells of M_EA (on vsense) and of M_R (on vref) then join, which shorts vsense to vref.
+TEXT
