@@ -53,7 +53,7 @@ make sim CORNER=tt
 make check
 ```
 
-`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make check` installs the Python packages, netlists the cells, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it.
+`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it.
 
 ## Cells
 
@@ -66,16 +66,36 @@ The leaf cells are xschem schematics in cells/, typed out by the script of the s
 | level_shift | vref vsh vbn gnd | M_R (one 20/1 um unit, well on vref) and its 2.5 uA sink |
 | cafvf_loop | vin vsense vout vg gate a vbn vbp vbc gnd | M_EA (four 20/1 um units, 10 uA, well on vsense), M_CN, M_B1 (30 uA), M_B2 (20 uA), M_B3 (20 uA bleed on vout) |
 | pass_array | vin gate a vout vsense | M_P (100 units of 4 x 5/0.15 um), C_M = 9.1 pF from gate to vsense, C_C = 10.9 pF from node a to vsense |
-| core | vin vref vsh vg vsense vout vbn vbp vbc gnd | level_shift, cafvf_loop, pass_array and estimated wire loads |
+| core | vin vref vsh vg vsense vout vbn vbp vbc gnd | level_shift, cafvf_loop and pass_array, drawn as one layout cell |
 | donreg | vin vref vout gnd | bias, ref_filter and core, with vsense on vout |
 
 Two choices differ from the usual CAFVF arrangement. Both compensation capacitors return to the sense line, so that the stability bench's probe at vsense breaks every feedback path. M_EA runs at 10 uA and a 20 uA bleed (M_B3) keeps the pass device at 30 uA at zero load, because the damping at 0 mA and 50 pF grows with gm_pass over gm_EA. doc/notes/compensation.md gives the runs and the pole-zero table behind both.
 
-The MIM capacitors come to 243 units of 30 by 30 um, about 0.22 mm2 counted from the netlists, and 210 of those units are in the bias filters. The area of the drawn core will be reported once it is drawn.
+The MIM capacitors come to 243 units of 30 by 30 um, about 0.22 mm2 counted from the netlists, and 210 of those units are in the bias filters. The drawn core holds 11 of them and covers 24,331 um2.
+
+## Layout
+
+`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The mirrors are at the bottom, with the common-centroid row of M_EA and M_R above them (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that. A spine of met3 lines on the right joins the blocks, and C_M and C_C stand beside it as two columns of MIM units whose bottom plates form the sense line. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. The space above the pass array is free for one more MIM unit, and a further column can stand right of C_C.
+
+signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, and the row core_vout, which powers up the extracted core with ideal bias currents (benches/core_dc.sp) and holds vout within 1.32 V to 1.38 V at 0 and 5 mA and at 1.62 and 1.98 V. Its planted fault, merged_wells, draws one n-well under M_EA and M_R, and LVS then finds vsense and vref shorted.
+
+| Figure | Value |
+|---|---|
+| area (core.area_um2) | 24,331 um2, 128.1 by 190.0 um |
+| MIM | 11 units of 30 by 30 um (C_M 5, C_C 6) |
+| gate, from the M_CN drain to the nearest and the farthest pass unit | 1.0 ohm, 2.0 ohm |
+| vout, from the pass array's bar to the load point (met4) | 0.20 ohm |
+| vsense, from the load point to the M_EA track (met3) | 0.21 ohm |
+| wiring capacitance (core.wiring_fF) | 2,732 fF |
+| core_vout on the extracted core, tt, ss and ff | 1.3455 V to 1.3651 V |
+
+The resistances are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq). `make layout-plot` draws the plot below from the GDS.
+
+![core layout](doc/plots/core_layout.png)
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which runs the benches at each corner and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are xschem, ngspice, the sky130A PDK under $PDK_ROOT, and Python 3 with NumPy and pytest (matplotlib for the plots).
+The project needs `signoff`, the sign-off command of this machine, which runs the benches at each corner and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are xschem, ngspice, Magic, the sky130A PDK under $PDK_ROOT, and Python 3 with NumPy and pytest (matplotlib for the plots, KLayout's Python module for the layout plot).
 
 ## Layout of the repository
 
@@ -83,8 +103,9 @@ The project needs `signoff`, the sign-off command of this machine, which runs th
 |---|---|
 | cells | leaf schematics, symbols and the scripts that type them out |
 | spice | core and donreg |
-| benches | one ngspice deck for each bench: top, dc, iq, stab, psrr, noise, bias_start |
+| layout | the Magic script of the drawn core and of its blocks |
+| benches | one ngspice deck for each bench: top, dc, iq, stab, psrr, noise, bias_start, core_dc |
 | measure | Tian loop gain, PSRR, noise, transient figures, pole-zero fit and the benches' post scripts |
 | signoff | the configuration, the copied limits and the pending list |
-| tests | pytest suite, its inputs (tests/cases) and the planted fault (tests/faults) |
+| tests | pytest suite, its inputs (tests/cases) and the planted faults (tests/faults) |
 | doc | design review table, design notes and plots |
