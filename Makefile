@@ -8,7 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := bias ref_filter level_shift cafvf_loop pass_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
@@ -24,29 +25,34 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	grep -q '^\.subckt $*\b' $@
 
 schematics:
-	cd cells && for cell in $(CELLS); do $(PYTHON) $$cell.py || exit 1; done
+	cd cells && for cell in $(CELLS); do python3 $$cell.py || exit 1; done
 
-sim: netlist
+sim: deps netlist
 	signoff sim $(CONFIG) top --corner $(CORNER) --samples 0 $(at) $(temp)
 
-psrr: netlist
+psrr: deps netlist
 	signoff sim $(CONFIG) psrr --corner $(CORNER) --samples 0 $(at) $(temp) | grep -E 'psrr_100k_db|error|fail'
 
-noise: netlist
+noise: deps netlist
 	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0 $(at) $(temp) | grep -E 'vn_100k_nv|vn_int_uv|error|fail'
 
-pz: netlist
-	signoff sim $(CONFIG) stab --corner $(CORNER) --samples 0 --at iload=0,0.1m,5m --at cload=0,50p --out build/pz
+pz: deps netlist
+	signoff sim $(CONFIG) stab --corner $(CORNER) --samples 0 --at iload=0,20u,50u,0.1m,5m --at cload=0,50p --out build/pz
 	$(PYTHON) -m measure.polezero build/pz/spec/stab/*
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-deps:
+# the benches' post scripts run in this environment too, so an externally managed python is left alone
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 check: deps netlist test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

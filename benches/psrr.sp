@@ -3,7 +3,7 @@ donreg psrr: supply rejection at 5 mA
 .include ../spice/core.spice
 
 .param iload=5m cload=0
-.param f_low=100k f_high=1meg
+.param f_low=100k f_high=1meg f_top=10meg
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vin 0.2

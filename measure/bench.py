@@ -13,6 +13,7 @@ from measure.spicedata import read_wrdata
 
 TARGET_V = 1.35
 FLOOR_V = -0.3
+RISING_V = 0.3
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -63,11 +64,18 @@ def top(folder):
     after = transient.mean_between(time, vout, end - window, end)
     before_step = time <= times["tstep"]
     t95 = transient.time_to_stay_above(time[before_step], vout[before_step], 0.95 * light, 0.0)
-    dip = transient.undershoot(time, vout, times["tstep"], times["trelease"], light)
+    fall = transient.largest_fall(time, vout, RISING_V, times["tstep"])
+
+    # the release can dip lower than the step, so both count against the light-load level
+    dip_step = transient.undershoot(time, vout, times["tstep"], times["trelease"], light)
+    dip_release = transient.undershoot(time, vout, times["trelease"], end, light)
     rise = transient.overshoot(time, vout, times["trelease"], end, heavy)
     worst = transient.worst_error({"light": light, "heavy": heavy, "after": after}, TARGET_V)
-    return {"t95_us": t95 * 1e6, "undershoot_mv": dip * 1e3, "overshoot_mv": rise * 1e3,
-            "vout_error_mv": worst.error * 1e3, "vout_light_v": light, "vout_heavy_v": heavy}
+    return {"t95_us": t95 * 1e6, "startup_fall_mv": fall * 1e3,
+            "undershoot_mv": max(dip_step, dip_release) * 1e3,
+            "undershoot_step_mv": dip_step * 1e3, "undershoot_release_mv": dip_release * 1e3,
+            "overshoot_mv": rise * 1e3, "vout_error_mv": worst.error * 1e3,
+            "vout_light_v": light, "vout_heavy_v": heavy}
 
 
 def stab(folder):
@@ -79,11 +87,12 @@ def stab(folder):
 
 
 def psrr_figures(folder):
-    points = deck_params("benches/psrr.sp", ["f_low", "f_high"])
+    points = deck_params("benches/psrr.sp", ["f_low", "f_high", "f_top"])
     data = read_wrdata(folder / "psrr.dat")
     frequency, vout, vin = data["frequency"], data["v(vout)"], data["v(vin)"]
     return {"psrr_100k_db": psrr.psrr_db(frequency, vout, vin, points["f_low"]),
-            "psrr_1m_db": psrr.psrr_db(frequency, vout, vin, points["f_high"])}
+            "psrr_1m_db": psrr.psrr_db(frequency, vout, vin, points["f_high"]),
+            "psrr_10m_db": psrr.psrr_db(frequency, vout, vin, points["f_top"])}
 
 
 def device_noise(path):
@@ -97,12 +106,13 @@ def device_noise(path):
             values[name.strip()] = spice_number(value)
     if "frequency" not in values or "onoise_spectrum" not in values:
         raise MeasureError(f"{path}: no frequency or onoise_spectrum line")
-    devices = {}
+    power = {}
     for name, value in values.items():
         if match := re.fullmatch(r"onoise\.m\.(.+)\.msky130_fd_pr__\w+", name):
-            devices[match[1]] = value
-        elif match := re.fullmatch(r"onoise_r\.(.+)\.rbody", name):
-            devices[match[1]] = value
+            power[match[1]] = power.get(match[1], 0.0) + value ** 2
+        elif match := re.fullmatch(r"onoise_r\.(.+)\.r(?:body|head)", name):
+            power[match[1]] = power.get(match[1], 0.0) + value ** 2
+    devices = {name: float(np.sqrt(total)) for name, total in power.items()}
     if not devices:
         raise MeasureError(f"{path}: no device contributions")
     return devices, values["frequency"], values["onoise_spectrum"]

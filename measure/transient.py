@@ -34,6 +34,18 @@ def overshoot(time, value, release_time, stop, before):
     return max(0.0, float(np.max(values)) - before)
 
 
+def largest_fall(time, value, level, stop):
+    """Deepest fall below the running peak, from the first time the value reaches level until stop."""
+    level = checks.number("level", level)
+    time, value = _waveform(time, value)
+    stop = checks.point("stop", stop, "time", time)
+    reached = np.flatnonzero(value >= level)
+    if not reached.size or time[reached[0]] >= stop:
+        raise MeasureError(f"value never reaches {level:.6g} before {stop:.6g}")
+    times, values = _window(time, value, time[reached[0]], stop)
+    return float(np.max(np.maximum.accumulate(values) - values))
+
+
 def time_to_stay_above(time, value, level, start):
     """Time from start until the value stays at or above level to the end of the data.
 

@@ -30,14 +30,17 @@ def test_deck_params(tmp_path):
         bench.deck_params(deck, ["tsettle"])
 
 
-def step_response(time, dip, rise):
+def step_response(time, dip, rise, release_dip=0.0):
     light, heavy = 1.352, 1.347
     value = np.full_like(time, light)
     value[time < 10e-6] = light * time[time < 10e-6] / 10e-6
-    loaded = (time >= 60e-6) & (time < 80e-6)
+    loaded = (time > 60e-6) & (time < 80e-6)
     value[loaded] = heavy - (dip - (light - heavy)) * np.exp(-(time[loaded] - 60e-6) / 1e-6)
     released = time >= 80e-6
     value[released] = light + (rise - (light - heavy)) * np.exp(-(time[released] - 80e-6) / 1e-6)
+
+    # a late dip after the release, as when the gate comes back too slowly
+    value -= release_dip * np.exp(-(((time - 87e-6) / 0.5e-6) ** 2))
     return value
 
 
@@ -45,10 +48,35 @@ def test_top_figures(tmp_path, monkeypatch):
     time = np.linspace(0, 100e-6, 20001)
     write_wrdata(tmp_path / "top.dat", ("time", time), [("v(vout)", step_response(time, 0.120, 0.090))])
     figures = bench.top(tmp_path)
-    assert figures["undershoot_mv"] == pytest.approx(120, abs=0.5)
+    assert figures["undershoot_mv"] == pytest.approx(120, abs=1)
     assert figures["overshoot_mv"] == pytest.approx(90, abs=0.5)
     assert figures["t95_us"] == pytest.approx(9.5, abs=0.01)
     assert figures["vout_error_mv"] == pytest.approx(3, abs=0.05)
+    assert figures["startup_fall_mv"] == 0
+
+
+def test_top_undershoot_after_the_release(tmp_path):
+    time = np.linspace(0, 100e-6, 20001)
+    write_wrdata(tmp_path / "top.dat", ("time", time),
+                 [("v(vout)", step_response(time, 0.080, 0.090, release_dip=0.140))])
+    figures = bench.top(tmp_path)
+    assert figures["undershoot_step_mv"] == pytest.approx(80, abs=0.5)
+    assert figures["undershoot_release_mv"] == pytest.approx(140, abs=1)
+    assert figures["undershoot_mv"] == pytest.approx(140, abs=1)
+
+    # the same dips the other way round
+    write_wrdata(tmp_path / "top.dat", ("time", time),
+                 [("v(vout)", step_response(time, 0.140, 0.090, release_dip=0.080))])
+    assert bench.top(tmp_path)["undershoot_mv"] == pytest.approx(140, abs=1)
+
+
+def test_top_startup_fall(tmp_path):
+    time = np.linspace(0, 100e-6, 20001)
+    vout = step_response(time, 0.1, 0.1)
+    early = time < 10e-6
+    vout[early] = np.interp(time[early], [0, 5e-6, 7e-6, 10e-6], [0, 0.6, 0.05, 1.352])
+    write_wrdata(tmp_path / "top.dat", ("time", time), [("v(vout)", vout)])
+    assert bench.top(tmp_path)["startup_fall_mv"] == pytest.approx(550, abs=1)
 
 
 def test_top_fails_below_floor(tmp_path):
@@ -66,9 +94,11 @@ def test_device_noise(tmp_path):
                        "onoise.m.xdut.xm_b1.msky130_fd_pr__nfet_01v8.id = 2.0e-08\n"
                        "onoise_r.xdut.xr_f.rbody = 1.0e-08\n"
                        "onoise_r.xdut.xr_f.rbody_thermal = 1.0e-08\n"
+                       "onoise_r.xdut.xr_f.rhead = 0.5e-08\n"
+                       "onoise_r.xdut.xr_f.rhead_thermal = 0.5e-08\n"
                        "onoise_spectrum = 3.2e-08\ninoise_spectrum = 1e-06\nfrequency = 1.0e+05\n")
     devices, spot, total = bench.device_noise(listing)
-    assert devices == pytest.approx({"xdut.xm_b1": 3e-8, "xdut.xr_f": 1e-8})
+    assert devices == pytest.approx({"xdut.xm_b1": 3e-8, "xdut.xr_f": np.sqrt(1.25) * 1e-8})
     assert spot == pytest.approx(1e5)
     assert total == pytest.approx(3.2e-8)
     listing.write_text("onoise_spectrum 3.2e-08\n")

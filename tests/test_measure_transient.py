@@ -6,8 +6,8 @@ import pytest
 
 from measure import MeasureError
 from measure.spicedata import read_wrdata
-from measure.transient import (mean_between, overshoot, time_to_stay_above, undershoot,
-                               worst_error)
+from measure.transient import (largest_fall, mean_between, overshoot, time_to_stay_above,
+                               undershoot, worst_error)
 
 CASES = Path(__file__).parent / "cases" / "measure"
 
@@ -55,6 +55,38 @@ def test_time_to_stay_above_never_settles():
     time, value = load_step()
     with pytest.raises(MeasureError, match="never stays above"):
         time_to_stay_above(time, value, 1.36, 10e-6)
+
+
+def power_up():
+    # rises to 0.6 V, falls back to 0.1 V, then climbs to 1.35 V with a 20 mV sag on the way
+    knots = np.array([0, 8, 10, 12, 25, 30, 32, 40, 60]) * 1e-6
+    levels = np.array([0, 0.6, 0.1, 0.1, 1.0, 0.98, 1.2, 1.35, 1.35])
+    time = np.linspace(0, 60e-6, 6001)
+    return time, np.interp(time, knots, levels)
+
+
+def test_largest_fall_after_the_first_rise():
+    time, value = power_up()
+    assert largest_fall(time, value, 0.3, 60e-6) == pytest.approx(0.5, abs=1e-9)
+
+    # from 0.7 V on only the sag counts, and before 9 us only part of the first fall
+    assert largest_fall(time, value, 0.7, 60e-6) == pytest.approx(0.02, abs=1e-9)
+    assert largest_fall(time, value, 0.3, 9e-6) == pytest.approx(0.25, abs=1e-9)
+
+
+def test_largest_fall_of_a_monotonic_rise():
+    time = np.linspace(0, 50e-6, 501)
+    assert largest_fall(time, 1.35 * np.minimum(1, time / 20e-6), 0.3, 50e-6) == 0
+
+
+def test_largest_fall_never_rises():
+    time, value = power_up()
+    with pytest.raises(MeasureError, match="never reaches 1.5"):
+        largest_fall(time, value, 1.5, 60e-6)
+    with pytest.raises(MeasureError, match="never reaches 0.3"):
+        largest_fall(time, value, 0.3, 2e-6)
+    with pytest.raises(MeasureError, match="stop = .* outside"):
+        largest_fall(time, value, 0.3, 70e-6)
 
 
 def test_mean_is_time_weighted():
