@@ -14,7 +14,7 @@ PYTHON := $(VENV)/bin/python
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematics sim psrr noise pz check test pending clean
+.PHONY: deps netlist schematics sim psrr noise pz crossings check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -39,6 +39,10 @@ noise: deps netlist
 pz: deps netlist
 	signoff sim $(CONFIG) stab --corner $(CORNER) --samples 0 --at iload=0,20u,50u,0.1m,5m --at cload=0,50p --out build/pz
 	$(PYTHON) -m measure.polezero build/pz/spec/stab/*
+
+# outside CI: the shortest bench of each block at the crossings of the ranges
+crossings: deps netlist
+	signoff sim benches/crossings.toml dc stab bias_start --samples 0 --out build/crossings
 
 test: deps
 	$(PYTHON) -m pytest -q tests
