@@ -40,14 +40,14 @@ C {lab_pin.sym} -20 200 0 1 {name=l17 sig_type=std_logic lab=pdiode}
 C {lab_pin.sym} 20 170 0 0 {name=l18 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 20 200 0 0 {name=l19 sig_type=std_logic lab=vin}
 T {mirror unit} 70 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 200 0 0 {name=C_NI model=cap_mim_m3_1 W=30 L=30 MF=20 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 200 0 0 {name=C_NI model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l20 sig_type=std_logic lab=ndiode}
 C {lab_pin.sym} 420 230 0 0 {name=l21 sig_type=std_logic lab=gnd}
-T {rolls off loop noise} 490 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 200 0 0 {name=C_PI model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
+T {rolls off loop noise, more slows the start} 490 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 200 0 0 {name=C_PI model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 840 170 0 0 {name=l22 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 840 230 0 0 {name=l23 sig_type=std_logic lab=pdiode}
-T {rolls off loop noise} 910 240 0 0 0.2 0.2 {}
+T {rolls off loop noise, more slows the start} 910 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=M_P4 W=4 L=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 0 {name=l24 sig_type=std_logic lab=nmirror}
 C {lab_pin.sym} 1240 200 0 1 {name=l25 sig_type=std_logic lab=pdiode}
@@ -59,12 +59,12 @@ C {lab_pin.sym} 20 370 0 0 {name=l28 sig_type=std_logic lab=nmirror}
 C {lab_pin.sym} -20 400 0 1 {name=l29 sig_type=std_logic lab=nmirror}
 C {lab_pin.sym} 20 430 0 0 {name=l30 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 400 0 0 {name=l31 sig_type=std_logic lab=gnd}
-T {mirror units, more gm settles c_fn sooner} 70 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 400 0 0 {name=R_FN W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+T {mirror units} 70 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 400 0 0 {name=R_FN W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 370 0 0 {name=l32 sig_type=std_logic lab=nmirror}
 C {lab_pin.sym} 420 430 0 0 {name=l33 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 400 400 0 1 {name=l34 sig_type=std_logic lab=gnd}
-T {filter, small for low noise} 490 440 0 0 0.2 0.2 {}
+T {filter, 31 kohm, its own noise stays below that it removes} 490 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 400 0 0 {name=C_FN model=cap_mim_m3_1 W=30 L=30 MF=120 spiceprefix=X}
 C {lab_pin.sym} 840 370 0 0 {name=l35 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 840 430 0 0 {name=l36 sig_type=std_logic lab=gnd}
@@ -90,12 +90,12 @@ C {lab_pin.sym} 860 630 0 0 {name=l47 sig_type=std_logic lab=pmirror}
 C {lab_pin.sym} 820 600 0 1 {name=l48 sig_type=std_logic lab=pmirror}
 C {lab_pin.sym} 860 570 0 0 {name=l49 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 860 600 0 0 {name=l50 sig_type=std_logic lab=vin}
-T {mirror units, more gm settles c_fp sooner} 910 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 600 0 0 {name=R_FP W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {mirror units} 910 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 600 0 0 {name=R_FP W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 570 0 0 {name=l51 sig_type=std_logic lab=pmirror}
 C {lab_pin.sym} 1260 630 0 0 {name=l52 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1240 600 0 1 {name=l53 sig_type=std_logic lab=gnd}
-T {filter, small for low noise} 1330 640 0 0 0.2 0.2 {}
+T {filter, 21 kohm, its own noise stays below that it removes} 1330 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C_FP model=cap_mim_m3_1 W=30 L=30 MF=60 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l54 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 0 830 0 0 {name=l55 sig_type=std_logic lab=vbp}
@@ -176,51 +176,149 @@ C {lab_pin.sym} 820 1400 0 1 {name=l101 sig_type=std_logic lab=ndiode}
 C {lab_pin.sym} 860 1430 0 0 {name=l102 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 860 1400 0 0 {name=l103 sig_type=std_logic lab=gnd}
 T {mirror unit} 910 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1400 0 0 {name=M_DP W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1430 0 0 {name=l104 sig_type=std_logic lab=charge}
-C {lab_pin.sym} 1240 1400 0 1 {name=l105 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1280 1370 0 0 {name=l106 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1280 1400 0 0 {name=l107 sig_type=std_logic lab=vin}
-T {weak, tens of na, 0.42 um has a broken ss bin} 1330 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M_DN W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l108 sig_type=std_logic lab=charge}
-C {lab_pin.sym} -20 1600 0 1 {name=l109 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1630 0 0 {name=l110 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 1600 0 0 {name=l111 sig_type=std_logic lab=gnd}
-T {mirror unit} 70 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1600 0 0 {name=M_IP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1630 0 0 {name=l112 sig_type=std_logic lab=done}
-C {lab_pin.sym} 400 1600 0 1 {name=l113 sig_type=std_logic lab=charge}
-C {lab_pin.sym} 440 1570 0 0 {name=l114 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 440 1600 0 0 {name=l115 sig_type=std_logic lab=vin}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1400 0 0 {name=C_S model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1370 0 0 {name=l104 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1260 1430 0 0 {name=l105 sig_type=std_logic lab=start}
+T {0.45 pf against 0.12 pf of gates, start follows vin from 0 v} 1330 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M_K W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l106 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -20 1600 0 1 {name=l107 sig_type=std_logic lab=start}
+C {lab_pin.sym} 20 1630 0 0 {name=l108 sig_type=std_logic lab=ndiode}
+C {lab_pin.sym} 20 1600 0 0 {name=l109 sig_type=std_logic lab=gnd}
+T {follower, lifts ndiode to vin - vt so c_ni needs no start current} 70 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1600 0 0 {name=M_TP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1630 0 0 {name=l110 sig_type=std_logic lab=startb}
+C {lab_pin.sym} 400 1600 0 1 {name=l111 sig_type=std_logic lab=start}
+C {lab_pin.sym} 440 1570 0 0 {name=l112 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 440 1600 0 0 {name=l113 sig_type=std_logic lab=vin}
 T {inverter} 490 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1600 0 0 {name=M_IN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1570 0 0 {name=l116 sig_type=std_logic lab=done}
-C {lab_pin.sym} 820 1600 0 1 {name=l117 sig_type=std_logic lab=charge}
-C {lab_pin.sym} 860 1630 0 0 {name=l118 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 860 1600 0 0 {name=l119 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1600 0 0 {name=M_TN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1570 0 0 {name=l114 sig_type=std_logic lab=startb}
+C {lab_pin.sym} 820 1600 0 1 {name=l115 sig_type=std_logic lab=start}
+C {lab_pin.sym} 860 1630 0 0 {name=l116 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 860 1600 0 0 {name=l117 sig_type=std_logic lab=gnd}
 T {inverter} 910 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=M_QN W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1630 0 0 {name=l120 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1240 1600 0 1 {name=l121 sig_type=std_logic lab=done}
-C {lab_pin.sym} 1280 1570 0 0 {name=l122 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1280 1600 0 0 {name=l123 sig_type=std_logic lab=vin}
-T {charges c_fn} 1330 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M_FN W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l124 sig_type=std_logic lab=nmirror}
-C {lab_pin.sym} -20 1800 0 1 {name=l125 sig_type=std_logic lab=charge}
-C {lab_pin.sym} 20 1830 0 0 {name=l126 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1800 0 0 {name=l127 sig_type=std_logic lab=gnd}
-T {shorts r_fn} 70 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=M_QP W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1770 0 0 {name=l128 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 400 1800 0 1 {name=l129 sig_type=std_logic lab=charge}
-C {lab_pin.sym} 440 1830 0 0 {name=l130 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 440 1800 0 0 {name=l131 sig_type=std_logic lab=gnd}
-T {charges c_fp} 490 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1800 0 0 {name=M_FP W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1830 0 0 {name=l132 sig_type=std_logic lab=pmirror}
-C {lab_pin.sym} 820 1800 0 1 {name=l133 sig_type=std_logic lab=done}
-C {lab_pin.sym} 860 1770 0 0 {name=l134 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 860 1800 0 0 {name=l135 sig_type=std_logic lab=vin}
-T {shorts r_fp} 910 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=M_UN W=200 L=0.18 nf=10 mult=1 ad=29 as=34.8 pd=202.9 ps=243.5 nrd=0.00145 nrs=0.00145 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1630 0 0 {name=l118 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1240 1600 0 1 {name=l119 sig_type=std_logic lab=startb}
+C {lab_pin.sym} 1280 1570 0 0 {name=l120 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1280 1600 0 0 {name=l121 sig_type=std_logic lab=vin}
+T {keeps c_fn up with the ramp from 0.9 v at ss, 0.15 um leaks 80 na per 10 um at ff} 1330 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M_DV W=20 L=0.5 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l122 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 1800 0 1 {name=l123 sig_type=std_logic lab=start}
+C {lab_pin.sym} 20 1830 0 0 {name=l124 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 1800 0 0 {name=l125 sig_type=std_logic lab=gnd}
+T {sinks the 18 ua that c_fp couples from the ramp} 70 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1800 0 0 {name=C_H model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 0 {name=l126 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 420 1830 0 0 {name=l127 sig_type=std_logic lab=hold}
+T {1.8 pf, hold follows vin from 0 v} 490 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1800 0 0 {name=M_HP W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1830 0 0 {name=l128 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 820 1800 0 1 {name=l129 sig_type=std_logic lab=ndiode}
+C {lab_pin.sym} 860 1770 0 0 {name=l130 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 860 1800 0 0 {name=l131 sig_type=std_logic lab=vin}
+T {weak, tens of na, holds a slow ramp} 910 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1800 0 0 {name=M_HE W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1770 0 0 {name=l132 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1240 1800 0 1 {name=l133 sig_type=std_logic lab=startb}
+C {lab_pin.sym} 1280 1830 0 0 {name=l134 sig_type=std_logic lab=hold_source}
+C {lab_pin.sym} 1280 1800 0 0 {name=l135 sig_type=std_logic lab=gnd}
+T {counts from the loop start} 1330 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M_HN W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l136 sig_type=std_logic lab=hold_source}
+C {lab_pin.sym} -20 2000 0 1 {name=l137 sig_type=std_logic lab=ndiode}
+C {lab_pin.sym} 20 2030 0 0 {name=l138 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 2000 0 0 {name=l139 sig_type=std_logic lab=gnd}
+T {0.3 of a unit, releases 4 us after the loop starts at ss, tracks the boost} 70 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2000 0 0 {name=M_HIP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2030 0 0 {name=l140 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 400 2000 0 1 {name=l141 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 440 1970 0 0 {name=l142 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 440 2000 0 0 {name=l143 sig_type=std_logic lab=vin}
+T {inverter} 490 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2000 0 0 {name=M_HIN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1970 0 0 {name=l144 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 820 2000 0 1 {name=l145 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 860 2030 0 0 {name=l146 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 860 2000 0 0 {name=l147 sig_type=std_logic lab=gnd}
+T {inverter} 910 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2000 0 0 {name=M_HC W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1970 0 0 {name=l148 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1240 2000 0 1 {name=l149 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1280 2030 0 0 {name=l150 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1280 2000 0 0 {name=l151 sig_type=std_logic lab=gnd}
+T {sinks the 1.25 ua of m_p7, m_cn off keeps the pass gate at vin} 1330 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M_OP1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 0 {name=l152 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} -20 2200 0 1 {name=l153 sig_type=std_logic lab=start}
+C {lab_pin.sym} 20 2170 0 0 {name=l154 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 20 2200 0 0 {name=l155 sig_type=std_logic lab=vin}
+T {nor} 70 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2200 0 0 {name=M_OP2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2230 0 0 {name=l156 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 400 2200 0 1 {name=l157 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 440 2170 0 0 {name=l158 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 440 2200 0 0 {name=l159 sig_type=std_logic lab=vin}
+T {nor} 490 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2200 0 0 {name=M_ON1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2170 0 0 {name=l160 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 820 2200 0 1 {name=l161 sig_type=std_logic lab=start}
+C {lab_pin.sym} 860 2230 0 0 {name=l162 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 860 2200 0 0 {name=l163 sig_type=std_logic lab=gnd}
+T {nor} 910 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2200 0 0 {name=M_ON2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2170 0 0 {name=l164 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1240 2200 0 1 {name=l165 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 1280 2230 0 0 {name=l166 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1280 2200 0 0 {name=l167 sig_type=std_logic lab=gnd}
+T {nor} 1330 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M_BNF W=4 L=4 nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 0 {name=l168 sig_type=std_logic lab=nfeed}
+C {lab_pin.sym} -20 2400 0 1 {name=l169 sig_type=std_logic lab=pdiode}
+C {lab_pin.sym} 20 2370 0 0 {name=l170 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 20 2400 0 0 {name=l171 sig_type=std_logic lab=vin}
+T {copies of m_p4, twelve keep vbn within a few mv of the loop at ss} 70 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2400 0 0 {name=M_BNE W=20 L=0.18 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2370 0 0 {name=l172 sig_type=std_logic lab=nfeed}
+C {lab_pin.sym} 400 2400 0 1 {name=l173 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 440 2430 0 0 {name=l174 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 440 2400 0 0 {name=l175 sig_type=std_logic lab=gnd}
+T {switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff} 490 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2400 0 0 {name=M_BN W=4 L=4 nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2370 0 0 {name=l176 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 820 2400 0 1 {name=l177 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 860 2430 0 0 {name=l178 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 860 2400 0 0 {name=l179 sig_type=std_logic lab=gnd}
+T {copies of m_n4} 910 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2400 0 0 {name=M_BNS W=20 L=0.18 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2370 0 0 {name=l180 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1240 2400 0 1 {name=l181 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1280 2430 0 0 {name=l182 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 1280 2400 0 0 {name=l183 sig_type=std_logic lab=gnd}
+T {switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff} 1330 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=M_BPF W=4 L=4 nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 0 {name=l184 sig_type=std_logic lab=pfeed}
+C {lab_pin.sym} -20 2600 0 1 {name=l185 sig_type=std_logic lab=ndiode}
+C {lab_pin.sym} 20 2630 0 0 {name=l186 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 2600 0 0 {name=l187 sig_type=std_logic lab=gnd}
+T {copies of m_n1} 70 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2600 0 0 {name=M_BPE W=20 L=0.18 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2570 0 0 {name=l188 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 400 2600 0 1 {name=l189 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 440 2630 0 0 {name=l190 sig_type=std_logic lab=pfeed}
+C {lab_pin.sym} 440 2600 0 0 {name=l191 sig_type=std_logic lab=gnd}
+T {switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff} 490 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2600 0 0 {name=M_BP W=4 L=4 nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2630 0 0 {name=l192 sig_type=std_logic lab=psource}
+C {lab_pin.sym} 820 2600 0 1 {name=l193 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 860 2570 0 0 {name=l194 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 860 2600 0 0 {name=l195 sig_type=std_logic lab=vin}
+T {copies of m_p5, twelve keep vbp within a few mv of the loop at ss} 910 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2600 0 0 {name=M_BPS W=20 L=0.18 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2570 0 0 {name=l196 sig_type=std_logic lab=psource}
+C {lab_pin.sym} 1240 2600 0 1 {name=l197 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1280 2630 0 0 {name=l198 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1280 2600 0 0 {name=l199 sig_type=std_logic lab=gnd}
+T {switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff} 1330 2640 0 0 0.2 0.2 {}
