@@ -10,4 +10,4 @@ The large filter capacitors sat inside the loop of the beta multiplier and gave 
 
 ## Fix
 
-Each output has its own diode and mirror branch, so the loop current no longer depends on how far the filters have charged. Both filter capacitors are charged at start-up by switches that end when vbn crosses the threshold of a mirror unit, and the vbp switch is a PMOS driven by the inverted signal. The charging devices are W 2 um, L 0.5 um, which brought t_on under 20 us at ss and 1.62 V (it was 22.6 us with narrower ones).
+Each output has its own diode and mirror branch, so the loop current no longer depends on how far the filters have charged. The filters were at first charged by switches that ended when vbn crossed the threshold of a mirror unit. That precharge left the lines 80 mV to 270 mV short of their final values, and it has since been replaced by the preset, boost and hold described in the note Delivered bias currents settle late.

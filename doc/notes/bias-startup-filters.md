@@ -10,4 +10,4 @@ At power-up the bias block charges the vbp filter below its final value and the 
 
 ## Fix
 
-Each output diode is now two units fed by two units (M_N4 and M_P4 for vbn, M_P5 with a doubled copy of M_N2 for vbp), which halves both time constants, and C_FP is 109 pF. The vbn capacitor stays at 218 pF because 109 pF raised the output noise at ff to 66 nV/rtHz. t95 is now 34.7 us at ss with 50 pF and the bias draws 2.5 uA more. The 0.5 V bump and the 15 us dead time before regulation remain, and will be revisited with the start-up of the next revision.
+Each output diode is now two units fed by two units (M_N4 and M_P4 for vbn, M_P5 with a doubled copy of M_N2 for vbp), which halves both time constants, and C_FP is 109 pF. The vbn capacitor stays at 218 pF because 109 pF raised the output noise at ff to 66 nV/rtHz. t95 is now 34.7 us at ss with 50 pF and the bias draws 2.5 uA more. The 0.5 V bump and the 15 us dead time before regulation remained. The dead time has since gone with the hold of vbc described in the note Output pulled back at power-up, and t95 is now 20.1 us at ss with 50 pF.
