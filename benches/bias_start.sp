@@ -21,8 +21,8 @@ xs drain_s vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 vb2 drain_b2 node_gate 0
 xb2 drain_b2 vbp vin vin sky130_fd_pr__pfet_01v8 L=4 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 mult=1 m=1
 
-* M_CN sits on node a, which is set by the vbc replica to the voltage of its resistor
-* chain; two parallel copies of R_B reproduce that voltage at 20 uA
+* M_CN sits on node a, which the vbc replica holds at the voltage of its resistor chain.
+* Two parallel copies of R_B reproduce that voltage at 20 uA.
 vcn node_gate drain_cn 0
 xcn drain_cn vbc source_cn 0 sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 xrcn1 0 source_cn 0 sky130_fd_pr__res_high_po W=0.35 L=37.6 mult=1 m=1
