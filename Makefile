@@ -9,13 +9,15 @@ CELLS := bias ref_filter level_shift cafvf_loop pass_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# python with the klayout module, for the layout plot
 PYTHON_EXE ?= python3
 
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematics layout layout-plot pex sim psrr noise pz check test pending clean
+.PHONY: deps netlist schematics layout layout-plot pex sim psrr noise pz crossings check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -26,7 +28,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	grep -q '^\.subckt $*\b' $@
 
 schematics:
-	cd cells && for cell in $(CELLS); do $(PYTHON) $$cell.py || exit 1; done
+	cd cells && for cell in $(CELLS); do python3 $$cell.py || exit 1; done
 
 layout:
 	@mkdir -p build/layout
@@ -38,29 +40,38 @@ layout-plot: layout
 	$(PYTHON_EXE) doc/plots/core_layout.py
 
 pex: netlist layout
-	signoff run signoff/core.toml -j 2
+	signoff run signoff/core.toml --only drc,lvs,pex -j 2
 
-sim: netlist
+sim: deps netlist
 	signoff sim $(CONFIG) top --corner $(CORNER) --samples 0 $(at) $(temp)
 
-psrr: netlist
+psrr: deps netlist
 	signoff sim $(CONFIG) psrr --corner $(CORNER) --samples 0 $(at) $(temp) | grep -E 'psrr_100k_db|error|fail'
 
-noise: netlist
+noise: deps netlist
 	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0 $(at) $(temp) | grep -E 'vn_100k_nv|vn_int_uv|error|fail'
 
-pz: netlist
-	signoff sim $(CONFIG) stab --corner $(CORNER) --samples 0 --at iload=0,0.1m,5m --at cload=0,50p --out build/pz
+pz: deps netlist
+	signoff sim $(CONFIG) stab --corner $(CORNER) --samples 0 --at iload=0,20u,50u,0.1m,5m --at cload=0,50p --out build/pz
 	$(PYTHON) -m measure.polezero build/pz/spec/stab/*
 
-test:
+# outside CI: the shortest bench of each block at the crossings of the ranges
+crossings: deps netlist
+	signoff sim benches/crossings.toml dc stab bias_start --samples 0 --out build/crossings
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-deps:
+# the benches' post scripts run in this environment too, so an externally managed python is left alone
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 check: deps netlist layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
