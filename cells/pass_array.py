@@ -8,6 +8,4 @@ cell.mim("C_M", top="gate", bottom="vsense", w=30, l=30, mf=5,
          note="9 pF Miller capacitance, returned to the sense line")
 cell.mim("C_C", top="a", bottom="vsense", w=30, l=30, mf=6,
          note="11 pF indirect compensation into node a, returned to the sense line")
-cell.mim("C_GV", top="gate", bottom="vin", w=30, l=30, mf=10,
-         note="holds the pass device off at power-up and ties the gate to vin above the loop bandwidth")
 cell.write(".")

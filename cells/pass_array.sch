@@ -25,7 +25,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C_C model=cap_mim_m3_1 W=30 L=
 C {lab_pin.sym} 840 -30 0 0 {name=l7 sig_type=std_logic lab=a}
 C {lab_pin.sym} 840 30 0 0 {name=l8 sig_type=std_logic lab=vsense}
 T {11 pF indirect compensation into node a, returned to the sense line} 910 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=C_GV model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
-C {lab_pin.sym} 1260 -30 0 0 {name=l9 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1260 30 0 0 {name=l10 sig_type=std_logic lab=vin}
-T {holds the pass device off at power-up and ties the gate to vin above the loop bandwidth} 1330 40 0 0 0.2 0.2 {}

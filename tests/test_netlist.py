@@ -35,13 +35,11 @@ def test_every_transistor_has_junctions(cell):
 
 
 def test_compensation_returns_to_sense_line():
-    # a capacitor on vout would close a loop that the Tian probe at vsense never breaks;
-    # one that returns to vin (C_GV) closes no loop
+    # a capacitor on vout would close a loop that the Tian probe at vsense never breaks
     capacitors = [fields for cell in ("pass_array", "cafvf_loop") for fields in elements(cell)
                   if any("cap_mim" in field for field in fields)]
     assert len(capacitors) >= 2
     for fields in capacitors:
         plates = set(fields[1:3])
         assert "vout" not in plates, f"{fields[0]} returns to vout"
-        if "vin" not in plates:
-            assert plates & OUTPUT_NETS, f"{fields[0]} is not on the sense line"
+        assert plates & OUTPUT_NETS, f"{fields[0]} is not on the sense line"
