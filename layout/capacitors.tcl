@@ -4,8 +4,6 @@ set mim_l 30
 # units of 30 x 30 um, as in the schematic of pass_array
 set cm_units 5
 set cc_units 6
-set gv_units 10
-set gv_columns 2
 
 # unit pitch of the kit's column; columns keep their met4 0.4 um apart (met4.5b)
 set mim_pitch_y 31.6
@@ -17,24 +15,6 @@ proc mim_column {name units x top} {
     set y [expr {$top - $units * $mim_pitch_y / 2.0}]
     device $name cap_mim_m3_1 $x $y w $mim_w l $mim_l nx 1 ny $units tconnect 1 bconnect 1
     return [expr {$top - ($units - 0.5) * $mim_pitch_y}]
-}
-
-# columns from x leftwards, top-aligned, the first ones taking the odd units, with the
-# gaps between their bottom plates filled; returns the x of each column
-proc mim_block {name units columns x top} {
-    global mim_pitch_x mim_pitch_y
-    set placed {}
-    for {set column 0} {$column < $columns} {incr column} {
-        set count [expr {$units / $columns + ($column < $units % $columns)}]
-        set xc [expr {$x - $column * $mim_pitch_x}]
-        mim_column $name[expr {$column + 1}] $count $xc $top
-        if {$column > 0} {
-            rect metal3 [expr {$xc + 15.9}] [expr {$top - $count * $mim_pitch_y + 0.6}] \
-                [expr {$xc + $mim_pitch_x - 15.9}] [expr {$top - 0.6}]
-        }
-        lappend placed $xc
-    }
-    return $placed
 }
 
 # via4 between two units of a column at x, on a met4 pad over both top plates; it stays

@@ -31,8 +31,7 @@ load core
 set mirrors_top [mirrors 31.0 5.0]
 set pair_y [expr {$mirrors_top + 14.0}]
 pair_row 22.0 $pair_y
-set pass_y [expr {$pair_y + 22.0}]
-lassign [pass_array 8.6 $pass_y] pass_left pass_right vin_bar vout_bar trunk
+lassign [pass_array 8.6 [expr {$pair_y + 22.0}]] pass_left pass_right vin_bar vout_bar
 
 # vin from its bar along the left edge
 lassign $vin_bar y1 y2
@@ -55,8 +54,7 @@ reach vsense $y1 $y2
 pin vsense metal3 [expr {$load_x + 0.6}] $y1 [expr {$load_x + 3.1}] $y2
 
 # capacitors top-aligned: C_M against the sense line, C_C beside it with its bottom plates bridged
-set gv_rows [expr {($gv_units + $gv_columns - 1) / $gv_columns}]
-set top [expr {max([lindex $vin_bar 1], max($cm_units, $cc_units, $gv_rows) * $mim_pitch_y + 0.4)}]
+set top [expr {max([lindex $vin_bar 1], max($cm_units, $cc_units) * $mim_pitch_y + 0.4)}]
 set cm_x [expr {[lindex $line(vsense) 0] + 1.25 + 15.93}]
 set cc_x [expr {$cm_x + $mim_pitch_x}]
 set cm_low [mim_column C_M $cm_units $cm_x $top]
@@ -80,42 +78,6 @@ rect via4 [expr {$a_x - 0.6}] [expr {$a_y - 0.6}] [expr {$a_x + 0.6}] [expr {$a_
 rect metal5 [expr {$a_x - 1.0}] [expr {$a_y - 1.0}] [expr {$plate_x + 1.0}] [expr {$a_y + 1.0}]
 plate_landing $plate_x $a_y
 reach a [expr {$a_y - 0.6}] [expr {$a_y + 0.6}]
-
-# C_GV left of the vin line, which its bottom plates touch
-lassign $line(vin) vin_x vin_width
-set gv_x [expr {$vin_x - $vin_width / 2.0 - 15.93}]
-set gv_placed [mim_block C_GV $gv_units $gv_columns $gv_x $top]
-set gv_short [expr {$gv_units / $gv_columns}]
-reach vin [expr {$top - $gv_short * $mim_pitch_y + 0.6}] [expr {$top - 0.6}]
-
-# top plates from the left gate trunk on met5, landing between the two units of each column
-# nearest the middle of the pass array
-lassign $trunk foot head
-if {$gv_short < 2} {
-    error "C_GV needs two units in each column for its landing"
-}
-set middle [expr {($pass_y + [lindex $vin_bar 0]) / 2.0}]
-set gv_y [expr {$top - $mim_pitch_y}]
-for {set k 2} {$k < $gv_short} {incr k} {
-    set boundary [expr {$top - $k * $mim_pitch_y}]
-    if {abs($boundary - $middle) < abs($gv_y - $middle)} {
-        set gv_y $boundary
-    }
-}
-if {$gv_y < $foot + 1.0 || $gv_y > $head - 1.0} {
-    error "C_GV landing at $gv_y is off the gate trunk"
-}
-set trunk_x [expr {$pass_left - 2.25}]
-rect via2 [expr {$trunk_x - 0.4}] [expr {$gv_y - 0.4}] [expr {$trunk_x + 0.4}] [expr {$gv_y + 0.4}]
-rect metal3 [expr {$trunk_x - 0.8}] [expr {$gv_y - 0.8}] [expr {$trunk_x + 0.8}] [expr {$gv_y + 0.8}]
-rect via3 [expr {$trunk_x - 0.4}] [expr {$gv_y - 0.4}] [expr {$trunk_x + 0.4}] [expr {$gv_y + 0.4}]
-rect metal4 [expr {$trunk_x - 0.8}] [expr {$gv_y - 0.8}] [expr {$trunk_x + 0.8}] [expr {$gv_y + 0.8}]
-rect via4 [expr {$trunk_x - 0.6}] [expr {$gv_y - 0.6}] [expr {$trunk_x + 0.6}] [expr {$gv_y + 0.6}]
-set gv_far [expr {[lindex $gv_placed end] - 0.73}]
-rect metal5 [expr {$gv_far - 1.0}] [expr {$gv_y - 1.0}] [expr {$trunk_x + 1.0}] [expr {$gv_y + 1.0}]
-foreach xc $gv_placed {
-    plate_landing [expr {$xc - 0.73}] $gv_y
-}
 
 # other ports at the bottom edge, inner nets labelled where the benches probe them
 set bottom_pins {vref vsh vg vbn vbp vbc gnd}

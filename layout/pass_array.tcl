@@ -38,8 +38,7 @@ proc pass_tie {x y} {
     via1 $x [expr {$y + $in1 + 0.05}] [expr {$y + $in2 - 0.05}]
 }
 
-# grid with its first unit centred on x y; returns its side edges, the y ranges of its bars
-# and the y range of the gate trunks
+# grid with its first unit centred on x y; returns its side edges and the y ranges of its bars
 proc pass_array {x y} {
     global pass_units pass_columns pass_pitch_x pass_pitch_y pass_band pass_vin pass_vout
     set rows [expr {($pass_units + $pass_columns - 1) / $pass_columns}]
@@ -105,5 +104,5 @@ proc pass_array {x y} {
         track gate [expr {$right + 0.5}] [expr {$right + 4.0}] [expr {$yband - 0.6}] [expr {$yband + 0.6}]
     }
 
-    return [list $left $right $vin_bar $vout_bar [list $foot $head]]
+    return [list $left $right $vin_bar $vout_bar]
 }
