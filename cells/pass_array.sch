@@ -17,11 +17,16 @@ C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vin}
 T {100 units of 4 x 5 um, 5 mA at V_SG 1.0 V with 0.27 V drop at ss and -20 C} 70 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=C_M model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=R_M W=1.41 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=vsense}
-T {9 pF Miller capacitance, returned to the sense line} 490 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C_C model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-C {lab_pin.sym} 840 -30 0 0 {name=l7 sig_type=std_logic lab=a}
-C {lab_pin.sym} 840 30 0 0 {name=l8 sig_type=std_logic lab=vsense}
-T {11 pF indirect compensation into node a, returned to the sense line} 910 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=cm_top}
+C {lab_pin.sym} 400 0 0 1 {name=l7 sig_type=std_logic lab=vin}
+T {0.73 kohm at tt in series with C_M, a zero that lifts the margin at 0 mA and 50 pF; over the vin well} 490 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C_M model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+C {lab_pin.sym} 840 -30 0 0 {name=l8 sig_type=std_logic lab=cm_top}
+C {lab_pin.sym} 840 30 0 0 {name=l9 sig_type=std_logic lab=vsense}
+T {9 pF Miller capacitance, returned to the sense line} 910 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=C_C model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 0 {name=l10 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1260 30 0 0 {name=l11 sig_type=std_logic lab=vsense}
+T {11 pF indirect compensation into node a, returned to the sense line} 1330 40 0 0 0.2 0.2 {}
