@@ -5,6 +5,10 @@ set mim_l 30
 set cm_units 5
 set cc_units 6
 
+# R_M in series with C_M, high-resistance poly over an n-well
+set rm_w 1.41
+set rm_l 2.0
+
 # unit pitch of the kit's column; columns keep their met4 0.4 um apart (met4.5b)
 set mim_pitch_y 31.6
 set mim_pitch_x 32.3

@@ -61,14 +61,8 @@ set cm_low [mim_column C_M $cm_units $cm_x $top]
 set cc_low [mim_column C_C $cc_units $cc_x $top]
 rect metal3 [expr {$cm_x + 15.9}] [expr {$top - $cm_units * $mim_pitch_y + 0.6}] [expr {$cc_x - 15.9}] [expr {$top - 0.6}]
 
-# top plates: gate on met4 into C_M, node a on met5 over C_M into C_C; the via4 lands
-# between the two lowest C_C units, clear of the via3 array under each plate
-set gate_x [lindex $line(gate) 0]
-set gate_y [expr {$cm_low + 6.0}]
-rect metal4 [expr {$gate_x - 1.5}] [expr {$gate_y - 1.5}] [expr {$cm_x - 14.5}] [expr {$gate_y + 1.5}]
-rect via3 [expr {$gate_x - 1.4}] [expr {$gate_y - 1.4}] [expr {$gate_x + 1.4}] [expr {$gate_y + 1.4}]
-reach gate [expr {$gate_y - 1.5}] [expr {$gate_y + 1.5}]
-
+# top plates: node a on met5 over C_M into C_C; the via4 lands between the two lowest
+# C_C units, clear of the via3 array under each plate
 set a_x [lindex $line(a) 0]
 set a_y [expr {$cc_low + $mim_pitch_y / 2.0}]
 set plate_x [expr {$cc_x - 0.73}]
@@ -78,6 +72,35 @@ rect via4 [expr {$a_x - 0.6}] [expr {$a_y - 0.6}] [expr {$a_x + 0.6}] [expr {$a_
 rect metal5 [expr {$a_x - 1.0}] [expr {$a_y - 1.0}] [expr {$plate_x + 1.0}] [expr {$a_y + 1.0}]
 plate_landing $plate_x $a_y
 reach a [expr {$a_y - 0.6}] [expr {$a_y + 0.6}]
+
+# R_M above the pass array, left of C_M: its lower end is fed from the gate line on met3,
+# its upper end reaches the first C_M top plate on met4
+set rm_x [expr {[lindex $line(gate) 0] + 7.0}]
+set rm_y [expr {$top - 27.0}]
+device R_M res_high_po_1p41 $rm_x $rm_y w $rm_w l $rm_l n_guard 1
+set gate_y [expr {$rm_y - 2.0}]
+rect metal3 [lindex $line(gate) 0] [expr {$gate_y - 1.0}] [expr {$rm_x + 0.6}] [expr {$gate_y + 1.0}]
+reach gate [expr {$gate_y - 1.0}] [expr {$gate_y + 1.0}]
+set cm_top_y [expr {$rm_y + 2.0}]
+rect metal4 [expr {$rm_x - 0.6}] [expr {$cm_top_y - 1.0}] [expr {$cm_x - 14.5}] [expr {$cm_top_y + 1.0}]
+foreach y [list $gate_y $cm_top_y] {
+    rect metal2 [expr {$rm_x - 0.6}] [expr {$y - 1.0}] [expr {$rm_x + 0.6}] [expr {$y + 1.0}]
+    rect via1 [expr {$rm_x - 0.4}] [expr {$y - 0.8}] [expr {$rm_x + 0.4}] [expr {$y + 0.8}]
+    rect via2 [expr {$rm_x - 0.4}] [expr {$y - 0.8}] [expr {$rm_x + 0.4}] [expr {$y + 0.8}]
+}
+rect metal3 [expr {$rm_x - 0.6}] [expr {$cm_top_y - 1.0}] [expr {$rm_x + 0.6}] [expr {$cm_top_y + 1.0}]
+rect via3 [expr {$rm_x - 0.4}] [expr {$cm_top_y - 0.8}] [expr {$rm_x + 0.4}] [expr {$cm_top_y + 0.8}]
+
+# well ring of R_M tied to vin, on met1 under the gate line to a met3 stub off the vin bar
+set tie_x [expr {$rm_x - 1.315}]
+rect metal1 [expr {$tie_x - 0.115}] [expr {$rm_y - 2.56}] [expr {$tie_x + 0.115}] [expr {$rm_y + 2.56}]
+rect mcon [expr {$tie_x - 0.085}] [expr {$rm_y - 2.5}] [expr {$tie_x + 0.085}] [expr {$rm_y + 2.5}]
+set stub_x [expr {$pass_right - 1.2}]
+rect metal1 [expr {$stub_x - 0.6}] [expr {$rm_y - 0.4}] $tie_x [expr {$rm_y + 0.4}]
+rect metal2 [expr {$stub_x - 0.6}] [expr {$rm_y - 0.4}] [expr {$stub_x + 0.6}] [expr {$rm_y + 0.4}]
+rect via1 [expr {$stub_x - 0.4}] [expr {$rm_y - 0.25}] [expr {$stub_x + 0.4}] [expr {$rm_y + 0.25}]
+rect via2 [expr {$stub_x - 0.4}] [expr {$rm_y - 0.25}] [expr {$stub_x + 0.4}] [expr {$rm_y + 0.25}]
+rect metal3 [expr {$stub_x - 0.7}] [lindex $vin_bar 0] [expr {$stub_x + 0.7}] [expr {$rm_y + 0.4}]
 
 # other ports at the bottom edge, inner nets labelled where the benches probe them
 set bottom_pins {vref vsh vg vbn vbp vbc gnd}
