@@ -42,21 +42,21 @@ layout-plot: layout
 pex: netlist layout
 	signoff run signoff/core.toml --only drc,lvs,pex -j 2
 
-sim: deps netlist
+sim: deps netlist layout
 	signoff sim $(CONFIG) top --corner $(CORNER) --samples 0 $(at) $(temp)
 
-psrr: deps netlist
+psrr: deps netlist layout
 	signoff sim $(CONFIG) psrr --corner $(CORNER) --samples 0 $(at) $(temp) | grep -E 'psrr_100k_db|error|fail'
 
-noise: deps netlist
+noise: deps netlist layout
 	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0 $(at) $(temp) | grep -E 'vn_100k_nv|vn_int_uv|error|fail'
 
-pz: deps netlist
+pz: deps netlist layout
 	signoff sim $(CONFIG) stab --corner $(CORNER) --samples 0 --at iload=0,20u,50u,0.1m,5m --at cload=0,50p --out build/pz
 	$(PYTHON) -m measure.polezero build/pz/spec/stab/*
 
 # outside CI: the shortest bench of each block at the crossings of the ranges
-crossings: deps netlist
+crossings: deps netlist layout
 	signoff sim benches/crossings.toml dc stab bias_start --samples 0 --out build/crossings
 
 test: deps

@@ -1,6 +1,5 @@
 donreg dc: power-up, then the settled output
 .include ../spice/donreg.spice
-.include ../spice/core.spice
 
 .param iload=0 tramp=10u
 

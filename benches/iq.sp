@@ -1,6 +1,5 @@
 donreg iq: power-up at zero load, mean supply and reference current
 .include ../spice/donreg.spice
-.include ../spice/core.spice
 
 .param tramp=10u
 

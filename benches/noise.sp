@@ -1,6 +1,5 @@
 donreg noise: output noise from .noise at 1 mA
 .include ../spice/donreg.spice
-.include ../spice/core.spice
 
 .param iload=1m cload=0
 .param f_spot=100k f_start=10k f_stop=1meg

@@ -1,6 +1,5 @@
 donreg psrr: supply rejection at 5 mA
 .include ../spice/donreg.spice
-.include ../spice/core.spice
 
 .param iload=5m cload=0
 .param f_low=100k f_high=1meg f_top=10meg

@@ -1,5 +1,4 @@
 donreg stab: loop gain by a Tian probe at the sense port of the core
-.include ../spice/core.spice
 
 .param iload=0 cload=0
 

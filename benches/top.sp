@@ -1,6 +1,5 @@
 donreg top: power-up from a 10 us supply ramp, then a 0.1 to 5 mA load step
 .include ../spice/donreg.spice
-.include ../spice/core.spice
 
 .param iload=0.1m istep=5m cload=0
 .param tramp=10u tsettle=55u tstep=60u trelease=80u tedge=100n tstop=100u
