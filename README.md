@@ -75,7 +75,7 @@ The MIM capacitors come to 243 units of 30 by 30 um, about 0.22 mm2 counted from
 
 ## Layout
 
-`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The mirrors are at the bottom, with the common-centroid row of M_EA and M_R above them (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that. A spine of met3 lines on the right joins the blocks, and C_M and C_C stand beside it as two columns of MIM units whose bottom plates form the sense line. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. The space above the pass array is free for one more MIM unit, and a further column can stand right of C_C.
+`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The mirrors are at the bottom, with the common-centroid row of M_EA and M_R above them (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that. A spine of met3 lines on the right joins the blocks, and C_M and C_C stand beside it as two columns of MIM units whose bottom plates form the sense line. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. R_M, the kit's high-resistance poly resistor, is placed above the pass array left of C_M, over its own n-well whose ring is tied to the vin bar. Its lower end is fed from the top of the gate line on met3, and its upper end reaches the first C_M top plate on met4. A further MIM column can stand right of C_C.
 
 signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, and the row core_vout, which powers up the extracted core with ideal bias currents (benches/core_dc.sp) and holds vout within 1.32 V to 1.38 V at 0 and 5 mA and at 1.62 and 1.98 V. Its planted fault, merged_wells, draws one n-well under M_EA and M_R, and LVS then finds vsense and vref shorted.
 
@@ -83,13 +83,15 @@ signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayou
 |---|---|
 | area (core.area_um2) | 24,331 um2, 128.1 by 190.0 um |
 | MIM | 11 units of 30 by 30 um (C_M 5, C_C 6) |
-| gate, from the M_CN drain to the nearest and the farthest pass unit | 1.0 ohm, 2.0 ohm |
+| gate, from the M_CN drain track to all pass units, the nearest and the farthest | 1.02 ohm, 0.99 ohm, 1.61 ohm |
+| R_M feed, from the top of the gate line to the C_M top plate, in series with R_M | 2.93 ohm |
 | vout, from the pass array's bar to the load point (met4) | 0.20 ohm |
 | vsense, from the load point to the M_EA track (met3) | 0.21 ohm |
-| wiring capacitance (core.wiring_fF) | 2,732 fF |
+| vsense, from the load point to the four M_EA sources | 1.09 ohm |
+| wiring capacitance (core.wiring_fF) | 2,743 fF |
 | core_vout on the extracted core, tt, ss and ff | 1.3455 V to 1.3651 V |
 
-The resistances are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq). `make layout-plot` draws the plot below from the GDS.
+The resistances are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq), with the via cuts counted in the GDS. The gate bus is solved as a network, as described in the note Wire resistance of the gate bus and the sense trace, which also shows that these resistances leave the phase margin within 0.05 deg of the extracted core's. `make layout-plot` draws the plot below from the GDS.
 
 ![core layout](doc/plots/core_layout.png)
 
