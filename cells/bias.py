@@ -34,8 +34,8 @@ cell.nmos("M_N5", d="pmirror", g="ndiode", s="copy", b="gnd", w=4, l=4, mult=8 *
           note="copies of m_n2, degenerated for low noise")
 for index in range(VBP_UNITS):
     cell.res_high_po(f"R_D{index + 1}", p="copy", m="gnd", b="gnd", w=0.35, l=UNIT_L, note="copy of r_b")
-cell.pmos("M_P5", d="pmirror", g="pmirror", s="vin", b="vin", w=4, l=4, mult=VBP_UNITS,
-          note="mirror units")
+cell.pmos("M_P5", d="pmirror", g="pmirror", s="vin", b="vin", w=4, l=4, mult=4 * VBP_UNITS,
+          note="four units to each 2.5 ua, the low density of m_b2")
 cell.res_high_po("R_FP", p="pmirror", m="vbp", b="gnd", w=0.35, l=20, note="filter, 21 kohm, its own noise stays below that it removes")
 cell.mim("C_FP", top="vin", bottom="vbp", w=30, l=30, mf=VBP_MF, note="filter to vin")
 
@@ -91,8 +91,8 @@ cell.nmos("M_BNS", d="vbn", g="boost", s="nsink", b="gnd", w=20, l=0.18, nf=4, n
 
 cell.nmos("M_BPF", d="pfeed", g="ndiode", s="gnd", b="gnd", w=4, l=4, mult=BOOST_UNITS, note="copies of m_n1")
 cell.nmos("M_BPE", d="vbp", g="boost", s="pfeed", b="gnd", w=20, l=0.18, nf=4, note="switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff")
-cell.pmos("M_BP", d="psource", g="vbp", s="vin", b="vin", w=4, l=4, mult=BOOST_UNITS,
-          note="copies of m_p5, twelve keep vbp within a few mv of the loop at ss")
+cell.pmos("M_BP", d="psource", g="vbp", s="vin", b="vin", w=4, l=4, mult=4 * BOOST_UNITS,
+          note="copies of m_p5, 48 keep vbp within a few mv of the loop at ss")
 cell.nmos("M_BPS", d="psource", g="boost", s="vbp", b="gnd", w=20, l=0.18, nf=4, note="switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff")
 
 cell.write(".")

@@ -85,12 +85,12 @@ C {lab_pin.sym} 420 570 0 0 {name=l44 sig_type=std_logic lab=copy}
 C {lab_pin.sym} 420 630 0 0 {name=l45 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 400 600 0 1 {name=l46 sig_type=std_logic lab=gnd}
 T {copy of r_b} 490 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=M_P5 W=4 L=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=M_P5 W=4 L=4 nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 630 0 0 {name=l47 sig_type=std_logic lab=pmirror}
 C {lab_pin.sym} 820 600 0 1 {name=l48 sig_type=std_logic lab=pmirror}
 C {lab_pin.sym} 860 570 0 0 {name=l49 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 860 600 0 0 {name=l50 sig_type=std_logic lab=vin}
-T {mirror units} 910 640 0 0 0.2 0.2 {}
+T {four units to each 2.5 ua, the low density of m_b2} 910 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 600 0 0 {name=R_FP W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 570 0 0 {name=l51 sig_type=std_logic lab=pmirror}
 C {lab_pin.sym} 1260 630 0 0 {name=l52 sig_type=std_logic lab=vbp}
@@ -310,12 +310,12 @@ C {lab_pin.sym} 400 2600 0 1 {name=l189 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 440 2630 0 0 {name=l190 sig_type=std_logic lab=pfeed}
 C {lab_pin.sym} 440 2600 0 0 {name=l191 sig_type=std_logic lab=gnd}
 T {switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff} 490 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2600 0 0 {name=M_BP W=4 L=4 nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2600 0 0 {name=M_BP W=4 L=4 nf=1 mult=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 2630 0 0 {name=l192 sig_type=std_logic lab=psource}
 C {lab_pin.sym} 820 2600 0 1 {name=l193 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 2570 0 0 {name=l194 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 860 2600 0 0 {name=l195 sig_type=std_logic lab=vin}
-T {copies of m_p5, twelve keep vbp within a few mv of the loop at ss} 910 2640 0 0 0.2 0.2 {}
+T {copies of m_p5, 48 keep vbp within a few mv of the loop at ss} 910 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2600 0 0 {name=M_BPS W=20 L=0.18 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2570 0 0 {name=l196 sig_type=std_logic lab=psource}
 C {lab_pin.sym} 1240 2600 0 1 {name=l197 sig_type=std_logic lab=boost}

@@ -10,8 +10,8 @@ cell.nmos("M_CN", d="gate", g="vbc", s="a", b="gnd", w=40, l=0.5, nf=8,
           note="20 uA near weak inversion, so node a is fast")
 cell.nmos("M_B1", d="a", g="vbn", s="gnd", b="gnd", w=48, l=4, nf=12,
           note="12 mirror units, 30 uA, long for low gm and noise")
-cell.pmos("M_B2", d="gate", g="vbp", s="vin", b="vin", w=32, l=4, nf=8,
-          note="8 mirror units, 20 uA gate pull-up")
+cell.pmos("M_B2", d="gate", g="vbp", s="vin", b="vin", w=128, l=4, nf=32,
+          note="32 mirror units of 0.6 uA, so it keeps saturation at the 0.2 V that the pass device leaves it at ff and 0 mA")
 cell.nmos("M_B3", d="vout", g="vbn", s="gnd", b="gnd", w=32, l=4, nf=8,
           note="8 mirror units, 20 uA bleed lifts gm_pass at zero load")
 cell.write(".")

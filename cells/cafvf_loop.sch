@@ -52,12 +52,12 @@ C {lab_pin.sym} 400 200 0 1 {name=l22 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 440 230 0 0 {name=l23 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 440 200 0 0 {name=l24 sig_type=std_logic lab=gnd}
 T {12 mirror units, 30 uA, long for low gm and noise} 490 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M_B2 W=32 L=4 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M_B2 W=128 L=4 nf=32 mult=1 ad=18.56 as=19.72 pd=137.3 ps=145.9 nrd=0.002266 nrs=0.002266 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 230 0 0 {name=l25 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 820 200 0 1 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 170 0 0 {name=l27 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 860 200 0 0 {name=l28 sig_type=std_logic lab=vin}
-T {8 mirror units, 20 uA gate pull-up} 910 240 0 0 0.2 0.2 {}
+T {32 mirror units of 0.6 uA, so it keeps saturation at the 0.2 V that the pass device leaves it at ff and 0 mA} 910 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=M_B3 W=32 L=4 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 170 0 0 {name=l29 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1240 200 0 1 {name=l30 sig_type=std_logic lab=vbn}
