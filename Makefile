@@ -14,7 +14,7 @@ PYTHON := $(VENV)/bin/python
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematics sim psrr noise pz crossings check test pending clean
+.PHONY: deps netlist schematics sim psrr noise pz crossings mismatch check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -43,6 +43,13 @@ pz: deps netlist
 # outside CI: the shortest bench of each block at the crossings of the ranges
 crossings: deps netlist
 	signoff sim benches/crossings.toml dc stab bias_start --samples 0 --out build/crossings
+
+# outside CI: 200 fixed-seed mismatch samples of dc at the two corners of doc/notes/mismatch.md
+mismatch: deps netlist
+	signoff sim $(CONFIG) dc --corner tt --samples 200 --at iload=5m --at vdd=1.62 -j 3 --out build/mismatch/tt > build/mismatch-tt.log
+	signoff sim $(CONFIG) dc --corner ff --samples 200 --at iload=0 --at vdd=1.98 -j 3 --out build/mismatch/ff > build/mismatch-ff.log
+	$(PYTHON) -m measure.mismatch build/mismatch/tt/spec/dc vout_v=1.35 gate_v=0 node_a_v=0
+	$(PYTHON) -m measure.mismatch build/mismatch/ff/spec/dc vout_v=1.35 gate_v=0 node_a_v=0
 
 test: deps
 	$(PYTHON) -m pytest -q tests
