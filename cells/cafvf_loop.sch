@@ -64,3 +64,37 @@ C {lab_pin.sym} 1240 200 0 1 {name=l30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1280 230 0 0 {name=l31 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1280 200 0 0 {name=l32 sig_type=std_logic lab=gnd}
 T {8 mirror units, 20 uA bleed lifts gm_pass at zero load} 1330 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C_HOLD model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=l33 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 0 430 0 0 {name=l34 sig_type=std_logic lab=hold}
+T {0.45 pF, hold follows vin from 0 V} 70 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 400 0 0 {name=M_HK W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 430 0 0 {name=l35 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 400 400 0 1 {name=l36 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 440 370 0 0 {name=l37 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 440 400 0 0 {name=l38 sig_type=std_logic lab=vin}
+T {weak, tens of nA, keeps hold up on a slow ramp} 490 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=M_HR W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 370 0 0 {name=l39 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 820 400 0 1 {name=l40 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 860 430 0 0 {name=l41 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 860 400 0 0 {name=l42 sig_type=std_logic lab=gnd}
+T {release} 910 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 400 0 0 {name=M_HIP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 430 0 0 {name=l43 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 1240 400 0 1 {name=l44 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1280 370 0 0 {name=l45 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1280 400 0 0 {name=l46 sig_type=std_logic lab=vin}
+T {inverter} 1330 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M_HIN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l47 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} -20 600 0 1 {name=l48 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 600 0 0 {name=l50 sig_type=std_logic lab=gnd}
+T {inverter} 70 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 600 0 0 {name=M_GH W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 630 0 0 {name=l51 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 400 600 0 1 {name=l52 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 440 570 0 0 {name=l53 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 440 600 0 0 {name=l54 sig_type=std_logic lab=vin}
+T {low threshold, holds the gate at vin from 0.4 V of supply, 1 um long since 0.35 um leaked 4 mV of vout at ff} 490 640 0 0 0.2 0.2 {}

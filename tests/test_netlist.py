@@ -6,6 +6,7 @@ import pytest
 NETLISTS = pathlib.Path("build/netlist")
 CELLS = ["bias", "ref_filter", "level_shift", "cafvf_loop", "pass_array"]
 OUTPUT_NETS = {"vout", "vsense"}
+LOOP_NETS = {"gate", "a", "cm_top"}
 
 
 def elements(cell):
@@ -38,8 +39,9 @@ def test_compensation_returns_to_sense_line():
     # a capacitor on vout would close a loop that the Tian probe at vsense never breaks
     capacitors = [fields for cell in ("pass_array", "cafvf_loop") for fields in elements(cell)
                   if any("cap_mim" in field for field in fields)]
-    assert len(capacitors) >= 2
+    assert len([fields for fields in capacitors if set(fields[1:3]) & LOOP_NETS]) >= 2
     for fields in capacitors:
         plates = set(fields[1:3])
         assert "vout" not in plates, f"{fields[0]} returns to vout"
-        assert plates & OUTPUT_NETS, f"{fields[0]} is not on the sense line"
+        if plates & LOOP_NETS:
+            assert plates & OUTPUT_NETS, f"{fields[0]} is not on the sense line"
