@@ -16,11 +16,11 @@ The figures are from the top bench at tt, ss and ff with 0 and 50 pF, run by `si
 |---|---|---|
 | 18 pF MIM from the pass gate to vin (C_GV), no R_M | 0.2 mV | undershoot 400 mV after the release at ss, 50 pF |
 | 5.4 pF from the pass gate to vin, with R_M | 349 mV | undershoot 417 mV |
-| a 0.42/0.5 um PMOS from vin to the gate, gated by vbp, which is at ground during the preset | 476 mV at ff, 0.4 mV at ss | vout 16 mV to 22 mV low, from its share of the gate current |
+| a 0.42/0.5 um PMOS from vin to the gate, gated by vbp, which is at ground during the preset | 476 mV at ff, 0.4 mV at ss | vout_error of 16 mV to 22 mV, from its share of the gate current |
 | a 2/0.15 um PMOS from vin to the gate, gated by an inverter pair from vbc with a weak pull-up | 478 mV at ff | none, but the pull-up cannot lift its node below 0.9 V of supply |
 
 ## Fix
 
 cafvf_loop holds the gate itself. C_HOLD (0.45 pF to vin) lifts the node hold with vin from 0 V, a weak keeper holds it on a slow ramp, and M_HR discharges it when vbc rises at the release. An inverter makes holdb, which stays at ground while hold follows vin, and a low-threshold PMOS M_GH (4/1 um, pfet_01v8_lvt) from vin to the gate then holds the pass device off from about 0.4 V of supply. A standard-threshold M_GH of 10/0.35 um left 331 mV to 414 mV of fall at tt and ff, and a low-threshold one of 10/0.35 um leaked enough at ff to lower vout by 4 mV, so the low-threshold device is 1 um long.
 
-`signoff run signoff/donreg.toml` gives the largest fall as the project's own row startup_monotonic (at most 10 mV), 0.08 mV to 0.13 mV at every corner with either load, and t95 of 18.6 us to 20.2 us. The other rows moved by less than 0.7 uA of iq and 0.1 deg of margin.
+`signoff run signoff/donreg.toml` gives the largest fall as the project's own row startup_monotonic (at most 10 mV), 0.08 mV to 0.13 mV at every corner with either load, and t95 of 18.6 us to 20.2 us. The other rows moved by at most 0.7 uA of iq and 0.3 deg of margin.
