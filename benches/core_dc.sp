@@ -11,7 +11,7 @@ rreference refsrc vref 1k
 bn vin vbn i = 5u * min(1, max(v(vin), 0) / 1.62)
 xmn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 bp vbp 0 i = 5u * min(1, max(v(vin), 0) / 1.62)
-xmp vbp vbp vin vin sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xmp vbp vbp vin vin sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 bc vin vbc i = 1.25u * min(1, max(v(vin), 0) / 1.62)
 xmc vbc vbc chain0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrc1 chain1 chain0 0 sky130_fd_pr__res_high_po W=0.35 L=37.6
