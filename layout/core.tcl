@@ -76,7 +76,7 @@ reach a [expr {$a_y - 0.6}] [expr {$a_y + 0.6}]
 # R_M above the pass array, left of C_M: its lower end is fed from the gate line on met3,
 # its upper end reaches the first C_M top plate on met4
 set rm_x [expr {[lindex $line(gate) 0] + 7.0}]
-set rm_y [expr {$top - 27.0}]
+set rm_y [expr {[lindex $vin_bar 1] + 7.0}]
 device R_M res_high_po_1p41 $rm_x $rm_y w $rm_w l $rm_l n_guard 1
 set gate_y [expr {$rm_y - 2.0}]
 rect metal3 [lindex $line(gate) 0] [expr {$gate_y - 1.0}] [expr {$rm_x + 0.6}] [expr {$gate_y + 1.0}]

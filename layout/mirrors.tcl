@@ -4,13 +4,19 @@ array set mirror {
     M_B3 {nfet_01v8 4 4 8 vbn gnd vout gnd}
     M_S  {nfet_01v8 4 4 1 vbn gnd vsh gnd}
     M_CN {nfet_01v8 5 0.5 8 vbc a gate gnd}
-    M_B2 {pfet_01v8 4 4 8 vbp vin gate vin}
+    M_B2_1 {pfet_01v8 4 4 8 vbp vin gate vin}
+    M_B2_2 {pfet_01v8 4 4 8 vbp vin gate vin}
+    M_B2_3 {pfet_01v8 4 4 8 vbp vin gate vin}
+    M_B2_4 {pfet_01v8 4 4 8 vbp vin gate vin}
 }
-set mirror_order {M_B1 M_B3 M_S M_CN M_B2}
+
+# M_B2 is four rows of eight fingers, three of them at the bottom beside the hold circuit;
+# one stays above M_CN, so the gate line from M_CN to the pass array keeps its length
+set mirror_order {M_B2_1 M_B2_2 M_B2_3 M_B1 M_B3 M_S M_CN M_B2_4}
 
 # device centred on x y, with its body, source, drain and gate tracks
 proc fingers {name x y} {
-    global mirror
+    global mirror mirror_band
     lassign $mirror($name) type w l nf gate source drain body
     device $name $type $x $y w $w l $l nf $nf guard 1 viagb 100
 
@@ -30,8 +36,10 @@ proc fingers {name x y} {
             via1 $strip [expr {$y + 0.2}] [expr {$y + $half - 0.15}]
         }
     }
-    track $source $left $right [expr {$y - $half + 0.1}] [expr {$y - 0.15}]
-    track $drain $left $right [expr {$y + 0.15}] [expr {$y + $half - 0.1}]
+    set mirror_band($name,source) [list [expr {$y - $half + 0.1}] [expr {$y - 0.15}]]
+    set mirror_band($name,drain) [list [expr {$y + 0.15}] [expr {$y + $half - 0.1}]]
+    track $source $left $right {*}$mirror_band($name,source)
+    track $drain $left $right {*}$mirror_band($name,drain)
 
     # gate pads joined on met1
     set extent [expr {$nf * $pitch / 2.0 - 0.165}]
@@ -48,7 +56,7 @@ proc fingers {name x y} {
 
 # rows upwards from y, centred on x; returns the top of the last gate track
 proc mirrors {x y} {
-    global mirror mirror_order
+    global mirror mirror_order mirror_y
     set below 0
     foreach name $mirror_order {
         set half [expr {[lindex $mirror($name) 1] / 2.0}]
@@ -56,6 +64,7 @@ proc mirrors {x y} {
             set y [expr {$y + $below + $half + 4.0}]
         }
         fingers $name $x $y
+        set mirror_y($name) $y
         set below $half
     }
     return [expr {$y + $below + 1.75}]
