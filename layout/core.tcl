@@ -4,6 +4,7 @@ source $here/pair.tcl
 source $here/mirrors.tcl
 source $here/pass_array.tcl
 source $here/capacitors.tcl
+source $here/hold.tcl
 
 # met3 lines: vin along the left edge, the others in a spine right of the devices
 array set line {
@@ -27,10 +28,12 @@ set load_x 61.3
 cellname create core
 load core
 
-# devices, bottom up: mirrors, the common-centroid row, the pass array
+# devices, bottom up: mirrors, the common-centroid row, the pass array;
+# the hold circuit right of the spine, under C_M
 set mirrors_top [mirrors 31.0 5.0]
 set pair_y [expr {$mirrors_top + 14.0}]
 pair_row 22.0 $pair_y
+hold [expr {[lindex $line(vsense) 0] + 2.85}] $mirror_y(M_B2_1)
 lassign [pass_array 8.6 [expr {$pair_y + 22.0}]] pass_left pass_right vin_bar vout_bar
 
 # vin from its bar along the left edge
