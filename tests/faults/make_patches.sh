@@ -40,8 +40,22 @@ symbol = root / "cells/level_shift.sym"
 symbol.write_text(symbol.read_text() + "L 7 -100 90 -80 90 {}\nB 5 -102.5 87.5 -97.5 92.5 {name=vin dir=inout}\nT {vin} -75 84 0 0 0.2 0.2 {}\n")
 core = root / "spice/core.spice"
 core.write_text(core.read_text().replace("xshift vref vsh vbn gnd level_shift", "xshift vref vsh vbn gnd vin level_shift"))
-' cells/level_shift.sch cells/level_shift.sym spice/core.spice <<'TEXT'
-Deliberate test bug: the n-well of the replica M_R is tied to vin instead of its source.
+script = root / "layout/pair.tcl"
+text = script.read_text()
+join = """    rect metal1 [expr {$x - 1.33}] $bottom [expr {$x - 0.53}] [expr {$bottom + 1.0}]
+"""
+well = """    if {$role eq "r"} {
+        lassign $pair_track(vin) y1 y2
+        via1 [expr {$x - 1.215}] [expr {$y + $y1 + 0.05}] [expr {$y + $y2 - 0.05}]
+    } else {
+        rect metal1 [expr {$x - 1.33}] $bottom [expr {$x - 0.53}] [expr {$bottom + 1.0}]
+    }
+"""
+assert text.count(join) == 1, "well join of pair_unit not found"
+script.write_text(text.replace(join, well))
+' cells/level_shift.sch cells/level_shift.sym spice/core.spice layout/pair.tcl <<'TEXT'
+Deliberate test bug: the n-well of the replica M_R is tied to vin instead of its source,
+in the schematic and in the layout script, where its well ring goes onto the vin track.
 Its V_SG no longer tracks that of M_EA, so vout falls below the function limit.
 TEXT
 
