@@ -75,23 +75,25 @@ The MIM capacitors come to 243 units of 30 by 30 um, about 0.22 mm2 counted from
 
 ## Layout
 
-`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The mirrors are at the bottom, with the common-centroid row of M_EA and M_R above them (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that. A spine of met3 lines on the right joins the blocks, and C_M and C_C stand beside it as two columns of MIM units whose bottom plates form the sense line. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. R_M, the kit's high-resistance poly resistor, is placed above the pass array left of C_M, over its own n-well whose ring is tied to the vin bar. Its lower end is fed from the top of the gate line on met3, and its upper end reaches the first C_M top plate on met4. A further MIM column can stand right of C_C.
+`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The mirrors are at the bottom, with the common-centroid row of M_EA and M_R above them (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that. M_B2 is drawn as four rows of eight fingers, three at the bottom of the mirror stack and one above M_CN, and LVS merges them into the schematic's single 32-finger device. A spine of met3 lines on the right joins the blocks, and C_M and C_C stand beside it as two columns of MIM units whose bottom plates form the sense line. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. R_M, the kit's high-resistance poly resistor, is placed above the pass array left of C_M, over its own n-well whose ring is tied to the vin bar. Its lower end is fed from the top of the gate line on met3, and its upper end reaches the first C_M top plate on met4. A further MIM column can stand right of C_C.
+
+The pass-gate hold circuit is placed right of the spine, under C_M and beside the lowest C_C unit. M_HR, the inverter M_HIN and M_HIP, and M_GH form a row at the bottom, M_HK (20 um long) lies above them, and C_HOLD, one MIM unit of 15 by 15 um, stands above M_HK with its bottom plate on hold. gnd and vbc reach the block on their own met2 tracks from the spine, while vin and gate arrive on the source and drain tracks of the two lowest M_B2 rows, which run on under the spine. hold runs on a met2 bar across the row, and holdb stays on met1.
 
 signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, and the row core_vout, which powers up the extracted core with ideal bias currents (benches/core_dc.sp) and holds vout within 1.32 V to 1.38 V at 0 and 5 mA and at 1.62 and 1.98 V. Its planted fault, merged_wells, draws one n-well under M_EA and M_R, and LVS then finds vsense and vref shorted.
 
 | Figure | Value |
 |---|---|
 | area (core.area_um2) | 24,331 um2, 128.1 by 190.0 um |
-| MIM | 11 units of 30 by 30 um (C_M 5, C_C 6) |
+| MIM | 11 units of 30 by 30 um (C_M 5, C_C 6) and one of 15 by 15 um (C_HOLD), 10,125 um2 |
 | gate, from the M_CN drain track to all pass units, the nearest and the farthest | 1.02 ohm, 0.99 ohm, 1.61 ohm |
 | R_M feed, from the top of the gate line to the C_M top plate, in series with R_M | 2.93 ohm |
 | vout, from the pass array's bar to the load point (met4) | 0.20 ohm |
 | vsense, from the load point to the M_EA track (met3) | 0.21 ohm |
 | vsense, from the load point to the four M_EA sources | 1.09 ohm |
-| wiring capacitance (core.wiring_fF) | 2,743 fF |
-| core_vout on the extracted core, tt, ss and ff | 1.3455 V to 1.3651 V |
+| wiring capacitance (core.wiring_fF) | 3,069 fF |
+| core_vout on the extracted core, tt, ss and ff | 1.3453 V to 1.3505 V |
 
-The resistances are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq), with the via cuts counted in the GDS. The gate bus is solved as a network, as described in the note Wire resistance of the gate bus and the sense trace, which also shows that these resistances leave the phase margin within 0.05 deg of the extracted core's. `make layout-plot` draws the plot below from the GDS.
+The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml` on the drawing described here. The resistances were counted before M_B2 was widened and the hold circuit added, on wires whose shape neither change altered. They are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq), with the via cuts counted in the GDS. The gate bus is solved as a network, as described in the note Wire resistance of the gate bus and the sense trace, which also shows that these resistances leave the phase margin within 0.05 deg of the extracted core's. `make layout-plot` draws the plot below from the GDS.
 
 ![core layout](doc/plots/core_layout.png)
 
