@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of the CAFVF regulator was reviewed against the specification before design, and each fault below came with a failing case from hand analysis, with no simulation. The plan was fixed for R1 to R5, and the later case S1 was checked by simulation on the first-cut circuit. Each row names the test or run that covers the case, and the figure that run gave on the schematic.
+The plan of the CAFVF regulator was reviewed against the specification before design, and each fault below came with a failing case from hand analysis, with no simulation. The plan was fixed for R1 to R5, and the later case S1 was checked by simulation on the first-cut circuit. Each row names the test or run that covers the case, and the figure that run gave on the first-cut schematic, before the repairs of the second part below.
 
 .. list-table::
    :header-rows: 1
@@ -42,3 +42,69 @@ The plan of the CAFVF regulator was reviewed against the specification before de
      - serious
      - Both capacitors return to vsense, so the probe breaks every path. With them moved back to vout on a copy, the stab bench at tt and 1.62 V read 58.7 deg at 0 mA and 50 pF against 49.9 deg for the same circuit with all paths broken, and put the crossover near 1 MHz at every load.
      - The phase_margin row, whose probe now breaks every path, tests/test_netlist.py, which fails if a compensation capacitor of pass_array or cafvf_loop touches vout, and the compensation_on_vout fault of signoff/donreg.toml, which plants that slip and must be caught by the test.
+
+Review of the first cut
+=======================
+
+The first cut was reviewed again once every binding row passed on the schematic, and findings F1 to F8 came from runs of its benches. Each row below gives the failing case as it was found, the fix, the test or run that covers it, and the figure of that run. Figures marked extracted are from ``signoff run signoff/donreg.toml`` with the drawn core extracted (commit ef6b8d8), and the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 22 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - F1
+     - The undershoot row took the lowest vout only between the step and the release. At ss with 50 pF the release dipped 156 mV below the light-load level while the row read 113.7 mV.
+     - serious
+     - The figure is the lowest vout over the whole step test, after the step and after the release alike. R_M, 0.73 kOhm of res_high_po in series with C_M, lets the gate return quickly after the release.
+     - tests/test_measure_bench.py (a signal that dips lower after the release than after the step) and the undershoot row at both load capacitances and every corner.
+     - 134.2 mV at ss with 50 pF, extracted.
+   * - F2
+     - bias_start timed the bias block's own supply current. The mirrored currents that the regulator receives reached 10% of their final values at 26.9 us at ss.
+     - serious
+     - The bench times each delivered current, the slowest counting. The bias block presets, boosts and holds its lines at power-up (doc/notes/bias-delivered-currents.md and the other bias notes).
+     - The bias_startup row, and the crossings of doc/notes/crossings.md.
+     - 13.6 us at ss, extracted. 13.9 us at ss with 1.98 V in the crossings.
+   * - F3
+     - At ff, 85 C, 1.98 V and 0 mA, M_B2 kept 0.20 V against a V_DSAT of 0.29 V, and the zero-load line regulation was 31 mV/V.
+     - moderate
+     - M_B2 has 32 units at the same 20 uA, and the vbp mirror four times as many units, so its V_DSAT is 0.156 V.
+     - ``make mismatch``, 200 fixed-seed samples of dc at tt (5 mA, 1.62 V) and at ff (0 mA, 1.98 V), in doc/notes/mismatch.md.
+     - Line regulation 9 mV/V. On the extracted core, vout sigma 2.7 mV at tt and 2.3 mV at ff, worst samples 1.3380 V and 1.3574 V. Lowest V_SD of M_B2 over the samples 0.183 V.
+   * - F4
+     - The lowest margin lay between the row's load points, 47.5 deg at 20 uA with 50 pF at ss.
+     - moderate
+     - 20 uA and 50 uA join ``make pz`` and the pole-zero table, and R_M adds a zero near 24 MHz that lifts the low-load cases.
+     - The pole-zero tables at tt, ss and ff in doc/notes/compensation.md, and the phase_margin row.
+     - Lowest of the tables 51.3 deg at ss, 5 mA, 50 pF, 1.98 V (schematic). 52.0 deg at ss, 5 mA, 50 pF, 1.98 V, extracted.
+   * - F5
+     - The crossover near 2.6 GHz at 5 mA and 0 pF moved by 5.9 deg with 10 Ohm between the gate node and the pass units, and the capacitance-only extraction shows no resistance.
+     - moderate
+     - The gate bus is strapped on metal from both sides and vsense is a separate short trace from the load point. Their resistances were counted from the sheet resistance and squares and added to the extracted core.
+     - The stab runs of doc/notes/layout-wire-resistance.md.
+     - Gate bus 1.02 Ohm, vsense 1.09 Ohm. The margin moved by less than 0.05 deg at 5 mA, 0 pF and at 0 mA, 50 pF at every corner.
+   * - F6
+     - The rejection falls to 8.5 dB at 1 MHz and below 0 dB at 10 MHz, because above the loop's bandwidth C_M ties the pass gate to the output.
+     - serious
+     - Three recorded attempts (doc/notes/psrr-1m-attempt-1.md to psrr-1m-attempt-3.md): capacitance from the gate to vin, less C_M with R_M, and C_M against C_C. None met 15 dB and every binding row together. The psrr bench prints psrr_10m_db.
+     - The psrr_100k row and the stretch row psrr_1m, which stays in signoff/pending.
+     - psrr_1m 7.9 dB, psrr_100k 24.7 dB, both at ss, 5 mA, 1.62 V, extracted.
+   * - F7
+     - At ss with 50 pF vout reached 0.6 V at 8 us, was pulled back to 0 V and held there about 15 us, then rose.
+     - moderate
+     - The bias block holds vbc low until its lines have settled, and cafvf_loop holds the pass gate at vin from 0.4 V of supply until vbc is released (doc/notes/power-up-hold.md and doc/notes/pass-gate-hold.md).
+     - top prints startup_fall_mv, held by the project's row startup_monotonic (at most 10 mV).
+     - 0.15 mV at ss with 0 pF, the largest of six cases, extracted.
+   * - F8
+     - make deps installed Python packages into the system interpreter, which stops on a machine whose Python is externally managed.
+     - moderate
+     - make and .ci/run install the packages into a virtual environment under build/, and the benches' post scripts run in it.
+     - .ci/run on a clean clone with an empty HOME.
+     - make check passes in .ci/run on a clean clone with an empty HOME.
+
+The per-device noise listing of the noise bench now counts each resistor's head part as well as its body.

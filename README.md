@@ -19,30 +19,33 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 
 ## Results
 
-Every figure below is from `signoff run signoff/donreg.toml` on the schematics of all five cells (kind models: junction areas on every transistor and estimated wire loads in core, nothing drawn or extracted yet), over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C), with 30 fixed-seed mismatch samples at tt for vout_mismatch.
+Every figure below is from `signoff run signoff/donreg.toml` at commit ef6b8d8, in which the core (level_shift, cafvf_loop and pass_array) is simulated from its drawn layout, extracted with capacitance, and bias and ref_filter from their schematics with junction areas on every transistor. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C), with 30 fixed-seed mismatch samples at tt for vout_mismatch. signoff labels these rows "met on the schematic" because two of the five cells have no layout.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| iq | at most 80 uA | 69.2 uA | tt | schematic |
-| vout_accuracy | 1.32 V to 1.38 V | 1.3444 V to 1.3647 V | ff, 0 mA, 1.98 V | schematic |
-| vout_mismatch | 1.32 V to 1.38 V | 1.3399 V to 1.3550 V | tt, 5 mA, 1.62 V, sample 25 | schematic |
-| phase_margin | at least 45 deg | 48.6 deg | ss, 0 mA, 50 pF, 1.98 V | schematic |
-| undershoot | at most 150 mV | 135.6 mV | ff, 50 pF | schematic |
-| psrr_100k | at least 20 dB | 25.7 dB | ss, 5 mA, 1.62 V | schematic |
-| noise_100k | at most 60 nV/rtHz | 50.3 nV/rtHz | ff, 1 mA | schematic |
-| startup | at most 50 us | 34.7 us | ss, 50 pF | schematic |
-| function_tt | at most 30 mV | 3.9 mV | tt, 0 pF | schematic |
-| function | at most 30 mV | 5.0 mV | ff, 0 pF | schematic |
-| bias_startup | at most 20 us | 15.0 us | tt | schematic |
+| iq | at most 80 uA | 69.9 uA | tt | extracted core |
+| vout_accuracy | 1.32 V to 1.38 V | 1.3445 V to 1.3505 V | ss, 5 mA, 1.62 V | extracted core |
+| vout_mismatch | 1.32 V to 1.38 V | 1.3394 V to 1.3504 V | tt, 5 mA, 1.62 V, sample 8 | extracted core |
+| phase_margin | at least 45 deg | 52.0 deg | ss, 5 mA, 50 pF, 1.98 V | extracted core |
+| undershoot | at most 150 mV | 134.2 mV | ss, 50 pF | extracted core |
+| psrr_100k | at least 20 dB | 24.7 dB | ss, 5 mA, 1.62 V | extracted core |
+| noise_100k | at most 60 nV/rtHz | 50.3 nV/rtHz | ff, 1 mA | extracted core |
+| startup | at most 50 us | 20.1 us | ss, 0 pF | extracted core |
+| function_tt | at most 30 mV | 4.5 mV | tt, 0 pF | extracted core |
+| function | at most 30 mV | 5.3 mV | ss, 0 pF | extracted core |
+| bias_startup | at most 20 us | 13.6 us | ss | extracted core |
 | model_psrr | at most 3 dB | not measured, the model is not built | | |
 | noise_integrated (stretch) | at most 70 uVrms | not measured, the model is not built | | |
-| psrr_1m (stretch) | at least 15 dB | 8.5 dB, missed | ss, 5 mA, 1.62 V | schematic |
+| psrr_1m (stretch) | at least 15 dB | 7.9 dB, missed | ss, 5 mA, 1.62 V | extracted core |
+| startup_monotonic (own row) | at most 10 mV | 0.15 mV | ss, 0 pF | extracted core |
+
+startup_monotonic is the project's own row, the largest fall of vout after it first passes 0.3 V at power-up. The rejection at 1 MHz stays short of its stretch limit after three recorded attempts (doc/notes/psrr-1m-attempt-1.md to psrr-1m-attempt-3.md). The crossings of the ranges and 200 mismatch samples at two corners were run outside CI, and are given in doc/notes/crossings.md and doc/notes/mismatch.md.
 
 The open items, with their reasons, are listed in signoff/pending, which `make check` prints.
 
 ![power-up and load step](doc/plots/top.png)
 
-The plot above is the top bench at ss with 50 pF (`make sim CORNER=ss CLOAD=50p`), and the loop gain below is the stab bench at tt, 0 mA, 50 pF and 1.62 V (`make pz CORNER=tt`). Both were drawn by doc/plots/plot.py from those runs.
+The plot above is the top bench at ss with 50 pF, and the loop gain below is the stab bench at tt, 0 mA, 50 pF and 1.62 V, both run by `signoff sim` on the extracted core at commit ef6b8d8 and drawn by doc/plots/plot.py from those runs.
 
 ![loop gain](doc/plots/loop_gain.png)
 
@@ -53,7 +56,7 @@ make sim CORNER=tt
 make check
 ```
 
-`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it.
+`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md) and `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it.
 
 ## Cells
 
@@ -61,21 +64,21 @@ The leaf cells are xschem schematics in cells/, typed out by the script of the s
 
 | Cell | Ports | Contents |
 |---|---|---|
-| bias | vin vbn vbp vbc gnd | beta multiplier (I_U = 2.5 uA) with start-up, vbn and vbp each from its own two-unit diode through an RC filter (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain, filter precharge at power-up |
+| bias | vin vbn vbp vbc gnd | beta multiplier (I_U = 2.5 uA) with start-up, vbn from a two-unit and vbp from an eight-unit diode, each through an RC filter (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain, line preset, boost and hold at power-up |
 | ref_filter | vsh vg gnd | R_F = 150 kOhm res_high_po in series, C_F = 40 pF cap_mim_m3_1 to gnd |
 | level_shift | vref vsh vbn gnd | M_R (one 20/1 um unit, well on vref) and its 2.5 uA sink |
-| cafvf_loop | vin vsense vout vg gate a vbn vbp vbc gnd | M_EA (four 20/1 um units, 10 uA, well on vsense), M_CN, M_B1 (30 uA), M_B2 (20 uA), M_B3 (20 uA bleed on vout) |
-| pass_array | vin gate a vout vsense | M_P (100 units of 4 x 5/0.15 um), C_M = 9.1 pF from gate to vsense, C_C = 10.9 pF from node a to vsense |
+| cafvf_loop | vin vsense vout vg gate a vbn vbp vbc gnd | M_EA (four 20/1 um units, 10 uA, well on vsense), M_CN, M_B1 (30 uA), M_B2 (20 uA in 32 units), M_B3 (20 uA bleed on vout), and the pass-gate hold (C_HOLD, M_HK, M_HR, an inverter and M_GH) that keeps the pass device off until vbc is released |
+| pass_array | vin gate a vout vsense | M_P (100 units of 4 x 5/0.15 um), C_M = 9.1 pF from gate to vsense through R_M = 0.73 kOhm res_high_po, C_C = 10.9 pF from node a to vsense |
 | core | vin vref vsh vg vsense vout vbn vbp vbc gnd | level_shift, cafvf_loop and pass_array, drawn as one layout cell |
 | donreg | vin vref vout gnd | bias, ref_filter and core, with vsense on vout |
 
-Two choices differ from the usual CAFVF arrangement. Both compensation capacitors return to the sense line, so that the stability bench's probe at vsense breaks every feedback path. M_EA runs at 10 uA and a 20 uA bleed (M_B3) keeps the pass device at 30 uA at zero load, because the damping at 0 mA and 50 pF grows with gm_pass over gm_EA. doc/notes/compensation.md gives the runs and the pole-zero table behind both.
+Two choices differ from the usual CAFVF arrangement. Both compensation capacitors return to the sense line, so that the stability bench's probe at vsense breaks every feedback path. M_EA runs at 10 uA and a 20 uA bleed (M_B3) keeps the pass device at 30 uA at zero load, because the damping at 0 mA and 50 pF grows with gm_pass over gm_EA. R_M in series with C_M adds a zero near 24 MHz, which raises the lowest margin and lets the gate return quickly after a load release. doc/notes/compensation.md gives the runs and the pole-zero tables behind these choices.
 
-The MIM capacitors come to 243 units of 30 by 30 um, about 0.22 mm2 counted from the netlists, and 210 of those units are in the bias filters. The drawn core holds 11 of them and covers 24,331 um2.
+The MIM capacitors come to 220 units of 30 by 30 um and two of 15 by 15 um, about 0.20 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 11 large units and C_HOLD, 10,125 um2 of MIM, and covers 24,331 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
 
 ## Layout
 
-`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The mirrors are at the bottom, with the common-centroid row of M_EA and M_R above them (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that. M_B2 is drawn as four rows of eight fingers, three at the bottom of the mirror stack and one above M_CN, and LVS merges them into the schematic's single 32-finger device. A spine of met3 lines on the right joins the blocks, and C_M and C_C stand beside it as two columns of MIM units whose bottom plates form the sense line. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. R_M, the kit's high-resistance poly resistor, is placed above the pass array left of C_M, over its own n-well whose ring is tied to the vin bar. Its lower end is fed from the top of the gate line on met3, and its upper end reaches the first C_M top plate on met4. A further MIM column can stand right of C_C.
+`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The mirrors are at the bottom, with the common-centroid row of M_EA and M_R above them (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that. M_B2 is drawn as four rows of eight fingers, three at the bottom of the mirror stack and one above M_CN, and LVS merges them into the schematic's single 32-finger device. A spine of met3 lines on the right joins the blocks, and C_M and C_C stand beside it as two columns of MIM units whose bottom plates form the sense line. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. R_M, the kit's high-resistance poly resistor, is placed above the pass array left of C_M, over its own n-well whose ring is tied to the vin bar. Its lower end is fed from the top of the gate line on met3, and its upper end reaches the first C_M top plate on met4.
 
 The pass-gate hold circuit is placed right of the spine, under C_M and beside the lowest C_C unit. M_HR, the inverter M_HIN and M_HIP, and M_GH form a row at the bottom, M_HK (20 um long) lies above them, and C_HOLD, one MIM unit of 15 by 15 um, stands above M_HK with its bottom plate on hold. gnd and vbc reach the block on their own met2 tracks from the spine, while vin and gate arrive on the source and drain tracks of the two lowest M_B2 rows, which run on under the spine. hold runs on a met2 bar across the row, and holdb stays on met1.
 
