@@ -1,0 +1,284 @@
+import numpy as np
+from scipy.optimize import least_squares
+
+from measure import checks
+from measure.errors import MeasureError
+
+# small-signal elements of the regulator model, as in model/donreg.va
+#   node a: drain of M_EA and source of M_CN
+#   node gate: pass gate, node cm: between R_M and C_M
+#   node bc: gate of M_CN, fed from the vbc chain and coupled by M_CN's capacitances
+#   inputs: sense (vsense, vout once the loop is closed), vin, vg, vbn, vbp
+# each element: kind, parameter, node p, node q, and for a vccs its controlling pair;
+# a vccs drives parameter * (V(c+) - V(c-)) from p to q inside the element
+ELEMENTS = (
+    ("vccs", "gm_ea", "sense", "a", ("sense", "vg")),
+    ("vccs", "gm_cn", "gate", "a", ("bc", "a")),
+    ("g", "gds_cn", "gate", "a"),
+    ("vccs", "gm_b1", "a", "0", ("vbn", "0")),
+    ("g", "g_a", "a", "0"),
+    ("c", "c_a", "a", "0"),
+    ("c", "c_c", "a", "sense"),
+    ("g", "g_gv", "gate", "vin"),
+    ("c", "c_gv", "gate", "vin"),
+    ("c", "c_g0", "gate", "0"),
+    ("c", "c_gd", "gate", "out"),
+    ("r", "r_m", "gate", "cm"),
+    ("c", "c_m", "cm", "sense"),
+    ("vccs", "gm_b2", "vin", "gate", ("vin", "vbp")),
+    ("g", "g_bc", "bc", "0"),
+    ("c", "c_bc", "bc", "0"),
+    ("c", "c_ca", "bc", "a"),
+    ("c", "c_cg", "bc", "gate"),
+    ("vccs", "g_ci", "vin", "bc", ("vin", "0")),
+    ("vccs", "gm_p", "vin", "out", ("vin", "gate")),
+    ("g", "gds_p", "vin", "out"),
+    ("vccs", "gm_b3", "out", "0", ("vbn", "0")),
+    ("g", "g_o", "out", "0"),
+    ("c", "c_o", "out", "0"),
+    ("c", "c_ov", "out", "vin"),
+    ("c", "cload", "out", "0"),
+)
+UNKNOWN = ("a", "gate", "cm", "bc", "out")
+
+# starting point of the fit, from the design's currents and capacitors
+START = {
+    "gm_ea": 2e-4, "gm_cn": 4e-4, "gds_cn": 4e-6, "gm_b1": 2e-4, "g_a": 2e-6, "c_a": 0.3e-12,
+    "c_c": 11e-12, "g_gv": 1e-7, "c_gv": 3e-12, "c_g0": 0.5e-12, "c_gd": 0.8e-12, "r_m": 800.0,
+    "c_m": 9e-12, "gm_b2": 1e-4, "g_bc": 3e-5, "c_bc": 0.3e-12, "c_ca": 50e-15, "c_cg": 20e-15,
+    "g_ci": 1e-6, "gm_p": 0.05, "gds_p": 3e-3, "gm_b3": 1e-4, "g_o": 2e-4, "c_o": 3e-12,
+    "c_ov": 2e-12,
+}
+FITTED = tuple(START)
+
+# the reference and bias lines, each (k0 + kinf s tau) / (1 + s tau) of its source
+LINES = ("vg", "vbn", "vbp", "ref")
+
+
+def solve(params, frequency, known, closed=False, load=None, currents=None):
+    """Node voltages of the model for given input voltages (arrays over frequency).
+
+    known maps input nodes to their voltages; with closed, the sense node is vout.
+    load is the current drawn from vout, and currents maps other unknown nodes to
+    the current drawn from them. Returns a dict of complex arrays for the unknown
+    nodes.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    s = 2j * np.pi * frequency
+    unknown = UNKNOWN
+    index = {name: k for k, name in enumerate(unknown)}
+    count = len(unknown)
+    matrix = np.zeros((frequency.size, count, count), dtype=complex)
+    rhs = np.zeros((frequency.size, count), dtype=complex)
+
+    def node(name):
+        return "out" if closed and name == "sense" else name
+
+    def value(name):
+        if name == "0":
+            return 0.0
+        if name not in known:
+            raise MeasureError(f"no voltage given for input node {name}")
+        return np.broadcast_to(known[name], frequency.shape)
+
+    # current leaving node p through admittance y times V(c)
+    def stamp(p, y, c, sign):
+        if p == "0" or p not in index:
+            return
+        if c in index:
+            matrix[:, index[p], index[c]] += sign * y
+        elif c != "0":
+            rhs[:, index[p]] -= sign * y * value(c)
+
+    for element in ELEMENTS:
+        kind, name, p, q = element[:4]
+        p, q = node(p), node(q)
+        if name not in params:
+            raise MeasureError(f"model parameter {name} is missing")
+        x = params[name]
+        if kind == "vccs":
+            plus, minus = (node(n) for n in element[4])
+            for terminal, sign in ((p, 1), (q, -1)):
+                stamp(terminal, x, plus, sign)
+                stamp(terminal, x, minus, -sign)
+            continue
+        if kind == "r":
+            y = np.full_like(s, 1.0 / x)
+        else:
+            y = (s * x if kind == "c" else x) * np.ones_like(s)
+        for a, b in ((p, q), (q, p)):
+            stamp(a, y, a, 1)
+            stamp(a, y, b, -1)
+
+    drawn = dict(currents or {})
+    if load is not None:
+        drawn["out"] = load
+    for name, value in drawn.items():
+        rhs[:, index[name]] -= np.broadcast_to(value, frequency.shape)
+    voltages = np.linalg.solve(matrix, rhs[..., None])[..., 0]
+    return {name: voltages[:, k] for name, k in index.items()}
+
+
+def current(params, frequency, known, voltages, node):
+    """Current that leaves a known node into the model's elements."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+
+    def voltage(name):
+        if name == "0":
+            return 0.0
+        return voltages[name] if name in voltages else known[name]
+
+    total = np.zeros_like(s)
+    for element in ELEMENTS:
+        kind, name, p, q = element[:4]
+        if node not in (p, q):
+            continue
+        sign = 1 if node == p else -1
+        x = params[name]
+        if kind == "vccs":
+            plus, minus = element[4]
+            total = total + sign * x * (voltage(plus) - voltage(minus))
+        else:
+            y = {"g": lambda: x, "c": lambda: s * x, "r": lambda: 1.0 / x}[kind]()
+            other = q if node == p else p
+            total = total + y * (voltage(node) - voltage(other))
+    return total
+
+
+def line(frequency, k_inf, r1, tau1, r2, tau2):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return k_inf + r1 / (1 + s * tau1) + r2 / (1 + s * tau2)
+
+
+def fit_line(frequency, response):
+    """Two-pole fit k_inf + r1 / (1 + s tau1) + r2 / (1 + s tau2) of a measured ratio.
+
+    The time constants are searched on a log grid, the gains are linear least
+    squares at each pair. The error is taken relative to the response's own size.
+    Returns (k_inf, r1, tau1, r2, tau2) and the worst relative error.
+    """
+    frequency = checks.axis("frequency", frequency, positive=True)
+    response = checks.trace("response", response, frequency.size)
+    if np.any(response == 0):
+        raise MeasureError("line response is zero at some frequency")
+    s = 2j * np.pi * frequency
+    weight = 1 / np.abs(response)
+    target = response * weight
+    goal = np.concatenate([target.real, target.imag])
+    taus = np.logspace(-11, -2, 73)
+    poles = [1 / (1 + s * tau) * weight for tau in taus]
+    flat = weight.astype(complex)
+    best = None
+    for first in range(len(taus)):
+        for second in range(first + 1, len(taus)):
+            basis = np.stack([flat, poles[first], poles[second]], axis=1)
+            stacked = np.concatenate([basis.real, basis.imag])
+            gains, *_ = np.linalg.lstsq(stacked, goal, rcond=None)
+            error = np.abs(stacked @ gains - goal).max()
+            if best is None or error < best[1]:
+                best = ((float(gains[0]), float(gains[1]), float(taus[first]),
+                         float(gains[2]), float(taus[second])), float(error))
+    return best
+
+
+def _weights(measured):
+    voltages = [values for name, values in measured.items() if name != "sense_current"]
+    scale = np.max(np.abs(np.stack(voltages)), axis=0)
+    weights = {name: 1 / np.maximum(np.abs(values), 0.05 * scale) for name, values in measured.items()}
+    if "sense_current" in measured:
+        weights["sense_current"] = 1 / np.abs(measured["sense_current"])
+    return weights
+
+
+def fit_core(frequency, benches, cload=0.0, band=(1e3, 1e9), prior=0.02):
+    """Fit the core's elements to the open-loop benches.
+
+    benches: list of (known, load, measured), where known holds the input voltages
+    (sense, vin, vg, vbn, vbp) and measured the node voltages (a, gate, bc, out)
+    over frequency. Returns the parameters and the worst relative error of each
+    bench and node inside the band.
+    """
+    frequency = checks.axis("frequency", frequency, positive=True)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 10:
+        raise MeasureError(f"fewer than 10 points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    prepared = []
+    for known, load, measured in benches:
+        known = {name: checks.trace(name, values, frequency.size)[inside] for name, values in known.items()}
+        measured = {name: checks.trace(name, values, frequency.size)[inside] for name, values in measured.items()}
+        if load is not None:
+            load = np.broadcast_to(load, frequency.shape)[inside]
+        prepared.append((known, load, measured, _weights(measured)))
+    band_frequency = frequency[inside]
+
+    def unpack(x):
+        params = {name: START[name] * np.exp(value) for name, value in zip(FITTED, x)}
+        params["cload"] = cload
+        return params
+
+    def residual(x):
+        params = unpack(x)
+        parts = []
+        for known, load, measured, weight in prepared:
+            model = solve(params, band_frequency, known, load=load)
+            if "sense_current" in measured:
+                model["sense_current"] = current(params, band_frequency, known, model, "sense")
+            for name, values in measured.items():
+                error = (model[name] - values) * weight[name]
+                parts += [error.real, error.imag]
+
+        # a weak pull to the design values keeps the elements that the benches hardly see
+        parts.append(prior * x)
+        return np.concatenate(parts)
+
+    start = np.zeros(len(FITTED))
+    result = least_squares(residual, start, bounds=(-12, 12), x_scale=1.0, max_nfev=4000,
+                           xtol=1e-10, ftol=1e-10)
+    if not np.all(np.isfinite(result.x)):
+        raise MeasureError("core fit did not converge")
+    params = unpack(result.x)
+    params["cload"] = cload
+    worst = {}
+    for number, (known, load, measured, weight) in enumerate(prepared):
+        model = solve(params, band_frequency, known, load=load)
+        if "sense_current" in measured:
+            model["sense_current"] = current(params, band_frequency, known, model, "sense")
+        for name, values in measured.items():
+            worst[(number, name)] = float(np.max(np.abs(model[name] - values) * weight[name]))
+    return {name: float(value) for name, value in params.items()}, worst
+
+
+def fit_noise(frequency, spectrum, sources, band):
+    """Power densities of the model's noise sources, from an output spectrum.
+
+    spectrum is the output density in V/rtHz. sources maps each source to its
+    closed-loop transfer to the output and its shape (1 for white, 1 / f for
+    flicker). The densities are non-negative least squares on the output power,
+    each point weighted by its own size, over the band. Returns a dict of the
+    densities and the worst relative error of the fitted power in the band.
+    """
+    from scipy.optimize import nnls
+
+    frequency = checks.axis("frequency", frequency, positive=True)
+    spectrum = checks.trace("spectrum", spectrum, frequency.size, real=True)
+    if np.any(spectrum <= 0):
+        raise MeasureError("noise spectrum must be positive")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 2 * len(sources):
+        raise MeasureError(f"too few noise points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    power = spectrum[inside] ** 2
+    columns = []
+    for name, (gain, shape) in sources.items():
+        gain = checks.trace(f"gain of {name}", gain, frequency.size)
+        shape = np.broadcast_to(np.asarray(shape, dtype=float), frequency.shape)
+        columns.append(np.abs(gain[inside]) ** 2 * shape[inside] / power)
+    basis = np.stack(columns, axis=1)
+
+    # columns are scaled to one so that the solver sees numbers near unity
+    scale = basis.max(axis=0)
+    if np.any(scale <= 0):
+        raise MeasureError("a noise source has no path to the output")
+    densities, _ = nnls(basis / scale, np.ones(power.size))
+    densities = densities / scale
+    error = float(np.max(np.abs(basis @ densities - 1)))
+    return dict(zip(sources, map(float, densities))), error
