@@ -17,7 +17,7 @@ PYTHON_EXE ?= python3
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematics layout layout-plot pex sim psrr noise pz crossings mismatch check test pending clean
+.PHONY: deps netlist schematics layout layout-plot pex sim psrr noise pz model ripple crossings mismatch check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -54,6 +54,15 @@ noise: deps netlist layout
 pz: deps netlist layout
 	signoff sim $(CONFIG) stab --corner $(CORNER) --samples 0 --at iload=0,20u,50u,0.1m,5m --at cload=0,50p --out build/pz
 	$(PYTHON) -m measure.polezero build/pz/spec/stab/*
+
+# block benches, fit and compiled model against the transistors, at the points of model_psrr and noise_integrated
+model: deps netlist layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
+
+# outside CI: 1 ms of supply ripple from logic beside the regulator, on the model fitted at 5 mA
+ripple: deps netlist layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --at iload=5m --at vdd=1.62 --out build/ripple/fit
+	$(PYTHON) -m measure.ripple build/ripple/fit/spec/model/$(CORNER)_iload_5m_vdd_1.62 build/ripple
 
 # outside CI: the shortest bench of each block at the crossings of the ranges
 crossings: deps netlist layout
