@@ -5,320 +5,446 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by cells/bias.py} 0 -220 0 0 0.2 0.2 {}
-C {iopin.sym} -200 -100 0 0 {name=p1 lab=vin}
-C {opin.sym} -200 -60 0 0 {name=p2 lab=vbn}
-C {opin.sym} -200 -20 0 0 {name=p3 lab=vbp}
-C {opin.sym} -200 20 0 0 {name=p4 lab=vbc}
-C {iopin.sym} -200 60 0 0 {name=p5 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_N1 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=gnd}
-T {mirror unit} 70 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M_N2 W=4 L=4 nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=pdiode}
-C {lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=degen}
-C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=gnd}
-T {eight units, low loop gain} 490 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R_B W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 840 -30 0 0 {name=l9 sig_type=std_logic lab=degen}
-C {lab_pin.sym} 840 30 0 0 {name=l10 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 820 0 0 1 {name=l11 sig_type=std_logic lab=gnd}
-T {sets 2.5 ua} 910 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=M_P1 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 30 0 0 {name=l12 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 1240 0 0 1 {name=l13 sig_type=std_logic lab=pdiode}
-C {lab_pin.sym} 1280 -30 0 0 {name=l14 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1280 0 0 0 {name=l15 sig_type=std_logic lab=vin}
-T {mirror unit} 1330 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M_P2 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l16 sig_type=std_logic lab=pdiode}
-C {lab_pin.sym} -20 200 0 1 {name=l17 sig_type=std_logic lab=pdiode}
-C {lab_pin.sym} 20 170 0 0 {name=l18 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 200 0 0 {name=l19 sig_type=std_logic lab=vin}
-T {mirror unit} 70 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 200 0 0 {name=C_NI model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l20 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 420 230 0 0 {name=l21 sig_type=std_logic lab=gnd}
-T {rolls off loop noise, more slows the start} 490 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 200 0 0 {name=C_PI model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {lab_pin.sym} 840 170 0 0 {name=l22 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 840 230 0 0 {name=l23 sig_type=std_logic lab=pdiode}
-T {rolls off loop noise, more slows the start} 910 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=M_P4 W=4 L=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 230 0 0 {name=l24 sig_type=std_logic lab=nmirror}
-C {lab_pin.sym} 1240 200 0 1 {name=l25 sig_type=std_logic lab=pdiode}
-C {lab_pin.sym} 1280 170 0 0 {name=l26 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1280 200 0 0 {name=l27 sig_type=std_logic lab=vin}
-T {mirror units} 1330 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M_N4 W=4 L=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l28 sig_type=std_logic lab=nmirror}
-C {lab_pin.sym} -20 400 0 1 {name=l29 sig_type=std_logic lab=nmirror}
-C {lab_pin.sym} 20 430 0 0 {name=l30 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 400 0 0 {name=l31 sig_type=std_logic lab=gnd}
-T {mirror units} 70 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 400 0 0 {name=R_FN W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 420 370 0 0 {name=l32 sig_type=std_logic lab=nmirror}
-C {lab_pin.sym} 420 430 0 0 {name=l33 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 400 400 0 1 {name=l34 sig_type=std_logic lab=gnd}
-T {filter, 31 kohm, its own noise stays below that it removes} 490 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 400 0 0 {name=C_FN model=cap_mim_m3_1 W=30 L=30 MF=120 spiceprefix=X}
-C {lab_pin.sym} 840 370 0 0 {name=l35 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 840 430 0 0 {name=l36 sig_type=std_logic lab=gnd}
-T {filter} 910 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=M_N5 W=4 L=4 nf=1 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 370 0 0 {name=l37 sig_type=std_logic lab=pmirror}
-C {lab_pin.sym} 1240 400 0 1 {name=l38 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 1280 430 0 0 {name=l39 sig_type=std_logic lab=copy}
-C {lab_pin.sym} 1280 400 0 0 {name=l40 sig_type=std_logic lab=gnd}
-T {copies of m_n2, degenerated for low noise} 1330 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R_D1 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 570 0 0 {name=l41 sig_type=std_logic lab=copy}
-C {lab_pin.sym} 0 630 0 0 {name=l42 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -20 600 0 1 {name=l43 sig_type=std_logic lab=gnd}
-T {copy of r_b} 70 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 600 0 0 {name=R_D2 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 420 570 0 0 {name=l44 sig_type=std_logic lab=copy}
-C {lab_pin.sym} 420 630 0 0 {name=l45 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 400 600 0 1 {name=l46 sig_type=std_logic lab=gnd}
-T {copy of r_b} 490 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=M_P5 W=4 L=4 nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 630 0 0 {name=l47 sig_type=std_logic lab=pmirror}
-C {lab_pin.sym} 820 600 0 1 {name=l48 sig_type=std_logic lab=pmirror}
-C {lab_pin.sym} 860 570 0 0 {name=l49 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 860 600 0 0 {name=l50 sig_type=std_logic lab=vin}
-T {four units to each 2.5 ua, the low density of m_b2} 910 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 600 0 0 {name=R_FP W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 570 0 0 {name=l51 sig_type=std_logic lab=pmirror}
-C {lab_pin.sym} 1260 630 0 0 {name=l52 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1240 600 0 1 {name=l53 sig_type=std_logic lab=gnd}
-T {filter, 21 kohm, its own noise stays below that it removes} 1330 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C_FP model=cap_mim_m3_1 W=30 L=30 MF=60 spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l54 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 0 830 0 0 {name=l55 sig_type=std_logic lab=vbp}
-T {filter to vin} 70 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=M_P6 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 830 0 0 {name=l56 sig_type=std_logic lab=half}
-C {lab_pin.sym} 400 800 0 1 {name=l57 sig_type=std_logic lab=pdiode}
-C {lab_pin.sym} 440 770 0 0 {name=l58 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 440 800 0 0 {name=l59 sig_type=std_logic lab=vin}
-T {two units in series, half current} 490 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 800 0 0 {name=M_P7 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 830 0 0 {name=l60 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 820 800 0 1 {name=l61 sig_type=std_logic lab=pdiode}
-C {lab_pin.sym} 860 770 0 0 {name=l62 sig_type=std_logic lab=half}
-C {lab_pin.sym} 860 800 0 0 {name=l63 sig_type=std_logic lab=vin}
-T {two units in series, half current} 910 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=M_C W=2.5 L=0.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 770 0 0 {name=l64 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 1240 800 0 1 {name=l65 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 1280 830 0 0 {name=l66 sig_type=std_logic lab=chain0}
-C {lab_pin.sym} 1280 800 0 0 {name=l67 sig_type=std_logic lab=gnd}
-T {half m_cn unit, equal density} 1330 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=R_C1 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 970 0 0 {name=l68 sig_type=std_logic lab=chain0}
-C {lab_pin.sym} 0 1030 0 0 {name=l69 sig_type=std_logic lab=chain1}
-C {lab_pin.sym} -20 1000 0 1 {name=l70 sig_type=std_logic lab=gnd}
-T {copy of r_b, 0.4 v in all} 70 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1000 0 0 {name=R_C2 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 420 970 0 0 {name=l71 sig_type=std_logic lab=chain1}
-C {lab_pin.sym} 420 1030 0 0 {name=l72 sig_type=std_logic lab=chain2}
-C {lab_pin.sym} 400 1000 0 1 {name=l73 sig_type=std_logic lab=gnd}
-T {copy of r_b, 0.4 v in all} 490 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1000 0 0 {name=R_C3 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 840 970 0 0 {name=l74 sig_type=std_logic lab=chain2}
-C {lab_pin.sym} 840 1030 0 0 {name=l75 sig_type=std_logic lab=chain3}
-C {lab_pin.sym} 820 1000 0 1 {name=l76 sig_type=std_logic lab=gnd}
-T {copy of r_b, 0.4 v in all} 910 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1000 0 0 {name=R_C4 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 970 0 0 {name=l77 sig_type=std_logic lab=chain3}
-C {lab_pin.sym} 1260 1030 0 0 {name=l78 sig_type=std_logic lab=chain4}
-C {lab_pin.sym} 1240 1000 0 1 {name=l79 sig_type=std_logic lab=gnd}
-T {copy of r_b, 0.4 v in all} 1330 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R_C5 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l80 sig_type=std_logic lab=chain4}
-C {lab_pin.sym} 0 1230 0 0 {name=l81 sig_type=std_logic lab=chain5}
-C {lab_pin.sym} -20 1200 0 1 {name=l82 sig_type=std_logic lab=gnd}
-T {copy of r_b, 0.4 v in all} 70 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1200 0 0 {name=R_C6 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 420 1170 0 0 {name=l83 sig_type=std_logic lab=chain5}
-C {lab_pin.sym} 420 1230 0 0 {name=l84 sig_type=std_logic lab=chain6}
-C {lab_pin.sym} 400 1200 0 1 {name=l85 sig_type=std_logic lab=gnd}
-T {copy of r_b, 0.4 v in all} 490 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1200 0 0 {name=R_C7 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 840 1170 0 0 {name=l86 sig_type=std_logic lab=chain6}
-C {lab_pin.sym} 840 1230 0 0 {name=l87 sig_type=std_logic lab=chain7}
-C {lab_pin.sym} 820 1200 0 1 {name=l88 sig_type=std_logic lab=gnd}
-T {copy of r_b, 0.4 v in all} 910 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1200 0 0 {name=R_C8 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 1170 0 0 {name=l89 sig_type=std_logic lab=chain7}
-C {lab_pin.sym} 1260 1230 0 0 {name=l90 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1240 1200 0 1 {name=l91 sig_type=std_logic lab=gnd}
-T {copy of r_b, 0.4 v in all} 1330 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M_S W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=l92 sig_type=std_logic lab=pdiode}
-C {lab_pin.sym} -20 1400 0 1 {name=l93 sig_type=std_logic lab=start}
-C {lab_pin.sym} 20 1430 0 0 {name=l94 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 1400 0 0 {name=l95 sig_type=std_logic lab=gnd}
-T {kick} 70 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1400 0 0 {name=M_SP W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1430 0 0 {name=l96 sig_type=std_logic lab=start}
-C {lab_pin.sym} 400 1400 0 1 {name=l97 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 440 1370 0 0 {name=l98 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 440 1400 0 0 {name=l99 sig_type=std_logic lab=vin}
-T {weak, tens of na, 0.42 um has a broken ss bin} 490 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1400 0 0 {name=M_SN W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1370 0 0 {name=l100 sig_type=std_logic lab=start}
-C {lab_pin.sym} 820 1400 0 1 {name=l101 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 860 1430 0 0 {name=l102 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 860 1400 0 0 {name=l103 sig_type=std_logic lab=gnd}
-T {mirror unit} 910 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1400 0 0 {name=C_S model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 1370 0 0 {name=l104 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1260 1430 0 0 {name=l105 sig_type=std_logic lab=start}
-T {0.45 pf against 0.12 pf of gates, start follows vin from 0 v} 1330 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M_K W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l106 sig_type=std_logic lab=vin}
-C {lab_pin.sym} -20 1600 0 1 {name=l107 sig_type=std_logic lab=start}
-C {lab_pin.sym} 20 1630 0 0 {name=l108 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 20 1600 0 0 {name=l109 sig_type=std_logic lab=gnd}
-T {follower, lifts ndiode to vin - vt so c_ni needs no start current} 70 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1600 0 0 {name=M_TP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1630 0 0 {name=l110 sig_type=std_logic lab=startb}
-C {lab_pin.sym} 400 1600 0 1 {name=l111 sig_type=std_logic lab=start}
-C {lab_pin.sym} 440 1570 0 0 {name=l112 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 440 1600 0 0 {name=l113 sig_type=std_logic lab=vin}
-T {inverter} 490 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1600 0 0 {name=M_TN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1570 0 0 {name=l114 sig_type=std_logic lab=startb}
-C {lab_pin.sym} 820 1600 0 1 {name=l115 sig_type=std_logic lab=start}
-C {lab_pin.sym} 860 1630 0 0 {name=l116 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 860 1600 0 0 {name=l117 sig_type=std_logic lab=gnd}
-T {inverter} 910 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=M_UN W=200 L=0.18 nf=10 mult=1 ad=29 as=34.8 pd=202.9 ps=243.5 nrd=0.00145 nrs=0.00145 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1630 0 0 {name=l118 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1240 1600 0 1 {name=l119 sig_type=std_logic lab=startb}
-C {lab_pin.sym} 1280 1570 0 0 {name=l120 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1280 1600 0 0 {name=l121 sig_type=std_logic lab=vin}
-T {keeps c_fn up with the ramp from 0.9 v at ss, 0.15 um leaks 80 na per 10 um at ff} 1330 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M_DV W=20 L=0.5 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l122 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 1800 0 1 {name=l123 sig_type=std_logic lab=start}
-C {lab_pin.sym} 20 1830 0 0 {name=l124 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 1800 0 0 {name=l125 sig_type=std_logic lab=gnd}
-T {sinks the 18 ua that c_fp couples from the ramp} 70 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1800 0 0 {name=C_H model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 0 {name=l126 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 420 1830 0 0 {name=l127 sig_type=std_logic lab=hold}
-T {1.8 pf, hold follows vin from 0 v} 490 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1800 0 0 {name=M_HP W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1830 0 0 {name=l128 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 820 1800 0 1 {name=l129 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 860 1770 0 0 {name=l130 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 860 1800 0 0 {name=l131 sig_type=std_logic lab=vin}
-T {weak, tens of na, holds a slow ramp} 910 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1800 0 0 {name=M_HE W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1770 0 0 {name=l132 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1240 1800 0 1 {name=l133 sig_type=std_logic lab=startb}
-C {lab_pin.sym} 1280 1830 0 0 {name=l134 sig_type=std_logic lab=hold_source}
-C {lab_pin.sym} 1280 1800 0 0 {name=l135 sig_type=std_logic lab=gnd}
-T {counts from the loop start} 1330 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M_HN W=1.2 L=4 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 0 {name=l136 sig_type=std_logic lab=hold_source}
-C {lab_pin.sym} -20 2000 0 1 {name=l137 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 20 2030 0 0 {name=l138 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 2000 0 0 {name=l139 sig_type=std_logic lab=gnd}
-T {0.3 of a unit, releases 4 us after the loop starts at ss, tracks the boost} 70 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2000 0 0 {name=M_HIP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2030 0 0 {name=l140 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 400 2000 0 1 {name=l141 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 440 1970 0 0 {name=l142 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 440 2000 0 0 {name=l143 sig_type=std_logic lab=vin}
-T {inverter} 490 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2000 0 0 {name=M_HIN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1970 0 0 {name=l144 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 820 2000 0 1 {name=l145 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 860 2030 0 0 {name=l146 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 860 2000 0 0 {name=l147 sig_type=std_logic lab=gnd}
-T {inverter} 910 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2000 0 0 {name=M_HC W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1970 0 0 {name=l148 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 1240 2000 0 1 {name=l149 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1280 2030 0 0 {name=l150 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1280 2000 0 0 {name=l151 sig_type=std_logic lab=gnd}
-T {sinks the 1.25 ua of m_p7, m_cn off keeps the pass gate at vin} 1330 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M_OP1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2230 0 0 {name=l152 sig_type=std_logic lab=nor_mid}
-C {lab_pin.sym} -20 2200 0 1 {name=l153 sig_type=std_logic lab=start}
-C {lab_pin.sym} 20 2170 0 0 {name=l154 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 2200 0 0 {name=l155 sig_type=std_logic lab=vin}
-T {nor} 70 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2200 0 0 {name=M_OP2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2230 0 0 {name=l156 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 400 2200 0 1 {name=l157 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 440 2170 0 0 {name=l158 sig_type=std_logic lab=nor_mid}
-C {lab_pin.sym} 440 2200 0 0 {name=l159 sig_type=std_logic lab=vin}
-T {nor} 490 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2200 0 0 {name=M_ON1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2170 0 0 {name=l160 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 820 2200 0 1 {name=l161 sig_type=std_logic lab=start}
-C {lab_pin.sym} 860 2230 0 0 {name=l162 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 860 2200 0 0 {name=l163 sig_type=std_logic lab=gnd}
-T {nor} 910 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2200 0 0 {name=M_ON2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2170 0 0 {name=l164 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 1240 2200 0 1 {name=l165 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 1280 2230 0 0 {name=l166 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1280 2200 0 0 {name=l167 sig_type=std_logic lab=gnd}
-T {nor} 1330 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M_BNF W=4 L=4 nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2430 0 0 {name=l168 sig_type=std_logic lab=nfeed}
-C {lab_pin.sym} -20 2400 0 1 {name=l169 sig_type=std_logic lab=pdiode}
-C {lab_pin.sym} 20 2370 0 0 {name=l170 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 2400 0 0 {name=l171 sig_type=std_logic lab=vin}
-T {copies of m_p4, twelve keep vbn within a few mv of the loop at ss} 70 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2400 0 0 {name=M_BNE W=20 L=0.18 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2370 0 0 {name=l172 sig_type=std_logic lab=nfeed}
-C {lab_pin.sym} 400 2400 0 1 {name=l173 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 440 2430 0 0 {name=l174 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 440 2400 0 0 {name=l175 sig_type=std_logic lab=gnd}
-T {switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff} 490 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2400 0 0 {name=M_BN W=4 L=4 nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2370 0 0 {name=l176 sig_type=std_logic lab=nsink}
-C {lab_pin.sym} 820 2400 0 1 {name=l177 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 860 2430 0 0 {name=l178 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 860 2400 0 0 {name=l179 sig_type=std_logic lab=gnd}
-T {copies of m_n4} 910 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2400 0 0 {name=M_BNS W=20 L=0.18 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2370 0 0 {name=l180 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1240 2400 0 1 {name=l181 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 1280 2430 0 0 {name=l182 sig_type=std_logic lab=nsink}
-C {lab_pin.sym} 1280 2400 0 0 {name=l183 sig_type=std_logic lab=gnd}
-T {switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff} 1330 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=M_BPF W=4 L=4 nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 0 {name=l184 sig_type=std_logic lab=pfeed}
-C {lab_pin.sym} -20 2600 0 1 {name=l185 sig_type=std_logic lab=ndiode}
-C {lab_pin.sym} 20 2630 0 0 {name=l186 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 2600 0 0 {name=l187 sig_type=std_logic lab=gnd}
-T {copies of m_n1} 70 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2600 0 0 {name=M_BPE W=20 L=0.18 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2570 0 0 {name=l188 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 400 2600 0 1 {name=l189 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 440 2630 0 0 {name=l190 sig_type=std_logic lab=pfeed}
-C {lab_pin.sym} 440 2600 0 0 {name=l191 sig_type=std_logic lab=gnd}
-T {switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff} 490 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2600 0 0 {name=M_BP W=4 L=4 nf=1 mult=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2630 0 0 {name=l192 sig_type=std_logic lab=psource}
-C {lab_pin.sym} 820 2600 0 1 {name=l193 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 860 2570 0 0 {name=l194 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 860 2600 0 0 {name=l195 sig_type=std_logic lab=vin}
-T {copies of m_p5, 48 keep vbp within a few mv of the loop at ss} 910 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2600 0 0 {name=M_BPS W=20 L=0.18 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2570 0 0 {name=l196 sig_type=std_logic lab=psource}
-C {lab_pin.sym} 1240 2600 0 1 {name=l197 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 1280 2630 0 0 {name=l198 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 2600 0 0 {name=l199 sig_type=std_logic lab=gnd}
-T {switch, 60 ua at 50 mv at ss, 0.2 na of leakage at ff} 1330 2640 0 0 0.2 0.2 {}
+C {iopin.sym} -160 0 0 1 {name=p1 lab=vin}
+C {opin.sym} 2980 2040 0 0 {name=p2 lab=vbn}
+C {opin.sym} 2980 1900 0 0 {name=p3 lab=vbp}
+C {opin.sym} 2980 1130 0 0 {name=p4 lab=vbc}
+C {iopin.sym} -160 2240 0 1 {name=p5 lab=gnd}
+N -160 0 2940 0 {lab=vin}
+N -100 640 2940 640 {lab=gnd}
+C {lab_pin.sym} -100 640 0 0 {name=l1 sig_type=std_logic lab=gnd}
+N -100 800 2940 800 {lab=vin}
+C {lab_pin.sym} -100 800 0 0 {name=l2 sig_type=std_logic lab=vin}
+N -100 1440 2940 1440 {lab=gnd}
+C {lab_pin.sym} -100 1440 0 0 {name=l3 sig_type=std_logic lab=gnd}
+N -100 1600 2940 1600 {lab=vin}
+C {lab_pin.sym} -100 1600 0 0 {name=l4 sig_type=std_logic lab=vin}
+N -160 2240 2940 2240 {lab=gnd}
+T {start-up} 0 -70 0 0 0.4 0.4 {}
+B 4 -80 -100 1045 600 {dash=8 fill=false}
+C {sky130_fd_pr/pfet3_01v8.sym} 80 130 0 0 {name=M_SP W=0.5 L=20 body=vin nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 model=pfet_01v8 spiceprefix=X}
+N 100 0 100 100 {lab=vin}
+N 100 160 100 240 {lab=start}
+N 100 240 100 330 {lab=start}
+N 60 130 40 130 {lab=ndiode}
+N 40 130 40 240 {lab=ndiode}
+N 40 240 40 360 {lab=ndiode}
+N 40 360 60 360 {lab=ndiode}
+N 0 240 40 240 {lab=ndiode}
+C {lab_pin.sym} 0 240 0 0 {name=l5 sig_type=std_logic lab=ndiode}
+T {weak, tens of na,
+0.42 um has a
+broken ss bin} 110 165 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 80 360 0 0 {name=M_SN W=4 L=4 body=gnd nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+N 100 390 100 640 {lab=gnd}
+T {mirror unit} 110 395 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 130 0 0 {name=C_S model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+N 320 0 320 100 {lab=vin}
+N 320 160 320 240 {lab=start}
+N 100 240 320 240 {lab=start}
+N 320 240 560 240 {lab=start}
+C {lab_wire.sym} 460 240 0 0 {name=l6 sig_type=std_logic lab=start}
+T {0.45 pf against 0.12 pf
+of gates, so start
+follows vin from 0 v} 335 165 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 620 130 0 0 {name=M_K W=1 L=1 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 640 0 640 100 {lab=vin}
+N 560 240 560 130 {lab=start}
+N 560 130 600 130 {lab=start}
+N 640 160 640 190 {lab=ndiode}
+N 640 190 680 190 {lab=ndiode}
+C {lab_pin.sym} 680 190 0 1 {name=l7 sig_type=std_logic lab=ndiode}
+T {follower, lifts ndiode
+to vin - vt, so c_ni
+needs no start current} 650 25 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 620 360 0 0 {name=M_S W=1 L=1 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 560 240 580 240 {lab=start}
+N 580 240 580 360 {lab=start}
+N 580 360 600 360 {lab=start}
+N 640 330 640 290 {lab=pdiode}
+N 640 290 680 290 {lab=pdiode}
+C {lab_pin.sym} 680 290 0 1 {name=l8 sig_type=std_logic lab=pdiode}
+N 640 390 640 640 {lab=gnd}
+T {kick} 650 395 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 880 130 0 0 {name=M_TP W=1 L=0.5 body=vin nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 880 360 0 0 {name=M_TN W=1 L=0.5 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 580 240 840 240 {lab=start}
+N 860 130 840 130 {lab=start}
+N 840 130 840 240 {lab=start}
+N 840 240 840 360 {lab=start}
+N 840 360 860 360 {lab=start}
+N 900 0 900 100 {lab=vin}
+N 900 160 900 240 {lab=startb}
+N 900 240 900 330 {lab=startb}
+N 900 390 900 640 {lab=gnd}
+N 900 240 960 240 {lab=startb}
+C {lab_pin.sym} 960 240 0 1 {name=l9 sig_type=std_logic lab=startb}
+T {inverter} 910 165 0 0 0.25 0.25 {}
+T {inverter} 910 395 0 0 0.25 0.25 {}
+T {beta multiplier} 1140 -70 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 130 0 1 {name=M_P1 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1440 130 0 0 {name=M_P2 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+N 1280 0 1280 100 {lab=vin}
+N 1460 0 1460 100 {lab=vin}
+N 1320 130 1370 130 {lab=pdiode}
+N 1370 130 1420 130 {lab=pdiode}
+N 1370 130 1370 200 {lab=pdiode}
+N 1370 200 1460 200 {lab=pdiode}
+N 1460 160 1460 200 {lab=pdiode}
+N 1460 200 1460 230 {lab=pdiode}
+N 1460 230 1460 330 {lab=pdiode}
+T {mirror unit} 1260 170 0 1 0.25 0.25 {}
+T {mirror unit} 1470 170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1300 360 0 1 {name=M_N1 W=4 L=4 body=gnd nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1440 360 0 0 {name=M_N2 W=4 L=4 body=gnd nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+N 1320 360 1370 360 {lab=ndiode}
+N 1370 360 1420 360 {lab=ndiode}
+N 1370 360 1370 290 {lab=ndiode}
+N 1370 290 1280 290 {lab=ndiode}
+N 1280 160 1280 260 {lab=ndiode}
+N 1280 260 1280 290 {lab=ndiode}
+N 1280 290 1280 330 {lab=ndiode}
+N 1280 390 1280 640 {lab=gnd}
+T {mirror unit} 1260 395 0 1 0.25 0.25 {}
+T {eight units,
+low loop gain} 1470 393 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 440 0 0 {name=C_NI model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+N 1160 260 1280 260 {lab=ndiode}
+N 1160 260 1160 410 {lab=ndiode}
+N 1160 470 1160 640 {lab=gnd}
+C {lab_wire.sym} 1270 260 0 0 {name=l10 sig_type=std_logic lab=ndiode}
+T {rolls off
+loop noise,
+more slows
+the start} 1140 480 0 1 0.25 0.25 {}
+N 1460 390 1460 420 {lab=degen}
+N 1460 420 1460 440 {lab=degen}
+C {lab_pin.sym} 1460 420 0 0 {name=l11 sig_type=std_logic lab=degen}
+C {sky130_fd_pr/res_high_po.sym} 1460 470 0 0 {name=R_B W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 470 0 0 {name=l12 sig_type=std_logic lab=gnd}
+N 1460 500 1460 640 {lab=gnd}
+T {sets 2.5 ua} 1475 510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 140 0 0 {name=C_PI model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+N 1640 0 1640 110 {lab=vin}
+N 1640 170 1640 230 {lab=pdiode}
+N 1460 230 1640 230 {lab=pdiode}
+C {lab_wire.sym} 1540 230 0 0 {name=l13 sig_type=std_logic lab=pdiode}
+T {rolls off loop noise,
+more slows the start} 1655 30 0 0 0.25 0.25 {}
+T {vbn output} 1880 -70 0 0 0.4 0.4 {}
+N 1640 230 1900 230 {lab=pdiode}
+N 1900 230 1900 130 {lab=pdiode}
+N 1900 130 1940 130 {lab=pdiode}
+C {sky130_fd_pr/pfet3_01v8.sym} 1960 130 0 0 {name=M_P4 W=4 L=4 body=vin nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+N 1980 0 1980 100 {lab=vin}
+N 1980 160 1980 260 {lab=nmirror}
+N 1980 260 1980 340 {lab=nmirror}
+N 1980 340 1980 370 {lab=nmirror}
+T {mirror units} 1990 165 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1960 400 0 0 {name=M_N4 W=4 L=4 body=gnd nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+N 1940 400 1920 400 {lab=nmirror}
+N 1920 400 1920 340 {lab=nmirror}
+N 1920 340 1980 340 {lab=nmirror}
+N 1980 430 1980 640 {lab=gnd}
+T {mirror units} 1990 440 0 0 0.25 0.25 {}
+N 1980 260 2100 260 {lab=nmirror}
+C {lab_wire.sym} 2090 260 0 0 {name=l14 sig_type=std_logic lab=nmirror}
+N 2100 260 2100 290 {lab=nmirror}
+C {sky130_fd_pr/res_high_po.sym} 2100 320 0 0 {name=R_FN W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 320 0 0 {name=l15 sig_type=std_logic lab=gnd}
+T {filter, 31 kohm, its noise
+stays below what it removes} 2115 355 0 0 0.25 0.25 {}
+N 2100 350 2100 420 {lab=vbn}
+N 2100 420 2160 420 {lab=vbn}
+N 2160 420 2160 450 {lab=vbn}
+N 2160 420 2240 420 {lab=vbn}
+C {lab_pin.sym} 2240 420 0 1 {name=l16 sig_type=std_logic lab=vbn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 480 0 0 {name=C_FN model=cap_mim_m3_1 W=30 L=30 MF=120 spiceprefix=X}
+N 2160 510 2160 640 {lab=gnd}
+T {filter} 2175 515 0 0 0.25 0.25 {}
+T {vbp output} 0 690 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 930 0 0 {name=M_P5 W=4 L=4 body=vin nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+N 120 800 120 900 {lab=vin}
+N 80 930 80 1000 {lab=pmirror}
+N 80 1000 120 1000 {lab=pmirror}
+N 120 960 120 1000 {lab=pmirror}
+N 120 1000 120 1060 {lab=pmirror}
+N 120 1060 120 1130 {lab=pmirror}
+T {four units to each 2.5 ua,
+the low density of m_b2} 130 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 1160 0 0 {name=M_N5 W=4 L=4 body=gnd nf=1 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+N 40 1160 80 1160 {lab=ndiode}
+C {lab_pin.sym} 40 1160 0 0 {name=l17 sig_type=std_logic lab=ndiode}
+T {copies of m_n2,
+degenerated for low noise} 130 1195 0 0 0.25 0.25 {}
+N 120 1060 240 1060 {lab=pmirror}
+C {lab_wire.sym} 230 1060 0 0 {name=l18 sig_type=std_logic lab=pmirror}
+N 240 1060 240 1090 {lab=pmirror}
+C {sky130_fd_pr/res_high_po.sym} 240 1120 0 0 {name=R_FP W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 1120 0 0 {name=l19 sig_type=std_logic lab=gnd}
+T {filter, 21 kohm,
+its noise stays below
+what it removes} 375 1095 0 0 0.25 0.25 {}
+N 240 1150 240 1170 {lab=vbp}
+N 240 1170 600 1170 {lab=vbp}
+N 600 1170 680 1170 {lab=vbp}
+C {lab_pin.sym} 680 1170 0 1 {name=l20 sig_type=std_logic lab=vbp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 960 0 0 {name=C_FP model=cap_mim_m3_1 W=30 L=30 MF=60 spiceprefix=X}
+N 600 800 600 930 {lab=vin}
+N 600 990 600 1170 {lab=vbp}
+T {filter to vin} 615 995 0 0 0.25 0.25 {}
+N 120 1190 120 1260 {lab=copy}
+N 120 1260 120 1290 {lab=copy}
+N 120 1260 340 1260 {lab=copy}
+N 340 1260 340 1290 {lab=copy}
+C {lab_wire.sym} 200 1260 0 0 {name=l21 sig_type=std_logic lab=copy}
+C {sky130_fd_pr/res_high_po.sym} 120 1320 0 0 {name=R_D1 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 1320 0 0 {name=l22 sig_type=std_logic lab=gnd}
+N 120 1350 120 1440 {lab=gnd}
+T {copy of r_b} 135 1355 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 340 1320 0 0 {name=R_D2 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 320 1320 0 0 {name=l23 sig_type=std_logic lab=gnd}
+N 340 1350 340 1440 {lab=gnd}
+T {copy of r_b} 355 1355 0 0 0.25 0.25 {}
+T {hold timer} 820 690 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 940 930 0 0 {name=M_HP W=0.5 L=20 body=vin nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 model=pfet_01v8 spiceprefix=X}
+N 960 800 960 900 {lab=vin}
+N 880 930 920 930 {lab=ndiode}
+C {lab_pin.sym} 880 930 0 0 {name=l24 sig_type=std_logic lab=ndiode}
+N 960 960 960 1040 {lab=hold}
+N 960 1040 960 1100 {lab=hold}
+T {weak, tens of na,
+holds a slow ramp} 970 965 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 940 1130 0 0 {name=M_HE W=1 L=0.5 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 880 1130 920 1130 {lab=startb}
+C {lab_pin.sym} 880 1130 0 0 {name=l25 sig_type=std_logic lab=startb}
+N 960 1160 960 1200 {lab=hold_source}
+N 960 1200 960 1240 {lab=hold_source}
+C {lab_pin.sym} 960 1200 0 0 {name=l26 sig_type=std_logic lab=hold_source}
+T {counts from
+the loop start} 970 1163 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 940 1270 0 0 {name=M_HN W=1.2 L=4 body=gnd nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 model=nfet_01v8 spiceprefix=X}
+N 880 1270 920 1270 {lab=ndiode}
+C {lab_pin.sym} 880 1270 0 0 {name=l27 sig_type=std_logic lab=ndiode}
+N 960 1300 960 1440 {lab=gnd}
+T {0.3 of a unit,
+releases 4 us after
+loop start at ss,
+tracks the boost} 970 1305 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 930 0 0 {name=C_H model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1200 800 1200 900 {lab=vin}
+N 1200 960 1200 1040 {lab=hold}
+N 960 1040 1160 1040 {lab=hold}
+N 1160 1040 1200 1040 {lab=hold}
+N 1200 1040 1520 1040 {lab=hold}
+C {lab_wire.sym} 1300 1040 0 0 {name=l28 sig_type=std_logic lab=hold}
+T {1.8 pf, hold
+follows vin
+from 0 v} 1215 965 0 0 0.25 0.25 {}
+N 1160 1040 1160 1200 {lab=hold}
+N 1160 1200 1200 1200 {lab=hold}
+C {sky130_fd_pr/nfet3_01v8.sym} 1220 1200 0 0 {name=M_HC W=1 L=0.5 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 1240 1170 1240 1120 {lab=vbc}
+N 1240 1120 1300 1120 {lab=vbc}
+C {lab_pin.sym} 1300 1120 0 1 {name=l29 sig_type=std_logic lab=vbc}
+N 1240 1230 1240 1440 {lab=gnd}
+T {sinks the 1.25 ua of m_p7,
+m_cn off holds the pass
+gate at vin} 1250 1240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1560 930 0 0 {name=M_HIP W=1 L=0.5 body=vin nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1560 1150 0 0 {name=M_HIN W=1 L=0.5 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 1580 800 1580 900 {lab=vin}
+N 1540 930 1520 930 {lab=hold}
+N 1520 930 1520 1040 {lab=hold}
+N 1520 1040 1520 1150 {lab=hold}
+N 1520 1150 1540 1150 {lab=hold}
+N 1580 960 1580 1040 {lab=holdb}
+N 1580 1040 1580 1120 {lab=holdb}
+N 1580 1040 1640 1040 {lab=holdb}
+C {lab_pin.sym} 1640 1040 0 1 {name=l30 sig_type=std_logic lab=holdb}
+N 1580 1180 1580 1440 {lab=gnd}
+T {inverter} 1590 965 0 0 0.25 0.25 {}
+T {inverter} 1590 1185 0 0 0.25 0.25 {}
+T {vbc replica} 1800 690 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1900 930 0 0 {name=M_P6 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1900 1060 0 0 {name=M_P7 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+N 1920 800 1920 900 {lab=vin}
+N 1920 960 1920 1000 {lab=half}
+N 1920 1000 1920 1030 {lab=half}
+C {lab_pin.sym} 1920 1000 0 1 {name=l31 sig_type=std_logic lab=half}
+N 1880 930 1860 930 {lab=pdiode}
+N 1860 930 1860 1000 {lab=pdiode}
+N 1860 1000 1860 1060 {lab=pdiode}
+N 1860 1060 1880 1060 {lab=pdiode}
+N 1820 1000 1860 1000 {lab=pdiode}
+C {lab_pin.sym} 1820 1000 0 0 {name=l32 sig_type=std_logic lab=pdiode}
+T {two units in series,
+half current} 2030 905 0 0 0.25 0.25 {}
+T {two units in series,
+half current} 2030 1035 0 0 0.25 0.25 {}
+N 1920 1090 1920 1130 {lab=vbc}
+N 1920 1130 1920 1170 {lab=vbc}
+N 1920 1170 1920 1200 {lab=vbc}
+N 1920 1130 2980 1130 {lab=vbc}
+C {sky130_fd_pr/nfet3_01v8.sym} 1940 1230 0 1 {name=M_C W=2.5 L=0.5 body=gnd nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 model=nfet_01v8 spiceprefix=X}
+N 1960 1230 1960 1170 {lab=vbc}
+N 1960 1170 1920 1170 {lab=vbc}
+T {half m_cn unit,
+equal density} 1980 1150 0 0 0.25 0.25 {}
+N 1920 1260 1920 1330 {lab=chain0}
+N 1920 1330 1970 1330 {lab=chain0}
+C {lab_pin.sym} 1920 1300 0 0 {name=l33 sig_type=std_logic lab=chain0}
+T {r_c1 to r_c8, copies of r_b,
+0.4 v in all} 2250 1150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1330 3 0 {name=R_C1 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+N 2000 1350 2000 1440 {lab=gnd}
+N 2030 1330 2090 1330 {lab=chain1}
+C {lab_wire.sym} 2080 1330 0 0 {name=l34 sig_type=std_logic lab=chain1}
+C {sky130_fd_pr/res_high_po.sym} 2120 1330 3 0 {name=R_C2 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+N 2120 1350 2120 1440 {lab=gnd}
+N 2150 1330 2210 1330 {lab=chain2}
+C {lab_wire.sym} 2200 1330 0 0 {name=l35 sig_type=std_logic lab=chain2}
+C {sky130_fd_pr/res_high_po.sym} 2240 1330 3 0 {name=R_C3 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+N 2240 1350 2240 1440 {lab=gnd}
+N 2270 1330 2330 1330 {lab=chain3}
+C {lab_wire.sym} 2320 1330 0 0 {name=l36 sig_type=std_logic lab=chain3}
+C {sky130_fd_pr/res_high_po.sym} 2360 1330 3 0 {name=R_C4 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+N 2360 1350 2360 1440 {lab=gnd}
+N 2390 1330 2450 1330 {lab=chain4}
+C {lab_wire.sym} 2440 1330 0 0 {name=l37 sig_type=std_logic lab=chain4}
+C {sky130_fd_pr/res_high_po.sym} 2480 1330 3 0 {name=R_C5 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+N 2480 1350 2480 1440 {lab=gnd}
+N 2510 1330 2570 1330 {lab=chain5}
+C {lab_wire.sym} 2560 1330 0 0 {name=l38 sig_type=std_logic lab=chain5}
+C {sky130_fd_pr/res_high_po.sym} 2600 1330 3 0 {name=R_C6 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+N 2600 1350 2600 1440 {lab=gnd}
+N 2630 1330 2690 1330 {lab=chain6}
+C {lab_wire.sym} 2680 1330 0 0 {name=l39 sig_type=std_logic lab=chain6}
+C {sky130_fd_pr/res_high_po.sym} 2720 1330 3 0 {name=R_C7 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+N 2720 1350 2720 1440 {lab=gnd}
+N 2750 1330 2810 1330 {lab=chain7}
+C {lab_wire.sym} 2800 1330 0 0 {name=l40 sig_type=std_logic lab=chain7}
+C {sky130_fd_pr/res_high_po.sym} 2840 1330 3 0 {name=R_C8 W=0.35 L=37.6 model=res_high_po spiceprefix=X mult=1}
+N 2840 1350 2840 1440 {lab=gnd}
+N 2870 1330 2900 1330 {lab=gnd}
+N 2900 1330 2900 1440 {lab=gnd}
+T {line preset} 0 1490 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 1730 0 0 {name=M_UN W=200 L=0.18 body=vin nf=10 mult=1 ad=29 as=34.8 pd=202.9 ps=243.5 nrd=0.00145 nrs=0.00145 model=pfet_01v8 spiceprefix=X}
+N 120 1600 120 1700 {lab=vin}
+N 40 1730 80 1730 {lab=startb}
+C {lab_pin.sym} 40 1730 0 0 {name=l41 sig_type=std_logic lab=startb}
+N 120 1760 120 1800 {lab=vbn}
+N 120 1800 180 1800 {lab=vbn}
+C {lab_pin.sym} 180 1800 0 1 {name=l42 sig_type=std_logic lab=vbn}
+T {keeps c_fn up with the ramp
+from 0.9 v at ss, 0.15 um
+leaks 80 na per 10 um at ff} 250 1705 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 1960 0 0 {name=M_DV W=20 L=0.5 body=gnd nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+N 120 1930 120 1880 {lab=vbp}
+N 120 1880 180 1880 {lab=vbp}
+C {lab_pin.sym} 180 1880 0 1 {name=l43 sig_type=std_logic lab=vbp}
+N 40 1960 80 1960 {lab=start}
+C {lab_pin.sym} 40 1960 0 0 {name=l44 sig_type=std_logic lab=start}
+N 120 1990 120 2240 {lab=gnd}
+T {sinks the 18 ua that c_fp
+couples from the ramp} 250 1930 0 0 0.25 0.25 {}
+T {boost nor} 600 1490 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 720 1730 0 0 {name=M_OP1 W=2 L=0.5 body=vin nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
+N 740 1600 740 1700 {lab=vin}
+N 660 1730 700 1730 {lab=start}
+C {lab_pin.sym} 660 1730 0 0 {name=l45 sig_type=std_logic lab=start}
+N 740 1760 740 1790 {lab=nor_mid}
+N 740 1790 740 1820 {lab=nor_mid}
+C {lab_pin.sym} 740 1790 0 1 {name=l46 sig_type=std_logic lab=nor_mid}
+T {nor} 850 1715 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 720 1850 0 0 {name=M_OP2 W=2 L=0.5 body=vin nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
+N 660 1850 700 1850 {lab=holdb}
+N 660 1850 660 1950 {lab=holdb}
+N 660 1950 660 2060 {lab=holdb}
+N 660 2060 700 2060 {lab=holdb}
+N 620 1950 660 1950 {lab=holdb}
+C {lab_pin.sym} 620 1950 0 0 {name=l47 sig_type=std_logic lab=holdb}
+T {nor} 850 1835 0 0 0.25 0.25 {}
+N 740 1880 740 1960 {lab=boost}
+N 740 1960 740 2030 {lab=boost}
+N 740 1960 980 1960 {lab=boost}
+N 980 1960 980 2030 {lab=boost}
+N 980 1960 1340 1960 {lab=boost}
+C {lab_wire.sym} 1100 1960 0 0 {name=l48 sig_type=std_logic lab=boost}
+C {sky130_fd_pr/nfet3_01v8.sym} 720 2060 0 0 {name=M_ON2 W=1 L=0.5 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 740 2090 740 2240 {lab=gnd}
+T {nor} 750 2095 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 2060 0 1 {name=M_ON1 W=1 L=0.5 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 1020 2060 1060 2060 {lab=start}
+C {lab_pin.sym} 1060 2060 0 1 {name=l49 sig_type=std_logic lab=start}
+N 980 2090 980 2240 {lab=gnd}
+T {nor} 970 2095 0 1 0.25 0.25 {}
+T {boost currents} 1240 1490 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1400 1700 0 0 {name=M_BNF W=4 L=4 body=vin nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+N 1420 1600 1420 1670 {lab=vin}
+N 1340 1700 1380 1700 {lab=pdiode}
+C {lab_pin.sym} 1340 1700 0 0 {name=l50 sig_type=std_logic lab=pdiode}
+N 1420 1730 1420 1760 {lab=nfeed}
+N 1420 1760 1420 1790 {lab=nfeed}
+C {lab_pin.sym} 1420 1760 0 1 {name=l51 sig_type=std_logic lab=nfeed}
+T {copies of m_p4, twelve
+keep vbn within a few mv
+of the loop at ss} 1430 1610 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 1820 0 0 {name=M_BNE W=20 L=0.18 body=gnd nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+N 1340 1820 1380 1820 {lab=boost}
+N 1340 1820 1340 1960 {lab=boost}
+N 1340 1960 1340 1980 {lab=boost}
+N 1340 1980 1380 1980 {lab=boost}
+T {switch, 60 ua at 50 mv
+at ss, 0.2 na of
+leakage at ff} 1570 1790 0 0 0.25 0.25 {}
+N 1420 1850 1420 1900 {lab=vbn}
+N 1420 1900 1420 1950 {lab=vbn}
+N 1420 1900 1560 1900 {lab=vbn}
+N 1560 1900 1560 2040 {lab=vbn}
+N 1560 2040 2980 2040 {lab=vbn}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 1980 0 0 {name=M_BNS W=20 L=0.18 body=gnd nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+T {switch, 60 ua at 50 mv
+at ss, 0.2 na of
+leakage at ff} 1580 1950 0 0 0.25 0.25 {}
+N 1420 2010 1420 2040 {lab=nsink}
+N 1420 2040 1420 2070 {lab=nsink}
+C {lab_pin.sym} 1420 2040 0 1 {name=l52 sig_type=std_logic lab=nsink}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 2100 0 0 {name=M_BN W=4 L=4 body=gnd nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+N 1340 2100 1380 2100 {lab=vbn}
+C {lab_pin.sym} 1340 2100 0 0 {name=l53 sig_type=std_logic lab=vbn}
+N 1420 2130 1420 2240 {lab=gnd}
+T {copies of m_n4} 1430 2140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1980 1700 0 0 {name=M_BP W=4 L=4 body=vin nf=1 mult=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+N 2000 1600 2000 1670 {lab=vin}
+N 1920 1700 1960 1700 {lab=vbp}
+C {lab_pin.sym} 1920 1700 0 0 {name=l54 sig_type=std_logic lab=vbp}
+N 2000 1730 2000 1760 {lab=psource}
+N 2000 1760 2000 1790 {lab=psource}
+C {lab_pin.sym} 2000 1760 0 1 {name=l55 sig_type=std_logic lab=psource}
+T {copies of m_p5, 48 keep
+vbp within a few mv
+of the loop at ss} 2100 1665 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1980 1820 0 0 {name=M_BPS W=20 L=0.18 body=gnd nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+N 1920 1820 1960 1820 {lab=boost}
+C {lab_pin.sym} 1920 1820 0 0 {name=l56 sig_type=std_logic lab=boost}
+T {switch, 60 ua at 50 mv
+at ss, 0.2 na of
+leakage at ff} 2100 1790 0 0 0.25 0.25 {}
+N 2000 1850 2000 1900 {lab=vbp}
+N 2000 1900 2000 1950 {lab=vbp}
+N 2000 1900 2980 1900 {lab=vbp}
+C {sky130_fd_pr/nfet3_01v8.sym} 1980 1980 0 0 {name=M_BPE W=20 L=0.18 body=gnd nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+N 1920 1980 1960 1980 {lab=boost}
+C {lab_pin.sym} 1920 1980 0 0 {name=l57 sig_type=std_logic lab=boost}
+T {switch, 60 ua at 50 mv
+at ss, 0.2 na of
+leakage at ff} 2100 1950 0 0 0.25 0.25 {}
+N 2000 2010 2000 2020 {lab=pfeed}
+N 2000 2020 2000 2070 {lab=pfeed}
+C {lab_pin.sym} 2000 2020 0 1 {name=l58 sig_type=std_logic lab=pfeed}
+C {sky130_fd_pr/nfet3_01v8.sym} 1980 2100 0 0 {name=M_BPF W=4 L=4 body=gnd nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+N 1920 2100 1960 2100 {lab=ndiode}
+C {lab_pin.sym} 1920 2100 0 0 {name=l59 sig_type=std_logic lab=ndiode}
+N 2000 2130 2000 2240 {lab=gnd}
+T {copies of m_n1} 2010 2140 0 0 0.25 0.25 {}
