@@ -90,3 +90,19 @@ script.write_text(text.replace(loop, loop + well))
 Deliberate test bug: one n-well is drawn under M_EA1 to M_EA4 and M_R instead of an island for each unit.
 The wells of M_EA (on vsense) and of M_R (on vref) then join, which shorts vsense to vref.
 TEXT
+
+typeout bias_ground_ref '
+import pathlib, re, sys
+schematic = pathlib.Path(sys.argv[1]) / "cells/bias.sch"
+text = schematic.read_text()
+place = re.search(r"C \{sky130_fd_pr/cap_mim_m3_1.sym\} (\S+) (\S+) .*name=C_FP ", text)
+x, y = float(place[1]), float(place[2]) - 30
+wire = re.compile(rf"N {x:g} \S+ {x:g} {y:g} \{{lab=vin\}}\n")
+text, count = wire.subn(f"N {x:g} {y:g} {x:g} {y - 40:g} {{lab=gnd}}\nC {{lab_pin.sym}} {x:g} {y - 40:g} 0 1 {{name=l60 sig_type=std_logic lab=gnd}}\n", text)
+assert count == 1, "vin plate wire of C_FP not found"
+schematic.write_text(text)
+' cells/bias.sch <<'TEXT'
+Deliberate test bug: the vbp filter capacitor C_FP returns to gnd instead of vin.
+vbp then follows ground, not vin, so supply ripple reaches the gate of M_B2 and the pass gate,
+and the rejection at 100 kHz falls.
+TEXT
