@@ -17,7 +17,7 @@ PYTHON_EXE ?= python3
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematics layout layout-plot pex sim psrr noise pz crossings mismatch check test pending clean
+.PHONY: deps netlist schematics layout layout-plot pex sim psrr noise pz crossings mismatch datasheet check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -65,6 +65,10 @@ mismatch: deps netlist layout
 	signoff sim $(CONFIG) dc --corner ff --samples 200 --at iload=0 --at vdd=1.98 -j 3 --out build/mismatch/ff > build/mismatch-ff.log
 	$(PYTHON) -m measure.mismatch build/mismatch/tt/spec/dc vout_v=1.35 gate_v=0 node_a_v=0
 	$(PYTHON) -m measure.mismatch build/mismatch/ff/spec/dc vout_v=1.35 gate_v=0 node_a_v=0
+
+# from the last signoff run in build/signoff; fails if a source file changed since that run
+datasheet: deps netlist
+	$(PYTHON) -m measure.datasheet
 
 test: deps
 	$(PYTHON) -m pytest -q tests

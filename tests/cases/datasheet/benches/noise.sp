@@ -1,0 +1,3 @@
+small noise
+.param f_spot=100k f_start=10k f_stop=1meg
+.end
