@@ -19,44 +19,49 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 
 ## Results
 
-Every figure below is from `signoff run signoff/donreg.toml` at commit ef6b8d8, in which the core (level_shift, cafvf_loop and pass_array) is simulated from its drawn layout, extracted with capacitance, and bias and ref_filter from their schematics with junction areas on every transistor. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C), with 30 fixed-seed mismatch samples at tt for vout_mismatch. signoff labels these rows "met on the schematic" because two of the five cells have no layout.
+<!-- results: written by make datasheet from the last signoff run -->
 
-| Row | Limit | Worst | Where | Netlist |
-|---|---|---|---|---|
-| iq | at most 80 uA | 69.9 uA | tt | extracted core |
-| vout_accuracy | 1.32 V to 1.38 V | 1.3445 V to 1.3505 V | ss, 5 mA, 1.62 V | extracted core |
-| vout_mismatch | 1.32 V to 1.38 V | 1.3394 V to 1.3504 V | tt, 5 mA, 1.62 V, sample 8 | extracted core |
-| phase_margin | at least 45 deg | 52.0 deg | ss, 5 mA, 50 pF, 1.98 V | extracted core |
-| undershoot | at most 150 mV | 134.2 mV | ss, 50 pF | extracted core |
-| psrr_100k | at least 20 dB | 24.7 dB | ss, 5 mA, 1.62 V | extracted core |
-| noise_100k | at most 60 nV/rtHz | 50.3 nV/rtHz | ff, 1 mA | extracted core |
-| startup | at most 50 us | 20.1 us | ss, 0 pF | extracted core |
-| function_tt | at most 30 mV | 4.5 mV | tt, 0 pF | extracted core |
-| function | at most 30 mV | 5.3 mV | ss, 0 pF | extracted core |
-| bias_startup | at most 20 us | 13.6 us | ss | extracted core |
-| model_psrr | at most 3 dB | not measured, the model is not built | | |
-| noise_integrated (stretch) | at most 70 uVrms | not measured, the model is not built | | |
-| psrr_1m (stretch) | at least 15 dB | 7.9 dB, missed | ss, 5 mA, 1.62 V | extracted core |
-| startup_monotonic (own row) | at most 10 mV | 0.15 mV | ss, 0 pF | extracted core |
+Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit 853afbd (SIGNOFF OPEN). The datasheet, doc/datasheet.md, gives every row at every corner.
 
-startup_monotonic is the project's own row, the largest fall of vout after it first passes 0.3 V at power-up. The rejection at 1 MHz stays short of its stretch limit after three recorded attempts (doc/notes/psrr-1m-attempt-1.md to psrr-1m-attempt-3.md). The crossings of the ranges and 200 mismatch samples at two corners were run outside CI, and are given in doc/notes/crossings.md and doc/notes/mismatch.md.
+| Row | Limit | Worst | Where | Status | Netlist |
+|---|---|---|---|---|---|
+| iq | at most 80 uA | 69.907 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_accuracy | 1.32 V to 1.38 V | 1.3445 V | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_mismatch | 1.32 V to 1.38 V | 1.3394 V | tt, 5 mA, 1.62 V, sample 8 | met on the schematic | extracted core, bias and ref_filter schematic |
+| phase_margin | at least 45 deg | 51.980 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| undershoot | at most 150 mV | 134.21 mV | ss, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| psrr_100k | at least 20 dB | 24.725 dB | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_100k | at most 60 nV/rtHz | 50.293 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| startup | at most 50 us | 20.145 us | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function_tt | at most 30 mV | 4.4918 mV | tt, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function | at most 30 mV | 5.3201 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| bias_startup | at most 20 us | 13.624 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
+| model_psrr | at most 3 dB | not measured |  | not measured | model |
+| noise_integrated (stretch) | at most 70 uVrms | not measured |  | not measured (stretch) | model |
+| psrr_1m (stretch) | at least 15 dB | 7.9253 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| startup_monotonic (own row) | at most 10 mV | 0.14644 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 
-The open items, with their reasons, are listed in signoff/pending, which `make check` prints.
+![load step](doc/plots/load_step.png)
 
-![power-up and load step](doc/plots/top.png)
-
-The plot above is the top bench at ss with 50 pF, and the loop gain below is the stab bench at tt, 0 mA, 50 pF and 1.62 V, both run by `signoff sim` on the extracted core at commit ef6b8d8 and drawn by doc/plots/plot.py from those runs.
+Load step of the top bench at ss, 50 pF, the point of the largest undershoot (134.2 mV), at the step (60 us) and at the release (80 us).
 
 ![loop gain](doc/plots/loop_gain.png)
+
+Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (51.98 deg, crossover at 116 MHz).
+
+<!-- end of results -->
+
+signoff labels every row "on the schematic" because bias and ref_filter have no layout, and the Netlist column says what was simulated. startup_monotonic is the project's own row, the largest fall of vout after it first passes 0.3 V at power-up. The rejection at 1 MHz stays short of its stretch limit after three recorded attempts, in the notes Rejection at 1 MHz, attempts 1 to 3. The crossings of the ranges and 200 mismatch samples at two corners were run outside CI, and are given in the notes Crossings of the ranges and Mismatch of the operating point. The open items, with their reasons, are listed in signoff/pending, which `make check` prints.
 
 ## Use
 
 ```
 make sim CORNER=tt
 make check
+make model datasheet
 ```
 
-`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md) and `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it.
+`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md) and `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
 
 ## Cells
 
