@@ -39,7 +39,7 @@ The loop gain is measured with a Tian probe between vout and vsense, so the retu
 
 {{plot_noise}}
 
-The load steps from 0.1 mA to 5 mA and back with 100 ns edges. The release, when the pass gate must return from near vin, gives the lower dip.
+The load steps from 0.1 mA to 5 mA and back with 100 ns edges. The undershoot row takes the lowest vout after the step and after the release alike. With 50 pF the release, when the pass gate must return from near vin, can give the lower dip, as it does at the point below.
 
 {{plot_load_step}}
 
