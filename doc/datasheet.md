@@ -24,7 +24,7 @@ The specification table is judged at three corners of process, supply and temper
 
 ## Specification table
 
-Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 853afbd, whose source files match the inputs recorded by both runs.
+Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 5575e5e, whose source files match the inputs recorded by both runs.
 
 | Row | Limit | tt | ss | ff | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Supply rejection, 20 log10 |v(vin)/v(vout)|, of the psrr bench at tt (5 mA, 1.62
 
 Output noise density from .noise in the noise bench at tt (1 mA), ss (1 mA), ff (1 mA). The triangle is the limit at 100 kHz.
 
-The load steps from 0.1 mA to 5 mA and back with 100 ns edges. The release, when the pass gate must return from near vin, gives the lower dip.
+The load steps from 0.1 mA to 5 mA and back with 100 ns edges. The undershoot row takes the lowest vout after the step and after the release alike. With 50 pF the release, when the pass gate must return from near vin, can give the lower dip, as it does at the point below.
 
 ![load step](plots/load_step.png)
 
