@@ -62,7 +62,7 @@ model: deps netlist layout
 # outside CI: 1 ms of supply ripple from logic beside the regulator, on the model fitted at 5 mA
 ripple: deps netlist layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --at iload=5m --at vdd=1.62 --out build/ripple/fit
-	$(PYTHON) -m measure.ripple build/ripple/fit/spec/model/$(CORNER)_iload_5m_vdd_1.62 build/ripple
+	$(PYTHON) -m measure.ripple build/ripple/fit/spec/model/$(CORNER)_iload_5m_vdd_1.62 build/ripple $(CORNER)
 
 # outside CI: the shortest bench of each block at the crossings of the ranges
 crossings: deps netlist layout

@@ -1,4 +1,4 @@
-"""Supply-ripple record on the fitted model: python3 -m measure.ripple MODEL_RUN OUT [SEED]."""
+"""Supply-ripple record on the fitted model: python3 -m measure.ripple MODEL_RUN OUT CORNER [SEED]."""
 
 import pathlib
 import shutil
@@ -86,7 +86,7 @@ def largest_spur(frequency, amplitude, low_hz=SPUR_FROM_HZ):
     return float(frequency[peak]), float(amplitude[peak])
 
 
-def main(model_run, out, seed=1):
+def main(model_run, out, corner, seed=1):
     model_run, out = pathlib.Path(model_run), pathlib.Path(out)
     for name in ("donreg_fit.model", "donreg.osdi", "header.spice"):
         if not (model_run / name).exists():
@@ -95,7 +95,7 @@ def main(model_run, out, seed=1):
     for name in ("donreg_fit.model", "donreg.osdi", "header.spice"):
         shutil.copy(model_run / name, out / name)
 
-    times, records = activity(seed)
+    times, records = activity(int(seed))
     (out / "activity.spice").write_text("\n".join(pwl_lines(times, records) + clock_lines()) + "\n")
     lines = DECK.read_text().splitlines()
     deck = [lines[0], ".include header.spice", ".include donreg_fit.model", ".include activity.spice"]
@@ -114,7 +114,8 @@ def main(model_run, out, seed=1):
     spur_hz, spur_v = largest_spur(frequency, vout_amplitude)
     figures = {"vout_rms_uv": rms(vout) * 1e6, "spur_uv": spur_v * 1e6, "spur_mhz": spur_hz / 1e6,
                "vin_rms_mv": rms(vin) * 1e3}
-    (out / "figures.txt").write_text("".join(f"{name} = {value:.4g}\n" for name, value in figures.items()))
+    (out / "figures.txt").write_text(f"corner = {corner}\n"
+                                     + "".join(f"{name} = {value:.4g}\n" for name, value in figures.items()))
 
     # a short window of the record and the spectrum, for the datasheet
     window = time < 5e-6

@@ -49,11 +49,29 @@ The supply and the reference ramp together from 0 V. The output rises once after
 
 ## Model
 
-The Verilog-A model takes its loop gain, poles, output impedance, supply paths and noise from block benches at the same corner, and is checked against the transistors on the rejection at 100 kHz (row model_psrr).
+model/donreg.va is a small-signal Verilog-A model of the whole regulator about one operating point, with the ports vin, vref, vout and gnd. Every internal node holds a deviation from that point, so the model is linear. It is valid for supply ripple, reference and load disturbances that leave the devices near their bias, and not for power-up or the full load step. OpenVAF compiles it and ngspice loads it with pre_osdi.
+
+| Part | Elements | Fixed by |
+|---|---|---|
+| error amplifier | gm_ea (M_EA into node a), gm_cn and gds_cn (M_CN from the gate), g_a, c_a, C_C (c_c, node a to the sense line) | sense run: node a, gate, vbc, vout and the sense current |
+| gate node | g_gv and c_gv to vin (M_B2 drain, pass gate to source), c_g0, c_gd (pass gate to drain), R_M and C_M (r_m, c_m) to the sense line | sense and load runs: gate |
+| gate of M_CN | g_bc, c_bc, c_ca and c_cg (its coupling to node a and the gate), g_ci from the vbc chain | every run: vbc |
+| pass device and output | gm_p, gds_p, g_o (M_B3 and M_EA at vout), c_o, c_ov (drain to the n-well on vin) | load run: vout and gate |
+| supply path | gm_b1 (vbn into node a), gm_b2 (vin less vbp into the gate), gm_b3 (vbn into vout), and the lines vg, vbn and vbp over vin | supply run |
+| reference path | the ref line, vg over vref (the R_F and C_F pole) | reference run |
+| noise | s_ref and k_ref at vref, s_input at the gate of M_EA, s_out at vout | noise run |
+
+The model bench (`signoff run`, bench model, and `make model CORNER=...`) simulates the transistors of bias, ref_filter and the extracted core at the run's corner, supply and load. The loop is opened at the sense port by 1 GH from vout and 1 mF to a drive source, so the operating point is the closed loop's own. Four ac runs drive the sense port, the supply, the load current and the reference in turn. Each line is fitted as k_inf + r1 / (1 + s tau1) + r2 / (1 + s tau2) of its source. The core's 25 elements are then fitted by least squares to the node voltages of node a, the gate, vbc and vout in the first three runs and to the current into the sense port, with the measured line voltages as inputs and a weak pull toward the design values for elements that the runs hardly see. The three noise densities are non-negative least squares on the transistors' output noise from 1 kHz to 2 MHz, through the fitted model's closed-loop transfers. The parameters go into donreg_fit.model in the run folder.
+
+The bench then compiles the model, runs it between the same sources as the psrr bench, and prints its rejection at 100 kHz (model.psrr_100k_db), its difference from the transistors' closed loop of the same run (model.psrr_error_db) and the noise of its own .noise analysis from 10 kHz to 1 MHz (model.noise_int_uv). It stops with an error if the compiled model and the fitted equations part by more than 0.2 dB at 100 kHz.
+
+The project's own row model_psrr_100k holds the model's rejection at 100 kHz to the specification's 20 dB, and a goal repeats it, so that a supply fault in the transistors must show in the model too. With the vbp filter capacitor returned to ground (the bias_ground_ref fault), a run at ss, 5 mA, 1.62 V gave -3.4 dB from the transistors and -3.5 dB from the model fitted to them.
 
 {{model}}
 
 ## Supply ripple
+
+The record is 1 ms of the regulator's supply beside switching logic, too long for the transistors. The board supply reaches the rail through 50 mOhm and 1 nH of package, the rail has 2 nF of on-chip decoupling with 0.1 Ohm in series, and the regulator takes its input from the rail through the same 0.2 Ohm as the benches. Four clock domains of logic (100 MHz, 40 MHz, 10 MHz and 1 MHz, with 20 mA, 10 mA, 5 mA and 30 mA peaks) draw a triangular current pulse at each rising clock edge, scaled by an activity that wanders at random, from a fixed seed, once a microsecond. The regulator is the model fitted at 5 mA and 1.62 V. The rail then carries ripple from 1 MHz to 100 MHz, and the output follows it where the loop has given up (the stretch row psrr_1m).
 
 {{ripple}}
 
@@ -77,7 +95,7 @@ The circuit follows the CAFVF regulator as described in the thesis Design of ult
 
 ### Devices and supply
 
-donreg is built from the kit's 1.8 V devices, on a 1.62 V to 1.98 V rail with 1.35 V out, so the dropout is 0.27 V at the lowest supply. The thesis text gives no threshold voltages. An ngspice operating point of one M_EA unit (pfet_01v8, 20/1 um, 2.5 uA, n-well on its source) with the kit's models gives a V_SG of 1.02 V at tt and 27 C, 1.12 V at ss and -20 C, and 0.91 V at ff and 85 C, with a threshold of 0.93 V to 1.12 V. A pass unit (5/0.15 um) has a threshold of 0.56 V to 0.93 V over the same corners. The pass device must carry 5 mA with 0.27 V across it at the lowest supply, and is an array of 100 units of 4 x 5/0.15 um.
+donreg is built from the kit's 1.8 V devices, on a 1.62 V to 1.98 V rail with 1.35 V out, so the dropout is 0.27 V at the lowest supply. The thesis text gives no threshold voltages. The 1.8 V devices have thresholds that are large against that headroom and drift with process and temperature, which is why the level shift of the reference is taken from a replica of M_EA and not designed in. The pass device must carry 5 mA with 0.27 V across it at the lowest supply, and is an array of 100 units of 4 x 5/0.15 um.
 
 ### Replica level shifter
 
