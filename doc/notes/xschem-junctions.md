@@ -10,4 +10,4 @@ With lvs_netlist set, xschem formats the kit's MOS symbols by their `lvs_format`
 
 ## Fix
 
-The leaf cells are netlisted with `set top_subckt 1`, which keeps the simulation format, and the Makefile uncomments the `.subckt` and `.ends` lines that xschem writes for a top-level schematic. The schematic generator writes the areas as numbers for the finger count, and tests/test_netlist.py fails on any transistor without them.
+The leaf cells are netlisted with `set top_subckt 1`, which keeps the simulation format, and the Makefile uncomments the `.subckt` and `.ends` lines that xschem writes for a top-level schematic. Every transistor in the schematics carries its areas as numbers for its finger count, and tests/test_netlist.py fails on any transistor without them.
