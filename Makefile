@@ -17,7 +17,7 @@ PYTHON_EXE ?= python3
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematics layout layout-plot pex sim psrr noise pz crossings mismatch check test pending clean
+.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz crossings mismatch check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -27,8 +27,11 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@
 	grep -q '^\.subckt $*\b' $@
 
-schematics:
-	cd cells && for cell in $(CELLS); do python3 $$cell.py || exit 1; done
+schematic-png: $(CELLS:%=doc/plots/sch_%.png)
+
+doc/plots/sch_%.png: cells/%.sch cells/%.sym doc/plots/schematic.py
+	python3 doc/plots/schematic.py $< $@
+	@test -s $@
 
 layout:
 	@mkdir -p build/layout

@@ -60,7 +60,7 @@ make check
 
 ## Cells
 
-The leaf cells are xschem schematics in cells/, typed out by the script of the same name beside each (`make schematics`, which uses cells/sch.py). The levels above are hand-written SPICE: spice/core.spice holds level_shift, cafvf_loop and pass_array, and spice/donreg.spice adds bias and ref_filter and joins vsense to vout.
+The leaf cells are drawn xschem schematics in cells/, each beside its symbol, and `make schematic-png` exports every one of them with xschem in batch to doc/plots/sch_CELL.png. The levels above are hand-written SPICE: spice/core.spice holds level_shift, cafvf_loop and pass_array, and spice/donreg.spice adds bias and ref_filter and joins vsense to vout.
 
 | Cell | Ports | Contents |
 |---|---|---|
@@ -102,13 +102,13 @@ The area, the wiring capacitance and core_vout are from `signoff run signoff/cor
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which runs the benches at each corner and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are xschem, ngspice, Magic, the sky130A PDK under $PDK_ROOT, and Python 3 with NumPy and pytest (matplotlib for the plots, KLayout's Python module for the layout plot).
+The project needs `signoff`, the sign-off command of this machine, which runs the benches at each corner and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are xschem, ngspice, Magic, the sky130A PDK under $PDK_ROOT, and Python 3 with NumPy and pytest (matplotlib for the plots, ImageMagick for the schematic plots, KLayout's Python module for the layout plot).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells | leaf schematics, symbols and the scripts that type them out |
+| cells | leaf schematics and their symbols |
 | spice | core and donreg |
 | layout | the Magic script of the drawn core and of its blocks |
 | benches | one ngspice deck for each bench: top, dc, iq, stab, psrr, noise, bias_start, core_dc |
