@@ -29,12 +29,18 @@ import pathlib, re, sys
 root = pathlib.Path(sys.argv[1])
 schematic = root / "cells/level_shift.sch"
 text = schematic.read_text()
-body = re.search(r"C \{sky130_fd_pr/pfet_01v8.sym\} (\S+) (\S+) .*name=M_R ", text)
-x, y = float(body[1]) + 20, float(body[2])
-pin = re.compile(rf"(C \{{lab_pin.sym\}} {x:g} {y:g} 0 \d \{{name=l\d+ sig_type=std_logic lab=)vref\}}")
-text, count = pin.subn(r"\1vin}", text)
-assert count == 1, "body label of M_R not found"
-text = text.replace("{name=p4 lab=gnd}\n", "{name=p4 lab=gnd}\nC {iopin.sym} -200 60 0 0 {name=p5 lab=vin}\n")
+place = re.search(r"C \{sky130_fd_pr/pfet_01v8.sym\} (\S+) (\S+) .*name=M_R ", text)
+x, y = float(place[1]) + 20, float(place[2])
+stub = re.search(rf"N {x:g} {y:g} (\S+) {y:g} \{{lab=vref\}}\n", text)
+assert stub, "body wire of M_R not found"
+loop = float(stub[1])
+rise = re.compile(rf"N {loop:g} {y:g} {loop:g} \S+ \{{lab=vref\}}\n")
+text, count = rise.subn("", text)
+assert count == 1, "body wire of M_R to vref not found"
+text = text.replace(stub[0], f"N {x:g} {y:g} {loop:g} {y:g} {{lab=vin}}\n")
+port = "{name=p4 lab=gnd}\n"
+assert text.count(port) == 1, "gnd port not found"
+text = text.replace(port, port + f"C {{iopin.sym}} {loop:g} {y:g} 0 0 {{name=p5 lab=vin}}\n")
 schematic.write_text(text)
 symbol = root / "cells/level_shift.sym"
 symbol.write_text(symbol.read_text() + "L 7 -100 90 -80 90 {}\nB 5 -102.5 87.5 -97.5 92.5 {name=vin dir=inout}\nT {vin} -75 84 0 0 0.2 0.2 {}\n")
@@ -65,9 +71,10 @@ schematic = pathlib.Path(sys.argv[1]) / "cells/pass_array.sch"
 text = schematic.read_text()
 place = re.search(r"C \{sky130_fd_pr/cap_mim_m3_1.sym\} (\S+) (\S+) .*name=C_C ", text)
 x, y = float(place[1]), float(place[2]) + 30
-pin = re.compile(rf"(C \{{lab_pin.sym\}} {x:g} {y:g} 0 \d \{{name=l\d+ sig_type=std_logic lab=)vsense\}}")
-text, count = pin.subn(r"\1vout}", text)
-assert count == 1, "bottom label of C_C not found"
+drop = re.compile(rf"N {x:g} {y:g} {x:g} \S+ \{{lab=vsense\}}\n")
+wire = f"N {x:g} {y:g} {x:g} {y + 15:g} {{lab=vout}}\nC {{lab_pin.sym}} {x:g} {y + 15:g} 0 0 {{name=l9 sig_type=std_logic lab=vout}}\n"
+text, count = drop.subn(wire, text)
+assert count == 1, "bottom plate wire of C_C not found"
 schematic.write_text(text)
 ' cells/pass_array.sch <<'TEXT'
 Deliberate test bug: the bottom plate of C_C is returned to vout instead of the sense line.
