@@ -117,9 +117,8 @@ def main(model_run, out, corner, seed=1):
     (out / "figures.txt").write_text(f"corner = {corner}\n"
                                      + "".join(f"{name} = {value:.4g}\n" for name, value in figures.items()))
 
-    # a short window of the record and the spectrum, for the datasheet
-    window = time < 5e-6
-    np.savetxt(out / "ripple.csv", np.column_stack([time[window], vin[window], vout[window]]),
+    # the whole record and its spectrum, for the datasheet
+    np.savetxt(out / "ripple.csv", np.column_stack([time, vin, vout]),
                delimiter=",", header="time_s,vin_v,vout_v", comments="", fmt="%.9g")
     keep = frequency > 0
     np.savetxt(out / "spectrum.csv", np.column_stack([frequency[keep], vin_amplitude[keep], vout_amplitude[keep]]),

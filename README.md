@@ -21,13 +21,13 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 
 <!-- results: written by make datasheet from the last signoff run -->
 
-Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit 5575e5e (SIGNOFF OPEN). The datasheet, doc/datasheet.md, gives every row at every corner.
+Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit 06fd406 (SIGNOFF PASS). The datasheet, doc/datasheet.md, gives every row at every corner.
 
 | Row | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|
 | iq | at most 80 uA | 69.907 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
 | vout_accuracy | 1.32 V to 1.38 V | 1.3445 V | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_mismatch | 1.32 V to 1.38 V | 1.3394 V | tt, 5 mA, 1.62 V, sample 8 | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_mismatch | 1.32 V to 1.38 V | 1.3405 V | tt, 5 mA, 1.62 V, sample 22 | met on the schematic | extracted core, bias and ref_filter schematic |
 | phase_margin | at least 45 deg | 51.980 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
 | undershoot | at most 150 mV | 134.21 mV | ss, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | psrr_100k | at least 20 dB | 24.725 dB | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
@@ -36,10 +36,11 @@ Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit 557
 | function_tt | at most 30 mV | 4.4918 mV | tt, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | function | at most 30 mV | 5.3201 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | bias_startup | at most 20 us | 13.624 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
-| model_psrr | at most 3 dB | not measured |  | not measured | model |
-| noise_integrated (stretch) | at most 70 uVrms | not measured |  | not measured (stretch) | model |
+| model_psrr | at most 3 dB | 0.047700 dB | tt, 5 mA, 1.62 V | met on the schematic | model |
+| noise_integrated (stretch) | at most 70 uVrms | 53.645 uVrms | ss, 1 mA | met on the schematic (stretch) | model |
 | psrr_1m (stretch) | at least 15 dB | 7.9253 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
 | startup_monotonic (own row) | at most 10 mV | 0.14644 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| model_psrr_100k (own row) | at least 20 dB | 24.682 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
 
 ![load step](doc/plots/load_step.png)
 

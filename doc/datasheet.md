@@ -24,13 +24,13 @@ The specification table is judged at three corners of process, supply and temper
 
 ## Specification table
 
-Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 5575e5e, whose source files match the inputs recorded by both runs.
+Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF PASS) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 06fd406, whose source files match the inputs recorded by both runs.
 
 | Row | Limit | tt | ss | ff | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | iq | at most 80 uA | 69.907 | tt only | tt only | 69.907 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
 | vout_accuracy | 1.32 V to 1.38 V | 1.3449 to 1.3460 | 1.3445 to 1.3454 | 1.3453 to 1.3505 | 1.3445 V | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_mismatch | 1.32 V to 1.38 V | 1.3394 to 1.3504 | tt only | tt only | 1.3394 V | tt, 5 mA, 1.62 V, sample 8 | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_mismatch | 1.32 V to 1.38 V | 1.3405 to 1.3508 | tt only | tt only | 1.3405 V | tt, 5 mA, 1.62 V, sample 22 | met on the schematic | extracted core, bias and ref_filter schematic |
 | phase_margin | at least 45 deg | 52.351 | 51.980 | 53.172 | 51.980 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
 | undershoot | at most 150 mV | 129.91 | 134.21 | 125.45 | 134.21 mV | ss, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | psrr_100k | at least 20 dB | 26.280 | 24.725 | 28.174 | 24.725 dB | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
@@ -39,12 +39,13 @@ Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and 
 | function_tt | at most 30 mV | 4.4918 | tt only | tt only | 4.4918 mV | tt, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | function | at most 30 mV | 4.4918 | 5.3201 | 3.6598 | 5.3201 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | bias_startup | at most 20 us | 11.736 | 13.624 | 10.043 | 13.624 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
-| model_psrr | at most 3 dB | not measured | not measured | not measured | not measured |  | not measured | model |
-| noise_integrated (stretch) | at most 70 uVrms | not measured | not measured | not measured | not measured |  | not measured (stretch) | model |
+| model_psrr | at most 3 dB | 0.047700 | 0.042900 | 0.0026000 | 0.047700 dB | tt, 5 mA, 1.62 V | met on the schematic | model |
+| noise_integrated (stretch) | at most 70 uVrms | 52.690 | 53.645 | 50.050 | 53.645 uVrms | ss, 1 mA | met on the schematic (stretch) | model |
 | psrr_1m (stretch) | at least 15 dB | 8.6748 | 7.9253 | 9.7156 | 7.9253 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
 | startup_monotonic (own row) | at most 10 mV | 0.12734 | 0.14644 | 0.072930 | 0.14644 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| model_psrr_100k (own row) | at least 20 dB | 26.233 | 24.682 | 28.177 | 24.682 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
 
-Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. signoff labels a row "on the schematic" whenever any cell is simulated from its schematic. In this run core is simulated from its drawn layout, extracted, and bias and ref_filter from their schematics, which the Netlist column says. The rows model_psrr and noise_integrated come from the model bench. Stretch rows are printed and gate nothing. startup_monotonic is the project's own row, added to the specification's, and holds the largest fall of vout after it first passes 0.3 V at power-up.
+Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. signoff labels a row "on the schematic" whenever any cell is simulated from its schematic. In this run core is simulated from its drawn layout, extracted, and bias and ref_filter from their schematics, which the Netlist column says. The rows model_psrr, noise_integrated and model_psrr_100k come from the model bench. Stretch rows are printed and gate nothing. startup_monotonic is the project's own row, added to the specification's, and holds the largest fall of vout after it first passes 0.3 V at power-up.
 
 The rows, their benches and the conditions swept at each corner are listed below.
 
@@ -65,6 +66,7 @@ The rows, their benches and the conditions swept at each corner are listed below
 | noise_integrated (stretch) | integrated output noise from 10 kHz to 1 MHz, from the model's .noise | `model.noise_int_uv` | 1 mA | tt, ss and ff |
 | psrr_1m (stretch) | supply rejection at 1 MHz and 5 mA | `psrr.psrr_1m_db` | 1.62 V, 5 mA | tt, ss and ff |
 | startup_monotonic (own row) | largest fall of vout after it first passes 0.3 V at power-up | `top.startup_fall_mv` | 0 pF and 50 pF | tt, ss and ff |
+| model_psrr_100k (own row) | supply rejection at 100 kHz and 5 mA, from the fitted model | `model.psrr_100k_db` | 1.62 V, 5 mA | tt, ss and ff |
 
 ## Curves
 
@@ -96,13 +98,46 @@ Power-up in the same run of the top bench at ss, 50 pF. The supply ramps from 0 
 
 ## Model
 
-The Verilog-A model takes its loop gain, poles, output impedance, supply paths and noise from block benches at the same corner, and is checked against the transistors on the rejection at 100 kHz (row model_psrr).
+model/donreg.va is a small-signal Verilog-A model of the whole regulator about one operating point, with the ports vin, vref, vout and gnd. Every internal node holds a deviation from that point, so the model is linear. It is valid for supply ripple, reference and load disturbances that leave the devices near their bias, and not for power-up or the full load step. OpenVAF compiles it and ngspice loads it with pre_osdi.
 
-The model has not been run, so model_psrr has no value (not measured) and no residuals are plotted.
+| Part | Elements | Fixed by |
+|---|---|---|
+| error amplifier | gm_ea (M_EA into node a), gm_cn and gds_cn (M_CN from the gate), g_a, c_a, C_C (c_c, node a to the sense line) | sense run: node a, gate, vbc, vout and the sense current |
+| gate node | g_gv and c_gv to vin (M_B2 drain, pass gate to source), c_g0, c_gd (pass gate to drain), R_M and C_M (r_m, c_m) to the sense line | sense and load runs: gate |
+| gate of M_CN | g_bc, c_bc, c_ca and c_cg (its coupling to node a and the gate), g_ci from the vbc chain | every run: vbc |
+| pass device and output | gm_p, gds_p, g_o (M_B3 and M_EA at vout), c_o, c_ov (drain to the n-well on vin) | load run: vout and gate |
+| supply path | gm_b1 (vbn into node a), gm_b2 (vin less vbp into the gate), gm_b3 (vbn into vout), and the lines vg, vbn and vbp over vin | supply run |
+| reference path | the ref line, vg over vref (the R_F and C_F pole) | reference run |
+| noise | s_ref and k_ref at vref, s_input at the gate of M_EA, s_out at vout | noise run |
+
+The model bench (`signoff run`, bench model, and `make model CORNER=...`) simulates the transistors of bias, ref_filter and the extracted core at the run's corner, supply and load. The loop is opened at the sense port by 1 GH from vout and 1 mF to a drive source, so the operating point is the closed loop's own. Four ac runs drive the sense port, the supply, the load current and the reference in turn. Each line is fitted as k_inf + r1 / (1 + s tau1) + r2 / (1 + s tau2) of its source. The core's 25 elements are then fitted by least squares to the node voltages of node a, the gate, vbc and vout in the first three runs and to the current into the sense port, with the measured line voltages as inputs and a weak pull toward the design values for elements that the runs hardly see. The three noise densities are non-negative least squares on the transistors' output noise from 1 kHz to 2 MHz, through the fitted model's closed-loop transfers. The parameters go into donreg_fit.model in the run folder.
+
+The bench then compiles the model, runs it between the same sources as the psrr bench, and prints its rejection at 100 kHz (model.psrr_100k_db), its difference from the transistors' closed loop of the same run (model.psrr_error_db) and the noise of its own .noise analysis from 10 kHz to 1 MHz (model.noise_int_uv). It stops with an error if the compiled model and the fitted equations part by more than 0.2 dB at 100 kHz.
+
+At 100 kHz the model and the transistors agree within 0.05 dB at every corner. Between 4 kHz and 9 kHz the model's rejection reads high by up to 3.1 dB at tt, 3.6 dB at ss and 3.5 dB at ff (5 mA, 1.62 V, residuals.csv of the run named above), where the vg and vbn lines leave their two-pole fits. This path has not been mended yet. Above 3 MHz the model's noise reads high, because its output node has almost no capacitance of its own.
+
+The project's own row model_psrr_100k holds the model's rejection at 100 kHz to the specification's 20 dB, and a goal repeats it, so that a supply fault in the transistors must show in the model too. With the vbp filter capacitor returned to ground (the bias_ground_ref fault), a run at ss, 5 mA, 1.62 V gave -3.4 dB from the transistors and -3.5 dB from the model fitted to them.
+
+![model residuals](plots/model_residuals.png)
+
+Model against transistors, model_db - transistor_db from residuals.csv of the model bench at tt, 5 mA, 1.62 V, the worst point of model_psrr. The dashed lines are 3 dB either side.
 
 ## Supply ripple
 
-The supply-ripple record was not run, so there is no build/ripple (`make ripple CORNER=ss` writes it from the model).
+The record is 1 ms of the regulator's supply beside switching logic, too long for the transistors. The board supply reaches the rail through 50 mOhm and 1 nH of package, the rail has 2 nF of on-chip decoupling with 0.1 Ohm in series, and the regulator takes its input from the rail through the same 0.2 Ohm as the benches. Four clock domains of logic (100 MHz, 40 MHz, 10 MHz and 1 MHz, with 20 mA, 10 mA, 5 mA and 30 mA peaks) draw a triangular current pulse at each rising clock edge, scaled by an activity that wanders at random, from a fixed seed, once a microsecond. The regulator is the model fitted at 5 mA and 1.62 V. The rail then carries ripple from 1 MHz to 100 MHz, and the output follows it where the loop has given up (the stretch row psrr_1m).
+
+The record is simulated on the model by `make ripple CORNER=ss`, which writes build/ripple/ripple.csv and build/ripple/figures.txt.
+
+| Figure | Value |
+|---|---|
+| output ripple, rms | 588.1 uV |
+| largest output spur | 739.4 uV |
+| frequency of that spur | 100 MHz |
+| supply ripple, rms | 0.8174 mV |
+
+![supply ripple](plots/ripple.png)
+
+Supply-ripple record of the model from `make ripple CORNER=ss`, the first periods of vin and vout and the spectrum of vout over the whole record.
 
 ## Area
 
@@ -123,7 +158,25 @@ The drawn core, plotted from its GDS by `make layout-plot`.
 
 ## Schematics
 
-The schematic plots of bias, ref_filter, level_shift, cafvf_loop and pass_array are missing from doc/plots (`make schematic-png` draws them).
+![bias schematic](plots/sch_bias.png)
+
+Schematic of bias, drawn by `make schematic-png`.
+
+![ref_filter schematic](plots/sch_ref_filter.png)
+
+Schematic of ref_filter, drawn by `make schematic-png`.
+
+![level_shift schematic](plots/sch_level_shift.png)
+
+Schematic of level_shift, drawn by `make schematic-png`.
+
+![cafvf_loop schematic](plots/sch_cafvf_loop.png)
+
+Schematic of cafvf_loop, drawn by `make schematic-png`.
+
+![pass_array schematic](plots/sch_pass_array.png)
+
+Schematic of pass_array, drawn by `make schematic-png`.
 
 ## Changes from the original CAFVF regulator
 
@@ -131,7 +184,7 @@ The circuit follows the CAFVF regulator as described in the thesis Design of ult
 
 ### Devices and supply
 
-donreg is built from the kit's 1.8 V devices, on a 1.62 V to 1.98 V rail with 1.35 V out, so the dropout is 0.27 V at the lowest supply. The thesis text gives no threshold voltages. An ngspice operating point of one M_EA unit (pfet_01v8, 20/1 um, 2.5 uA, n-well on its source) with the kit's models gives a V_SG of 1.02 V at tt and 27 C, 1.12 V at ss and -20 C, and 0.91 V at ff and 85 C, with a threshold of 0.93 V to 1.12 V. A pass unit (5/0.15 um) has a threshold of 0.56 V to 0.93 V over the same corners. The pass device must carry 5 mA with 0.27 V across it at the lowest supply, and is an array of 100 units of 4 x 5/0.15 um.
+donreg is built from the kit's 1.8 V devices, on a 1.62 V to 1.98 V rail with 1.35 V out, so the dropout is 0.27 V at the lowest supply. The thesis text gives no threshold voltages. The 1.8 V devices have thresholds that are large against that headroom and drift with process and temperature, which is why the level shift of the reference is taken from a replica of M_EA and not designed in. The pass device must carry 5 mA with 0.27 V across it at the lowest supply, and is an array of 100 units of 4 x 5/0.15 um.
 
 ### Replica level shifter
 
@@ -159,8 +212,4 @@ The items below stand in signoff/pending with their reasons. No release is cut w
 
 | Item | Reason |
 |---|---|
-| donreg:spec:model_psrr | the Verilog-A model and its command bench are not built yet, so model.psrr_error_db has no value |
-| model | the Verilog-A model, its fit from the block benches, its .noise and the stretch row noise_integrated (model.noise_int_uv) are not built yet |
 | psrr_1m | stretch row, missed: 7.9 dB at ss, 5 mA, 1.62 V against at least 15 dB (signoff run, extracted core), after three recorded attempts in doc/notes/psrr-1m-attempt-1.md to psrr-1m-attempt-3.md |
-| bias_ground_ref | fault not planted yet: it needs the model's own PSRR goal, which comes with the model |
-| datasheet | make model and make datasheet are not built yet |
