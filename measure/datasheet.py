@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import bench, loopgain
+from measure.ripple import spectrum as windowed_spectrum
 from measure.errors import MeasureError
 from measure.spicedata import read_wrdata
 
@@ -606,13 +607,11 @@ def read_ripple(folder):
 
 
 def spectrum(time, values):
-    """(frequency, amplitude) of a record, resampled evenly and Hann-windowed."""
+    """(frequency, amplitude) of a record, resampled evenly and Hann-windowed, without the dc bin."""
+
+    # the csv's time column is rounded to nine digits, so the record is put back on an even grid
     even = np.linspace(time[0], time[-1], time.size)
-    signal = np.interp(even, time, values)
-    signal = signal - signal.mean()
-    window = np.hanning(signal.size)
-    amplitude = 2 * np.abs(np.fft.rfft(signal * window)) / window.sum()
-    frequency = np.fft.rfftfreq(signal.size, even[1] - even[0])
+    frequency, amplitude = windowed_spectrum(even, np.interp(even, time, values))
     return frequency[1:], amplitude[1:]
 
 

@@ -109,20 +109,16 @@ def main(model_run, out, corner, seed=1):
 
     data = read_wrdata(out / "ripple.dat")
     time, vin, vout = data["time"], data["v(vin)"], data["v(vout)"]
-    frequency, vout_amplitude = spectrum(time, vout)
-    _, vin_amplitude = spectrum(time, vin)
-    spur_hz, spur_v = largest_spur(frequency, vout_amplitude)
+    frequency, amplitude = spectrum(time, vout)
+    spur_hz, spur_v = largest_spur(frequency, amplitude)
     figures = {"vout_rms_uv": rms(vout) * 1e6, "spur_uv": spur_v * 1e6, "spur_mhz": spur_hz / 1e6,
                "vin_rms_mv": rms(vin) * 1e3}
     (out / "figures.txt").write_text(f"corner = {corner}\n"
                                      + "".join(f"{name} = {value:.4g}\n" for name, value in figures.items()))
 
-    # the whole record and its spectrum, for the datasheet
+    # the whole record, for the datasheet
     np.savetxt(out / "ripple.csv", np.column_stack([time, vin, vout]),
                delimiter=",", header="time_s,vin_v,vout_v", comments="", fmt="%.9g")
-    keep = frequency > 0
-    np.savetxt(out / "spectrum.csv", np.column_stack([frequency[keep], vin_amplitude[keep], vout_amplitude[keep]]),
-               delimiter=",", header="frequency_hz,vin_v,vout_v", comments="", fmt="%.6g")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
