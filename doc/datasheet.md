@@ -24,7 +24,7 @@ The specification table is judged at three corners of process, supply and temper
 
 ## Specification table
 
-Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF PASS) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 06fd406, whose source files match the inputs recorded by both runs.
+Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF PASS) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 22fdd60, whose source files match the inputs recorded by both runs.
 
 | Row | Limit | tt | ss | ff | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -213,3 +213,4 @@ The items below stand in signoff/pending with their reasons. No release is cut w
 | Item | Reason |
 |---|---|
 | psrr_1m | stretch row, missed: 7.9 dB at ss, 5 mA, 1.62 V against at least 15 dB (signoff run, extracted core), after three recorded attempts in doc/notes/psrr-1m-attempt-1.md to psrr-1m-attempt-3.md |
+| model_lines | the model's supply rejection reads up to 3.6 dB high between 4 kHz and 9 kHz (ss, 5 mA, 1.62 V), where the vg and vbn line fits fall short; not mended yet, while model_psrr at 100 kHz is met within 0.05 dB at every corner |
