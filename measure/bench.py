@@ -118,24 +118,81 @@ def device_noise(path):
     return devices, values["frequency"], values["onoise_spectrum"]
 
 
-def noise_figures(folder):
-    points = deck_params("benches/noise.sp", ["f_spot", "f_start", "f_stop"])
-    data = read_wrdata(folder / "noise.dat")
-    frequency, spectrum = data["frequency"], data["onoise_spectrum"]
-
-    devices, spot, total = device_noise(folder / "noise_devices.txt")
-    if abs(spot / points["f_spot"] - 1) > 1e-6:
-        raise MeasureError(f"the device listing is at {spot:g} Hz, not at f_spot {points['f_spot']:g} Hz")
+def device_table(path, check_hz):
+    """Markdown table of one device listing, which must be at check_hz."""
+    devices, spot, total = device_noise(path)
+    if abs(spot / check_hz - 1) > 1e-5:
+        raise MeasureError(f"{path.name} is at {spot:g} Hz, not at {check_hz:g} Hz")
     ranked = sorted(devices.items(), key=lambda item: -item[1])
     lines = [f"| device | nV/rtHz at {spot / 1e3:g} kHz | share |", "|---|---|---|"]
     lines += [f"| {name} | {value * 1e9:.2f} | {100 * (value / total) ** 2:.1f}% |" for name, value in ranked]
-    (folder / "noise_devices.md").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def noise_figures(folder):
+    points = deck_params("benches/noise.sp", ["f_spot", "f_start", "f_stop", "f_flicker",
+                                               "f_band_low", "f_band_high"])
+    data = read_wrdata(folder / "noise.dat")
+    frequency, spectrum = data["frequency"], data["onoise_spectrum"]
+    peak_hz, peak = noise.peak(frequency, spectrum, points["f_band_low"], points["f_band_high"])
+
+    tables = [("spot", "noise_devices.txt", points["f_spot"]),
+              ("flicker", "noise_devices_10k.txt", points["f_flicker"]),
+              ("peak", "noise_devices_peak.txt", peak_hz)]
+    text = [f"## {title}\n\n{device_table(folder / name, at_hz)}" for title, name, at_hz in tables]
+    (folder / "noise_devices.md").write_text("\n".join(text))
 
     return {"vn_100k_nv": noise.density_at(frequency, spectrum, points["f_spot"]) * 1e9,
-            "vn_int_uv": noise.integrate(frequency, spectrum, points["f_start"], points["f_stop"]) * 1e6}
+            "vn_int_uv": noise.integrate(frequency, spectrum, points["f_start"], points["f_stop"]) * 1e6,
+            "vn_peak_nv": peak * 1e9, "vn_peak_hz": peak_hz,
+            "vn_10k_nv": noise.density_at(frequency, spectrum, points["f_flicker"]) * 1e9,
+            "vn_int10m_uv": noise.integrate(frequency, spectrum, points["f_start"],
+                                            points["f_band_high"]) * 1e6}
 
 
-BENCHES = {"top": top, "stab": stab, "psrr": psrr_figures, "noise": noise_figures}
+# every event is judged against the mean output over the span before it
+SETTLED_SPAN = 1e-6
+LINE_WINDOW = 10e-6
+SETTLED_V = (1.2, 1.5)
+
+
+def settled(time, vout, event):
+    level = transient.settled_before(time, vout, event, SETTLED_SPAN)
+    if not SETTLED_V[0] <= level <= SETTLED_V[1]:
+        raise MeasureError(f"vout is not regulated before the event at {event * 1e6:g} us: "
+                           f"{level:.4f} V")
+    return level
+
+
+def supply(folder):
+    times = deck_params("benches/supply.sp", ["tup", "tdown", "tline", "tdip", "tdip_edge",
+                                               "tdip_hold", "tbrown", "tbrown_edge", "tbrown_hold",
+                                               "tstop"])
+    data = read_wrdata(folder / "supply.dat")
+    time, vout = data["time"], data["v(vout)"]
+    check_floor(time, vout)
+
+    rises, falls = [], []
+    for edge in (times["tup"], times["tdown"]):
+        level = settled(time, vout, edge)
+        rises.append(transient.overshoot(time, vout, edge, edge + LINE_WINDOW, level))
+        falls.append(transient.undershoot(time, vout, edge, edge + LINE_WINDOW, level))
+
+    dip_level = settled(time, vout, times["tdip"])
+    dip_return = times["tdip"] + times["tdip_edge"] + times["tdip_hold"]
+    brown_level = settled(time, vout, times["tbrown"])
+    brown_return = times["tbrown"] + times["tbrown_edge"] + times["tbrown_hold"]
+    return {"line_up_mv": max(rises) * 1e3, "line_dn_mv": max(falls) * 1e3,
+            "line_step_mv": max(rises + falls) * 1e3,
+            "dropout_over_mv": transient.overshoot(time, vout, dip_return, times["tbrown"],
+                                                   dip_level) * 1e3,
+            "restart_over_mv": transient.overshoot(time, vout, brown_return, times["tstop"],
+                                                   brown_level) * 1e3,
+            "vout_settled_v": brown_level}
+
+
+BENCHES = {"top": top, "stab": stab, "psrr": psrr_figures, "noise": noise_figures,
+           "supply": supply}
 
 
 def main(argv):

@@ -11,6 +11,21 @@ def density_at(frequency, spectrum, at_hz):
     return float(np.exp(np.interp(np.log(at_hz), np.log(frequency), np.log(spectrum))))
 
 
+def peak(frequency, spectrum, low_hz, high_hz):
+    """(frequency, density) of the highest point of the spectrum from low_hz to high_hz.
+
+    Only swept points count, and both band edges are included.
+    """
+    frequency, spectrum = _spectrum(frequency, spectrum)
+    low_hz = checks.point("low_hz", low_hz, "frequency", frequency)
+    high_hz = checks.point("high_hz", high_hz, "frequency", frequency)
+    inside = np.flatnonzero((frequency >= low_hz * (1 - 1e-9)) & (frequency <= high_hz * (1 + 1e-9)))
+    if not inside.size:
+        raise MeasureError(f"no swept point from {low_hz:.6g} Hz to {high_hz:.6g} Hz")
+    top = inside[np.argmax(spectrum[inside])]
+    return float(frequency[top]), float(spectrum[top])
+
+
 def integrate(frequency, spectrum, low_hz, high_hz):
     """Integrated noise in Vrms over a band, from a density in V/rtHz.
 

@@ -20,6 +20,14 @@ def mean_between(time, value, start, stop):
     return float(area / (times[-1] - times[0]))
 
 
+def settled_before(time, value, event, span):
+    """Mean of the value over the span that ends at the event."""
+    span = checks.number("span", span)
+    if span <= 0:
+        raise MeasureError(f"span must be positive, is {span:.6g}")
+    return mean_between(time, value, checks.number("event", event) - span, event)
+
+
 def undershoot(time, value, step_time, stop, before):
     """How far the value dips below `before` between step_time and stop, 0 if never."""
     before = checks.number("before", before)

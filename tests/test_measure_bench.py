@@ -111,3 +111,98 @@ def test_main_reports_missing_data(tmp_path, monkeypatch, capsys):
     assert bench.main(["stab"]) == 1
     assert "tian_v.dat" in capsys.readouterr().err
     assert bench.main(["nobench"]) == 2
+
+
+def supply_response(time, up, down, dropout, restart):
+    """vout through the supply deck's events: a kick at each edge, a rise after each return."""
+    times = bench.deck_params("benches/supply.sp", ["tup", "tdown", "tdip", "tdip_edge", "tdip_hold",
+                                                    "tbrown", "tbrown_edge", "tbrown_hold"])
+    value = np.full_like(time, 1.346)
+    value[time < 10e-6] = 1.346 * time[time < 10e-6] / 10e-6
+
+    def kick(start, size, tau=0.5e-6):
+        after = time >= start
+        value[after] += size * np.exp(-(time[after] - start) / tau)
+
+    # the rising edge kicks up then down, the falling edge down only
+    kick(times["tup"], up)
+    kick(times["tup"] + 3e-6, -0.04, 0.2e-6)
+    kick(times["tdown"], -down)
+
+    dip_return = times["tdip"] + times["tdip_edge"] + times["tdip_hold"]
+    out = (time > times["tdip"] + 0.1e-6) & (time < dip_return)
+    value[out] = 1.15
+    kick(dip_return, dropout, 1e-6)
+
+    brown_return = times["tbrown"] + times["tbrown_edge"] + times["tbrown_hold"]
+    off = (time > times["tbrown"] + 0.5e-6) & (time < brown_return + 5e-6)
+    value[off] = 0.0
+    kick(brown_return + 5e-6, restart, 5e-6)
+    return value
+
+
+def test_supply_figures(tmp_path):
+    time = np.linspace(0, 230e-6, 46001)
+    write_wrdata(tmp_path / "supply.dat", ("time", time),
+                 [("v(vout)", supply_response(time, 0.080, 0.120, 0.300, 0.060))])
+    figures = bench.supply(tmp_path)
+    assert figures["line_up_mv"] == pytest.approx(80, abs=0.5)
+    assert figures["line_dn_mv"] == pytest.approx(120, abs=0.5)
+    assert figures["line_step_mv"] == pytest.approx(120, abs=0.5)
+    assert figures["dropout_over_mv"] == pytest.approx(300, abs=1)
+    assert figures["restart_over_mv"] == pytest.approx(60, abs=0.5)
+    assert figures["vout_settled_v"] == pytest.approx(1.346, abs=1e-3)
+
+    # the larger deviation on the other edge
+    write_wrdata(tmp_path / "supply.dat", ("time", time),
+                 [("v(vout)", supply_response(time, 0.150, 0.020, 0.010, 0.001))])
+    figures = bench.supply(tmp_path)
+    assert figures["line_up_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["line_dn_mv"] == pytest.approx(40, abs=1)
+    assert figures["line_step_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["dropout_over_mv"] == pytest.approx(10, abs=0.5)
+    assert figures["restart_over_mv"] == pytest.approx(1, abs=0.2)
+
+
+def test_supply_fails_when_never_regulated(tmp_path):
+    time = np.linspace(0, 230e-6, 4601)
+    vout = supply_response(time, 0.08, 0.12, 0.3, 0.06)
+    vout[time > 100e-6] = 0.9
+    write_wrdata(tmp_path / "supply.dat", ("time", time), [("v(vout)", vout)])
+    with pytest.raises(MeasureError, match="not regulated before the event at 130 us"):
+        bench.supply(tmp_path)
+    write_wrdata(tmp_path / "supply.dat", ("time", time[:2000]), [("v(vout)", vout[:2000])])
+    with pytest.raises(MeasureError, match="outside the time data"):
+        bench.supply(tmp_path)
+
+
+def write_listing(path, frequency, devices):
+    lines = [f"onoise.m.xdut.{name}.msky130_fd_pr__nfet_01v8 = {value:.6e}" for name, value in devices.items()]
+    total = np.sqrt(sum(value ** 2 for value in devices.values()))
+    path.write_text("\n".join(lines + [f"onoise_spectrum = {total:.6e}", f"frequency = {frequency:.6e}"]) + "\n")
+
+
+def test_noise_figures(tmp_path):
+    # a flat 40 nV/rtHz with a 1/f corner at 30 kHz and a 70 nV/rtHz bump at 2.5 MHz
+    frequency = np.logspace(3, 7, 81)
+    bump = 30e-9 * np.exp(-(np.log(frequency / 2.5e6) / 0.3) ** 2)
+    spectrum = 40e-9 * np.sqrt(1 + 30e3 / frequency) + bump
+    write_wrdata(tmp_path / "noise.dat", ("frequency", frequency), [("onoise_spectrum", spectrum)])
+    peak_hz = frequency[np.argmax(np.where(frequency >= 1e5, spectrum, 0))]
+    write_listing(tmp_path / "noise_devices.txt", 1e5, {"xm_b1": 3e-8, "xm_ea1": 2e-8})
+    write_listing(tmp_path / "noise_devices_10k.txt", 1e4, {"xm_b1": 5e-8, "xm_ea1": 6e-8})
+    write_listing(tmp_path / "noise_devices_peak.txt", peak_hz, {"xm_b1": 4e-8, "xm_ea1": 5e-8})
+
+    figures = bench.noise_figures(tmp_path)
+    assert figures["vn_peak_hz"] == pytest.approx(2.5e6, rel=0.06)
+    assert figures["vn_peak_nv"] == pytest.approx(70.0, abs=0.5)
+    assert figures["vn_10k_nv"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["vn_100k_nv"] == pytest.approx(40e9 * 1e-9 * np.sqrt(1.3), rel=1e-3)
+    assert figures["vn_int10m_uv"] > figures["vn_int_uv"] * 2
+    table = (tmp_path / "noise_devices.md").read_text()
+    assert "## peak" in table and "| xdut.xm_ea1 | 50.00 |" in table
+
+    # a listing at the wrong frequency is refused
+    write_listing(tmp_path / "noise_devices_peak.txt", 1e6, {"xm_b1": 4e-8})
+    with pytest.raises(MeasureError, match="noise_devices_peak.txt is at"):
+        bench.noise_figures(tmp_path)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.noise import density_at, integrate
+from measure.noise import density_at, integrate, peak
 from measure.spicedata import read_wrdata
 
 CASES = Path(__file__).parent / "cases" / "measure"
@@ -91,3 +91,27 @@ def test_garbled_spectrum():
         integrate(frequency, spectrum + 0j, 1e4, 1e6)
     with pytest.raises(MeasureError, match="strictly increasing"):
         integrate(frequency[::-1], spectrum, 1e4, 1e6)
+
+
+def test_peak_of_a_band():
+    frequency = np.logspace(3, 7, 41)
+    spectrum = 40e-9 * (1 + np.exp(-(np.log10(frequency / 2.5e6) / 0.2) ** 2)) + 200e-9 * (frequency < 2e4)
+    peak_hz, density = peak(frequency, spectrum, 1e5, 1e7)
+    assert peak_hz == pytest.approx(2.511886e6, rel=1e-6)
+    assert density == pytest.approx(80e-9, rel=1e-3)
+    # the flicker region wins once the band reaches it
+    assert peak(frequency, spectrum, 1e3, 1e7) == pytest.approx((1e3, 240e-9), rel=1e-9)
+    # the band edges are swept points and count, on a rising and on a falling slope
+    assert peak(frequency, 1e-15 * frequency, 1e5, 1e6) == pytest.approx((1e6, 1e-9), rel=1e-9)
+    assert peak(frequency, 1e-3 / frequency, 1e5, 1e6) == pytest.approx((1e5, 1e-8), rel=1e-9)
+
+
+def test_peak_of_a_garbled_band():
+    frequency = np.logspace(3, 7, 5)
+    spectrum = np.full(5, 1e-8)
+    with pytest.raises(MeasureError, match="no swept point"):
+        peak(frequency, spectrum, 2e3, 5e3)
+    with pytest.raises(MeasureError, match="outside the frequency data"):
+        peak(frequency, spectrum, 1e5, 1e8)
+    with pytest.raises(MeasureError, match="positive"):
+        peak(frequency, -spectrum, 1e5, 1e6)

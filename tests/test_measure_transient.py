@@ -6,7 +6,7 @@ import pytest
 
 from measure import MeasureError
 from measure.spicedata import read_wrdata
-from measure.transient import (largest_fall, mean_between, overshoot, time_to_stay_above,
+from measure.transient import (largest_fall, mean_between, overshoot, settled_before, time_to_stay_above,
                                undershoot, worst_error)
 
 CASES = Path(__file__).parent / "cases" / "measure"
@@ -142,3 +142,14 @@ def test_garbled_levels():
         worst_error({"tt": 1.35, "ss": float("nan")}, 1.35)
     with pytest.raises(MeasureError, match="target must be a real number"):
         worst_error([1.35], None)
+
+
+def test_settled_before_an_event():
+    time, value = load_step()
+    assert settled_before(time, value, 10e-6, 1e-6) == pytest.approx(1.35, abs=1e-12)
+    # the span reaches back over the release's tail, which falls from 1.345 to 1.35
+    assert settled_before(time, value, 36e-6, 3e-6) == pytest.approx(1.3475, abs=1e-12)
+    with pytest.raises(MeasureError, match="span must be positive"):
+        settled_before(time, value, 10e-6, 0)
+    with pytest.raises(MeasureError, match="outside the time data"):
+        settled_before(time, value, 0.5e-6, 1e-6)
