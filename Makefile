@@ -35,9 +35,11 @@ doc/plots/sch_%.png: cells/%.sch cells/%.sym doc/plots/schematic.py
 
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -s build/layout/core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@# magic writes to a name of its own, so a concurrent reader never sees a partial core.gds
+	tmp=build/layout/core.$$$$.gds; log=build/layout/magic.$$$$.log; \
+	LAYOUT_GDS=$$tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >$$log 2>&1; \
+	if test -s $$tmp; then mv -f $$tmp build/layout/core.gds; mv -f $$log build/layout/magic.log; \
+	else tail -20 $$log; rm -f $$tmp $$log; exit 1; fi
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/core_layout.py

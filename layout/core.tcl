@@ -118,5 +118,9 @@ foreach net {gate a} {
     net_label $net metal3 [expr {$x - $width / 2.0}] [expr {$high - 1.0}] [expr {$x + $width / 2.0}] $high
 }
 
-gds write build/layout/core.gds
+if {[info exists ::env(LAYOUT_GDS)]} {
+    gds write $::env(LAYOUT_GDS)
+} else {
+    gds write build/layout/core.gds
+}
 quit -noprompt
