@@ -51,8 +51,9 @@ START = {
 }
 FITTED = tuple(START)
 
-# the reference and bias lines, each (k0 + kinf s tau) / (1 + s tau) of its source
+# the reference and bias lines of their sources, see line()
 LINES = ("vg", "vbn", "vbp", "ref")
+LINE_Q = (0.1, 0.3, 0.5, 0.7, 1.0, 1.5, 2.5)
 
 
 def solve(params, frequency, known, closed=False, load=None, currents=None):
@@ -145,18 +146,31 @@ def current(params, frequency, known, voltages, node):
     return total
 
 
-def line(frequency, k_inf, r1, tau1, r2, tau2):
+LINE_GAINS = ("kinf", "r1", "tau1", "r2", "r3", "tau2", "q2")
+
+
+def _line_basis(s, tau1, tau2, q2):
+    pair = 1 + s * tau2 / q2 + (s * tau2) ** 2
+    return np.stack([np.ones_like(s), 1 / (1 + s * tau1), 1 / pair, s * tau2 / pair], axis=1)
+
+
+def line(frequency, k_inf, r1, tau1, r2, r3, tau2, q2):
+    """k_inf + r1 / (1 + s tau1) + (r2 + r3 s tau2) / (1 + s tau2 / q2 + (s tau2)^2)."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return k_inf + r1 / (1 + s * tau1) + r2 / (1 + s * tau2)
+    return _line_basis(s, tau1, tau2, q2) @ np.array([k_inf, r1, r2, r3], dtype=complex)
 
 
 def fit_line(frequency, response):
-    """Two-pole fit k_inf + r1 / (1 + s tau1) + r2 / (1 + s tau2) of a measured ratio.
+    """Fit of a measured ratio by a real pole and a pole pair, as in line().
 
-    The time constants are searched on a log grid, the gains are linear least
-    squares at each pair. The error is taken relative to the response's own size.
-    Returns (k_inf, r1, tau1, r2, tau2) and the worst relative error.
+    The pair covers two real poles as well (q2 below one half) and the bias loops'
+    own resonance. The time constants and q2 are searched on a grid and then refined,
+    the gains are linear least squares at each point. The error is taken relative to
+    the response's own size. Returns (k_inf, r1, tau1, r2, r3, tau2, q2) and the worst
+    relative error.
     """
+    from scipy.optimize import least_squares
+
     frequency = checks.axis("frequency", frequency, positive=True)
     response = checks.trace("response", response, frequency.size)
     if np.any(response == 0):
@@ -165,20 +179,33 @@ def fit_line(frequency, response):
     weight = 1 / np.abs(response)
     target = response * weight
     goal = np.concatenate([target.real, target.imag])
-    taus = np.logspace(-11, -2, 73)
-    poles = [1 / (1 + s * tau) * weight for tau in taus]
-    flat = weight.astype(complex)
+
+    def solve_gains(tau1, tau2, q2):
+        basis = _line_basis(s, tau1, tau2, q2) * weight[:, None]
+        stacked = np.concatenate([basis.real, basis.imag])
+        gains, *_ = np.linalg.lstsq(stacked, goal, rcond=None)
+        return gains, stacked @ gains - goal
+
     best = None
-    for first in range(len(taus)):
-        for second in range(first + 1, len(taus)):
-            basis = np.stack([flat, poles[first], poles[second]], axis=1)
-            stacked = np.concatenate([basis.real, basis.imag])
-            gains, *_ = np.linalg.lstsq(stacked, goal, rcond=None)
-            error = np.abs(stacked @ gains - goal).max()
-            if best is None or error < best[1]:
-                best = ((float(gains[0]), float(gains[1]), float(taus[first]),
-                         float(gains[2]), float(taus[second])), float(error))
-    return best
+    for tau1 in np.logspace(-11, -2, 37):
+        for tau2 in np.logspace(-11, -2, 37):
+            for q2 in LINE_Q:
+                gains, error = solve_gains(tau1, tau2, q2)
+                worst = np.abs(error).max()
+                if best is None or worst < best[0]:
+                    best = (worst, (tau1, tau2, q2))
+
+    # refined on the squares, kept only where the worst point improves too
+    refined = least_squares(lambda x: solve_gains(*np.exp(x))[1], np.log(best[1]), max_nfev=400)
+    if np.all(np.isfinite(refined.x)):
+        times = tuple(np.exp(refined.x))
+        worst = np.abs(solve_gains(*times)[1]).max()
+        if worst < best[0]:
+            best = (worst, times)
+    tau1, tau2, q2 = (float(value) for value in best[1])
+    gains, _ = solve_gains(tau1, tau2, q2)
+    k_inf, r1, r2, r3 = (float(value) for value in gains)
+    return (k_inf, r1, tau1, r2, r3, tau2, q2), float(best[0])
 
 
 def _weights(measured):

@@ -19,6 +19,7 @@ CHECK = pathlib.Path("benches/model_check.sp")
 SOURCE = pathlib.Path("model/donreg.va")
 SPOT_HZ = 100e3
 BAND_HZ = (10e3, 1e6)
+RESIDUAL_HZ = (1e3, 10e6)
 NOISE_FIT_HZ = (1e3, 2e6)
 
 # the closed-loop model in Python and in the compiled model must agree, or the
@@ -97,7 +98,7 @@ def model_card(params, lines, op):
               "ipass0": op["iload"], "iq0": op["op_ground_a"], "iref0": -op["op_iref_a"]}
     values.update({name: value for name, value in params.items() if name != "cload"})
     for name, gains in lines.items():
-        for key, value in zip(("kinf", "r1", "tau1", "r2", "tau2"), gains):
+        for key, value in zip(fit.LINE_GAINS, gains):
             values[f"{name}_{key}"] = value
     body = "\n".join(f"+ {name}={value:.9g}" for name, value in values.items())
     return f".model donreg_fit donreg\n{body}\n", values
@@ -187,6 +188,11 @@ def main():
     model_density = np.interp(data["noise"]["frequency"], model_noise["frequency"], model_noise["onoise_spectrum"])
     for f, a, b in zip(data["noise"]["frequency"], decibel(data["noise"]["onoise_spectrum"]), decibel(model_density)):
         rows.append(("noise", f, a, b))
+    measured, modelled = pairs[3][1:]
+    inside = (frequency >= RESIDUAL_HZ[0]) & (frequency <= RESIDUAL_HZ[1])
+    if inside.sum() < 10:
+        raise MeasureError(f"fewer than 10 psrr points between {RESIDUAL_HZ[0]:.3g} and {RESIDUAL_HZ[1]:.3g} Hz")
+    residual_db = np.abs(decibel(modelled) - decibel(measured))[inside]
     with open(folder / "residuals.csv", "w", newline="") as output:
         writer = csv.writer(output)
         writer.writerow(["quantity", "frequency_hz", "transistor_db", "model_db"])
@@ -195,6 +201,8 @@ def main():
     print(f"psrr_100k_db = {model_db:.4f}")
     print(f"transistor_psrr_100k_db = {transistor_db:.4f}")
     print(f"psrr_error_db = {abs(model_db - transistor_db):.4f}")
+    print(f"psrr_residual_db = {residual_db.max():.4f}")
+    print(f"psrr_residual_hz = {frequency[inside][residual_db.argmax()]:.6g}")
     print(f"noise_int_uv = {noise_uv:.4f}")
     print(f"transistor_noise_int_uv = {transistor_uv:.4f}")
     print(f"fit_error_pct = {100 * max(worst.values()):.3f}")

@@ -9,7 +9,7 @@ module donreg(vin, vref, vout, gnd);
     inout vin, vref, vout, gnd;
     electrical vin, vref, vout, gnd;
     electrical a, gate, cm, bc, en, enr;
-    electrical ref1, ref2, vg1, vg2, bn1, bn2, bp1, bp2;
+    electrical ref1, ref2, ref3, vg1, vg2, vg3, bn1, bn2, bn3, bp1, bp2, bp3;
 
     // operating point, from the op of the blocks bench
     parameter real vin0 = 1.62;
@@ -54,12 +54,16 @@ module donreg(vin, vref, vout, gnd);
     parameter real gm_b3 = 1e-4 from (0:inf);        // vbn into vout
     parameter real g_ci = 8e-8;                      // vin into the vbc chain
 
-    // lines, each k_inf + r1 / (1 + s tau1) + r2 / (1 + s tau2) of its source;
-    // reference run: vg over vref, supply run: vg, vbn and vbp over vin
-    parameter real ref_kinf = 0, ref_r1 = 1, ref_tau1 = 6e-6 from (0:inf), ref_r2 = 0, ref_tau2 = 1e-9 from (0:inf);
-    parameter real vg_kinf = 0, vg_r1 = 0, vg_tau1 = 1e-5 from (0:inf), vg_r2 = 0, vg_tau2 = 1e-9 from (0:inf);
-    parameter real bn_kinf = 0, bn_r1 = 0, bn_tau1 = 1e-5 from (0:inf), bn_r2 = 0, bn_tau2 = 1e-9 from (0:inf);
-    parameter real bp_kinf = 1, bp_r1 = 0, bp_tau1 = 1e-5 from (0:inf), bp_r2 = 0, bp_tau2 = 1e-9 from (0:inf);
+    // lines, each k_inf + r1 / (1 + s tau1) + (r2 + r3 s tau2) / (1 + s tau2 / q2 + (s tau2)^2)
+    // of its source; reference run: vg over vref, supply run: vg, vbn and vbp over vin
+    parameter real ref_kinf = 0, ref_r1 = 1, ref_tau1 = 6e-6 from (0:inf), ref_r2 = 0, ref_r3 = 0,
+        ref_tau2 = 1e-9 from (0:inf), ref_q2 = 0.5 from (0:inf);
+    parameter real vg_kinf = 0, vg_r1 = 0, vg_tau1 = 1e-5 from (0:inf), vg_r2 = 0, vg_r3 = 0,
+        vg_tau2 = 1e-9 from (0:inf), vg_q2 = 0.5 from (0:inf);
+    parameter real bn_kinf = 0, bn_r1 = 0, bn_tau1 = 1e-5 from (0:inf), bn_r2 = 0, bn_r3 = 0,
+        bn_tau2 = 1e-9 from (0:inf), bn_q2 = 0.5 from (0:inf);
+    parameter real bp_kinf = 1, bp_r1 = 0, bp_tau1 = 1e-5 from (0:inf), bp_r2 = 0, bp_r3 = 0,
+        bp_tau2 = 1e-9 from (0:inf), bp_q2 = 0.5 from (0:inf);
 
     // noise run, the output density fitted with three sources
     parameter real s_ref = 1e-15 from [0:inf);       // V^2/Hz at vref, filtered by the ref line
@@ -74,19 +78,23 @@ module donreg(vin, vref, vout, gnd);
         dvref = V(vref, gnd) - vref0 + V(enr, gnd);
         dvout = V(vout, gnd) - vout0;
 
-        // lines
+        // lines: node 1 the real pole, nodes 2 and 3 the pair, with V(3) = s tau2 V(2)
         I(ref1, gnd) <+ V(ref1, gnd) - dvref + ref_tau1 * ddt(V(ref1, gnd));
-        I(ref2, gnd) <+ V(ref2, gnd) - dvref + ref_tau2 * ddt(V(ref2, gnd));
+        I(ref2, gnd) <+ ref_tau2 * ddt(V(ref2, gnd)) - V(ref3, gnd);
+        I(ref3, gnd) <+ ref_tau2 * ddt(V(ref3, gnd)) + V(ref3, gnd) / ref_q2 + V(ref2, gnd) - dvref;
         I(vg1, gnd) <+ V(vg1, gnd) - dvin + vg_tau1 * ddt(V(vg1, gnd));
-        I(vg2, gnd) <+ V(vg2, gnd) - dvin + vg_tau2 * ddt(V(vg2, gnd));
+        I(vg2, gnd) <+ vg_tau2 * ddt(V(vg2, gnd)) - V(vg3, gnd);
+        I(vg3, gnd) <+ vg_tau2 * ddt(V(vg3, gnd)) + V(vg3, gnd) / vg_q2 + V(vg2, gnd) - dvin;
         I(bn1, gnd) <+ V(bn1, gnd) - dvin + bn_tau1 * ddt(V(bn1, gnd));
-        I(bn2, gnd) <+ V(bn2, gnd) - dvin + bn_tau2 * ddt(V(bn2, gnd));
+        I(bn2, gnd) <+ bn_tau2 * ddt(V(bn2, gnd)) - V(bn3, gnd);
+        I(bn3, gnd) <+ bn_tau2 * ddt(V(bn3, gnd)) + V(bn3, gnd) / bn_q2 + V(bn2, gnd) - dvin;
         I(bp1, gnd) <+ V(bp1, gnd) - dvin + bp_tau1 * ddt(V(bp1, gnd));
-        I(bp2, gnd) <+ V(bp2, gnd) - dvin + bp_tau2 * ddt(V(bp2, gnd));
-        vg = ref_kinf * dvref + ref_r1 * V(ref1, gnd) + ref_r2 * V(ref2, gnd)
-            + vg_kinf * dvin + vg_r1 * V(vg1, gnd) + vg_r2 * V(vg2, gnd);
-        vbn = bn_kinf * dvin + bn_r1 * V(bn1, gnd) + bn_r2 * V(bn2, gnd);
-        vbp = bp_kinf * dvin + bp_r1 * V(bp1, gnd) + bp_r2 * V(bp2, gnd);
+        I(bp2, gnd) <+ bp_tau2 * ddt(V(bp2, gnd)) - V(bp3, gnd);
+        I(bp3, gnd) <+ bp_tau2 * ddt(V(bp3, gnd)) + V(bp3, gnd) / bp_q2 + V(bp2, gnd) - dvin;
+        vg = ref_kinf * dvref + ref_r1 * V(ref1, gnd) + ref_r2 * V(ref2, gnd) + ref_r3 * V(ref3, gnd)
+            + vg_kinf * dvin + vg_r1 * V(vg1, gnd) + vg_r2 * V(vg2, gnd) + vg_r3 * V(vg3, gnd);
+        vbn = bn_kinf * dvin + bn_r1 * V(bn1, gnd) + bn_r2 * V(bn2, gnd) + bn_r3 * V(bn3, gnd);
+        vbp = bp_kinf * dvin + bp_r1 * V(bp1, gnd) + bp_r2 * V(bp2, gnd) + bp_r3 * V(bp3, gnd);
 
         // noise sources; the unit conductances make each a voltage density
         I(enr, gnd) <+ V(enr, gnd);

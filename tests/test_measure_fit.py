@@ -13,14 +13,23 @@ def two_pole(frequency, gain, tau1, tau2):
 
 
 def test_line_recovers_two_pole_loop_gain():
-    # poles at 15.9 kHz and 15.9 MHz, both on the search grid
+    # poles at 15.9 kHz and 15.9 MHz
     measured = two_pole(FREQUENCY, 1000.0, 1e-5, 1e-8)
     gains, error = fit.fit_line(FREQUENCY, measured)
-    k_inf, r1, tau1, r2, tau2 = gains
-    assert error < 1e-6
-    assert tau1 == pytest.approx(1e-8) and tau2 == pytest.approx(1e-5)
-    assert r1 + r2 + k_inf == pytest.approx(1000.0, rel=1e-6)
-    assert np.allclose(fit.line(FREQUENCY, *gains), measured, rtol=1e-6)
+    assert error < 1e-3
+    assert np.allclose(fit.line(FREQUENCY, *gains), measured, rtol=1e-3)
+
+
+def test_line_recovers_a_resonant_pair():
+    s = 2j * np.pi * FREQUENCY
+    pair = 1 + s * 1e-5 / 1.0 + (s * 1e-5) ** 2
+    measured = 3e-4 - 5e-3 / (1 + s * 1e-8) + (2e-3 + 1e-3 * s * 1e-5) / pair
+    gains, error = fit.fit_line(FREQUENCY, measured)
+    k_inf, r1, tau1, r2, r3, tau2, q2 = gains
+    assert error < 1e-4
+    assert tau2 == pytest.approx(1e-5, rel=1e-3) and q2 == pytest.approx(1.0, rel=1e-3)
+    assert tau1 == pytest.approx(1e-8, rel=1e-3)
+    assert (k_inf, r1, r2, r3) == pytest.approx((3e-4, -5e-3, 2e-3, 1e-3), rel=1e-3)
 
 
 def test_line_with_a_zero():

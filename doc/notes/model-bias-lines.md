@@ -11,3 +11,11 @@ Below the line filters' poles, vin reaches vg (through M_S and the level shifter
 ## Fix
 
 Each line is k_inf + r1 / (1 + s tau1) + r2 / (1 + s tau2) of its source, with both time constants searched on a grid of eight points a decade. The model then agrees within 0.25 dB from 1 kHz to 1 GHz at that point.
+
+## Residual between 4 kHz and 9 kHz
+
+With two real poles a line, the model's supply rejection still read up to 3.65 dB high at 4.5 kHz (ss, 5 mA, 1.62 V), 3.14 dB at tt and 3.46 dB at ff. The vg line was the cause: its fit was 30% off at 16 kHz, because vg carries the vbn line's own shape through the level shifter and then the reference filter's pole, and its phase turns faster than two real poles allow. Closing the loop on the measured lines instead of the fitted ones left 1.1 dB.
+
+Each line is now k_inf + r1 / (1 + s tau1) + (r2 + r3 s tau2) / (1 + s tau2 / q2 + (s tau2)^2). The pair covers two real poles (q2 below one half) as well as the resonance of the bias loops, so the earlier fits are a subset of the new form. tau1, tau2 and q2 are searched on a grid and refined, and the gains are linear least squares at each point. The vg fit error fell from 30% to 12%.
+
+The model bench prints psrr_residual_db, the largest gap from 1 kHz to 10 MHz, and the project's row model_lines holds it at 3 dB at every corner. `signoff sim signoff/donreg.toml model --at iload=5m --at vdd=1.62` on the extracted core of commit 5b3398d with the new fit gave 1.84 dB at tt, 1.11 dB at ss and 0.53 dB at ff.
