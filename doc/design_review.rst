@@ -108,3 +108,55 @@ The first cut was reviewed again once every binding row passed on the schematic,
      - make check passes in .ci/run on a clean clone with an empty HOME.
 
 The per-device noise listing of the noise bench now counts each resistor's head part as well as its body.
+
+Review of the drawn regulator
+=============================
+
+With every binding row met on the extracted core, the regulator was read again for what the table's spot figures do not show, and findings G1 to G6 came from runs beside the benches. Each failing case was then given a bench or a figure of its own and run once on the unchanged extracted core (commit 5b3398d, ``signoff sim signoff/donreg.toml`` of supply, noise, psrr and top at every corner), and those are the figures marked before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - G1
+     - The output noise at 1 mA peaks at 66 nV/rtHz to 68 nV/rtHz between 2 MHz and 3.2 MHz at every corner, where neither noise_100k nor the integral to 1 MHz looks.
+     - serious
+     - The noise bench sweeps 1 kHz to 10 MHz, prints the peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and lists the devices at the peak and at 10 kHz. The peak is lowered at its source.
+     - The project's row noise_peak (at most 60 nV/rtHz, 1 mA, every corner).
+     - Before: 67.9 nV/rtHz at 2.5 MHz (tt), 67.1 at 2.2 MHz (ss), 67.3 at 3.2 MHz (ff). 173, 169 and 171 nV/rtHz at 10 kHz. 165, 152 and 174 uVrms from 10 kHz to 10 MHz.
+   * - G2
+     - A 1.62 V to 1.98 V supply step with 100 ns edges moves vout by hundreds of millivolts, and after a 2 us dip to 1.2 V vout overshoots because the gate has wound down in dropout.
+     - serious
+     - The supply bench, a gate drive with a transient stage that is off at rest, and a floor on the gate in dropout. The line step rests on the rejection at 1 MHz.
+     - The project's row dropout_overshoot (at most 50 mV, 5 mA, 50 pF) and the stretch row line_step (at most 100 mV).
+     - Before: dropout 355 mV (tt), 6.0 mV (ss, whose own supply is 1.62 V) and 591 mV (ff) at 5 mA and 50 pF. Line step 246 mV at tt, 5 mA, 50 pF, and 418 mV at worst (ss, 0.1 mA, 50 pF, falling edge).
+   * - G3
+     - After a brown-out to 0.5 V for 20 us, the bias hold releases on a fixed delay before the filtered lines have settled, and vout restarts above the accuracy window.
+     - moderate
+     - The release follows the lines and vg.
+     - The project's row restart_overshoot (at most 30 mV, 0.1 mA, 50 pF).
+     - Before: 94.9 mV (tt), 24.7 mV (ss) and 191.0 mV (ff).
+   * - G4
+     - The 5 mA to 0.1 mA release overshoots by up to 181 mV, since the gate is pulled up by M_B2's 20 uA alone.
+     - moderate
+     - The pull-up half of the transient gate drive.
+     - The project's row overshoot (at most 150 mV, 0 and 50 pF).
+     - Before: 175.8, 164.6 and 181.4 mV at 0 pF, 145.3, 139.9 and 147.0 mV at 50 pF (tt, ss, ff).
+   * - G5
+     - The model's supply rejection leaves the transistors' by up to 3.65 dB between 4 kHz and 9 kHz, where the vg line's phase turns faster than two real poles allow.
+     - moderate
+     - Each line is fitted with a real pole and a pole pair, and the model bench prints the largest gap from 1 kHz to 10 MHz (doc/notes/model-bias-lines.md).
+     - The project's row model_lines (at most 3 dB, 5 mA, 1.62 V, every corner).
+     - Before: 3.14, 3.65 and 3.46 dB (tt, ss, ff). With the pole pair on the same core: 1.84, 1.11 and 0.53 dB.
+   * - G6
+     - The datasheet generator re-derives corner columns and worst points that signoff's own table already gives, and its check that the run is current does not see the schematics, the configurations or the measurement code.
+     - moderate
+     - Open. The generator is to become a template filler over signoff's table and values. New plots already go into a script of their own, measure/plots.py.
+     - Nothing yet.
+     - measure/datasheet.py has 1,100 lines.
