@@ -3,7 +3,7 @@ donreg bias_start: bias power-up, time for every mirrored load current to settle
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 1
 
-xbias vin vbn vbp vbc 0 bias
+xbias vin vbn vbp vbc holdb boost 0 bias
 
 * drain voltages of the regulator at zero load, following the rail up
 bnode_a node_a 0 v = min(v(vin), 0.4)

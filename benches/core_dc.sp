@@ -23,8 +23,9 @@ xrc6 chain6 chain5 0 sky130_fd_pr__res_high_po W=0.35 L=37.6
 xrc7 chain7 chain6 0 sky130_fd_pr__res_high_po W=0.35 L=37.6
 xrc8 0 chain7 0 sky130_fd_pr__res_high_po W=0.35 L=37.6
 
-* vsh drives only the gate of M_EA, so the reference filter is left out
-xdut vin vref vsh vsh vout vout vbn vbp vbc 0 core
+* vsh drives only the gate of M_EA, so the reference filter is left out, and the pass gate hold
+* is released from the start because the ideal lines need no settling
+xdut vin vref vsh vsh vout vout vbn vbp vbc vin 0 core
 
 * load follows vout, as a VCO supply would
 bload vout 0 i = {iload} * min(1, max(v(vout), 0) / 1.35)

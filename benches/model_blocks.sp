@@ -7,9 +7,9 @@ rsupply supply vin 0.2
 vreference refsrc 0 dc {vref} ac 0
 rreference refsrc vref 1k
 
-xbias vin vbn vbp vbc 0 bias
-xfilter vsh vg 0 ref_filter
-xcore vin vref vsh vg vsense vout vbn vbp vbc 0 core
+xbias vin vbn vbp vbc holdb boost 0 bias
+xfilter vsh vg boost 0 ref_filter
+xcore vin vref vsh vg vsense vout vbn vbp vbc holdb 0 core
 
 * loop break: a short at dc, open in the ac band
 lbreak vout vsense 1g

@@ -7,9 +7,9 @@ rsupply supply vin 0.2
 vreference refsrc 0 {vref}
 rreference refsrc vref 1k
 
-xbias vin vbn vbp vbc 0 bias
-xfilter vsh vg 0 ref_filter
-xcore vin vref vsh vg vp vout vbn vbp vbc 0 core
+xbias vin vbn vbp vbc holdb boost 0 bias
+xfilter vsh vg boost 0 ref_filter
+xcore vin vref vsh vg vp vout vbn vbp vbc holdb 0 core
 
 * probe: vout is the driving side, vp the sense input
 vtian vout vp dc 0 ac 1

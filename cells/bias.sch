@@ -226,7 +226,30 @@ the loop start} 970 1163 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 940 1270 0 0 {name=M_HN W=1.2 L=4 body=gnd nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 model=nfet_01v8 spiceprefix=X}
 N 880 1270 920 1270 {lab=ndiode}
 C {lab_pin.sym} 880 1270 0 0 {name=l27 sig_type=std_logic lab=ndiode}
-N 960 1300 960 1440 {lab=gnd}
+N 960 1300 960 1350 {lab=hold_tail}
+C {lab_wire.sym} 960 1330 0 0 {name=l62 sig_type=std_logic lab=hold_tail}
+C {sky130_fd_pr/nfet3_01v8.sym} 940 1380 0 0 {name=M_HV W=1 L=0.5 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 960 1410 960 1440 {lab=gnd}
+N 720 1310 800 1310 {lab=settled}
+N 800 1310 800 1380 {lab=settled}
+N 800 1380 920 1380 {lab=settled}
+C {lab_wire.sym} 860 1380 0 0 {name=l63 sig_type=std_logic lab=settled}
+T {passes only once vbn
+has settled} 1000 1395 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 700 1250 0 0 {name=M_VP W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+N 720 1200 720 1220 {lab=vin}
+C {lab_pin.sym} 720 1200 0 1 {name=l64 sig_type=std_logic lab=vin}
+N 680 1250 660 1250 {lab=pdiode}
+C {lab_pin.sym} 660 1250 0 0 {name=l65 sig_type=std_logic lab=pdiode}
+N 720 1280 720 1310 {lab=settled}
+C {sky130_fd_pr/nfet3_01v8.sym} 700 1340 0 0 {name=M_VN W=3 L=4 body=gnd nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 model=nfet_01v8 spiceprefix=X}
+N 680 1340 660 1340 {lab=vbn}
+C {lab_pin.sym} 660 1340 0 0 {name=l66 sig_type=std_logic lab=vbn}
+N 720 1370 720 1440 {lab=gnd}
+T {mirror unit} 560 1215 0 0 0.25 0.25 {}
+T {0.75 of a unit, so settled
+stays low until vbn is
+within about 20 mV} 480 1375 0 0 0.25 0.25 {}
 T {0.3 of a unit,
 releases 4 us after
 loop start at ss,
@@ -261,7 +284,7 @@ N 1520 1150 1540 1150 {lab=hold}
 N 1580 960 1580 1040 {lab=holdb}
 N 1580 1040 1580 1120 {lab=holdb}
 N 1580 1040 1640 1040 {lab=holdb}
-C {lab_pin.sym} 1640 1040 0 1 {name=l30 sig_type=std_logic lab=holdb}
+C {opin.sym} 1640 1040 0 0 {name=p6 lab=holdb}
 N 1580 1180 1580 1440 {lab=gnd}
 T {inverter} 1590 965 0 0 0.25 0.25 {}
 T {inverter} 1590 1185 0 0 0.25 0.25 {}
@@ -285,7 +308,14 @@ half current} 2030 1035 0 0 0.25 0.25 {}
 N 1920 1090 1920 1130 {lab=vbc}
 N 1920 1130 1920 1170 {lab=vbc}
 N 1920 1170 1920 1200 {lab=vbc}
-N 1920 1130 2980 1130 {lab=vbc}
+N 1920 1130 2700 1130 {lab=vbc}
+N 2700 1130 2980 1130 {lab=vbc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1160 0 0 {name=C_FC model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+N 2700 1190 2700 1220 {lab=gnd}
+C {lab_pin.sym} 2700 1220 0 0 {name=l61 sig_type=std_logic lab=gnd}
+T {3.6 pF on the 350 kOhm of the
+replica, rolls its noise off
+above 130 kHz} 2715 1195 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1940 1230 0 1 {name=M_C W=2.5 L=0.5 body=gnd nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 model=nfet_01v8 spiceprefix=X}
 N 1960 1230 1960 1170 {lab=vbc}
 N 1960 1170 1920 1170 {lab=vbc}
@@ -369,7 +399,10 @@ N 740 1880 740 1960 {lab=boost}
 N 740 1960 740 2030 {lab=boost}
 N 740 1960 980 1960 {lab=boost}
 N 980 1960 980 2030 {lab=boost}
-N 980 1960 1340 1960 {lab=boost}
+N 980 1960 1200 1960 {lab=boost}
+N 1200 1960 1340 1960 {lab=boost}
+N 1200 1960 1200 1920 {lab=boost}
+C {opin.sym} 1200 1920 0 0 {name=p7 lab=boost}
 C {lab_wire.sym} 1100 1960 0 0 {name=l48 sig_type=std_logic lab=boost}
 C {sky130_fd_pr/nfet3_01v8.sym} 720 2060 0 0 {name=M_ON2 W=1 L=0.5 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
 N 740 2090 740 2240 {lab=gnd}

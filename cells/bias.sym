@@ -8,8 +8,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 110 {}
-T {@symname} -60 120 0 0 0.3 0.3 {}
+B 4 -80 -10 80 150 {}
+T {@symname} -60 160 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.3 0.3 {}
 L 7 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vin dir=inout}
@@ -24,5 +24,11 @@ L 7 -100 70 -80 70 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=vbc dir=out}
 T {vbc} -75 64 0 0 0.2 0.2 {}
 L 7 -100 90 -80 90 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=gnd dir=inout}
-T {gnd} -75 84 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=holdb dir=out}
+T {holdb} -75 84 0 0 0.2 0.2 {}
+L 7 -100 110 -80 110 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=boost dir=out}
+T {boost} -75 104 0 0 0.2 0.2 {}
+L 7 -100 130 -80 130 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=gnd dir=inout}
+T {gnd} -75 124 0 0 0.2 0.2 {}

@@ -70,54 +70,15 @@ N 760 140 860 140 {lab=gnd}
 N 860 140 1000 140 {lab=gnd}
 N 1000 140 1100 140 {lab=gnd}
 N 1100 140 1200 140 {lab=gnd}
-N 0 240 140 240 {lab=vin}
-N 140 240 240 240 {lab=vin}
-N 240 240 300 240 {lab=vin}
-N 300 240 640 240 {lab=vin}
-N 640 240 740 240 {lab=vin}
-N 740 240 860 240 {lab=vin}
+N 0 240 860 240 {lab=vin}
+N 0 360 820 360 {lab=holdb}
 N 860 240 960 240 {lab=vin}
 N 960 240 1200 240 {lab=vin}
-N 140 260 140 240 {lab=vin}
-N 140 290 240 290 {lab=vin}
-N 240 290 240 240 {lab=vin}
-N 100 290 80 290 {lab=gnd}
-N 80 290 80 520 {lab=gnd}
-N 300 280 300 240 {lab=vin}
-N 140 320 140 370 {lab=hold}
-N 300 340 300 370 {lab=hold}
-N 140 370 300 370 {lab=hold}
-N 300 370 400 370 {lab=hold}
-N 400 370 570 370 {lab=hold}
-N 400 370 400 400 {lab=hold}
-N 360 430 330 430 {lab=vbc}
-N 400 460 400 520 {lab=gnd}
-N 400 430 500 430 {lab=gnd}
-N 500 430 500 520 {lab=gnd}
-N 640 270 640 240 {lab=vin}
-N 640 300 740 300 {lab=vin}
-N 740 300 740 240 {lab=vin}
-N 600 300 570 300 {lab=hold}
-N 570 300 570 370 {lab=hold}
-N 570 370 570 420 {lab=hold}
-N 570 420 600 420 {lab=hold}
-N 640 330 640 360 {lab=holdb}
-N 640 360 640 390 {lab=holdb}
-N 640 360 820 360 {lab=holdb}
-N 640 450 640 520 {lab=gnd}
-N 640 420 740 420 {lab=gnd}
-N 740 420 740 520 {lab=gnd}
 N 860 330 860 240 {lab=vin}
 N 860 360 960 360 {lab=vin}
 N 960 360 960 240 {lab=vin}
 N 860 390 860 400 {lab=gate}
 N 860 400 900 400 {lab=gate}
-N 0 520 80 520 {lab=gnd}
-N 80 520 400 520 {lab=gnd}
-N 400 520 500 520 {lab=gnd}
-N 500 520 640 520 {lab=gnd}
-N 640 520 740 520 {lab=gnd}
-N 740 520 1200 520 {lab=gnd}
 C {iopin.sym} 0 -460 0 1 {name=p1 lab=vin}
 C {iopin.sym} 0 -200 0 1 {name=p2 lab=vsense}
 C {iopin.sym} 1200 -20 0 0 {name=p3 lab=vout}
@@ -127,6 +88,7 @@ C {iopin.sym} 1200 -120 0 0 {name=p6 lab=a}
 C {ipin.sym} 0 60 0 0 {name=p7 lab=vbn}
 C {ipin.sym} 0 -400 0 0 {name=p8 lab=vbp}
 C {ipin.sym} 0 -280 0 0 {name=p9 lab=vbc}
+C {ipin.sym} 0 360 0 0 {name=p11 lab=holdb}
 C {iopin.sym} 0 140 0 1 {name=p10 lab=gnd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 1 {name=M_EA1 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 280 -120 0 0 {name=M_EA2 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
@@ -138,18 +100,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 740 -400 0 0 {name=M_B2 W=128 L=4 nf=32 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 980 60 0 0 {name=M_B3 W=32 L=4 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -280 0 1 {name=l1 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 930 60 0 0 {name=l2 sig_type=std_logic lab=vbn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 310 0 0 {name=C_HOLD model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 120 290 0 0 {name=M_HK W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 430 0 0 {name=M_HR W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 620 300 0 0 {name=M_HIP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 620 420 0 0 {name=M_HIN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 360 0 0 {name=M_GH W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 0 240 0 0 {name=l3 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 0 520 0 0 {name=l4 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 330 430 0 0 {name=l5 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 900 400 0 1 {name=l6 sig_type=std_logic lab=gate}
-C {lab_wire.sym} 480 370 0 0 {name=l7 sig_type=std_logic lab=hold}
-C {lab_wire.sym} 720 360 0 0 {name=l8 sig_type=std_logic lab=holdb}
 T {32 units of 0.6 uA, saturated at the 0.2 V
 that the pass device leaves at ff and 0 mA} 700 -450 0 1 0.25 0.25 {}
 T {20 uA near weak inversion,
@@ -161,12 +114,6 @@ long for low gm and noise} 700 10 0 1 0.25 0.25 {}
 T {8 units, 20 uA bleed,
 lifts gm_pass at 0 mA} 1015 -12 0 0 0.25 0.25 {}
 T {pass gate hold} 0 170 0 0 0.35 0.35 {}
-T {weak, tens of nA, keeps
-hold up on a slow ramp} 100 390 0 0 0.25 0.25 {}
-T {0.45 pF, hold follows
-vin from 0 V} 400 255 0 0 0.25 0.25 {}
-T {release} 420 465 0 0 0.25 0.25 {}
-T {inverter} 655 455 0 0 0.25 0.25 {}
 T {low threshold, holds the gate at vin
 from 0.4 V of supply, 1 um long since
 0.35 um leaked 4 mV of vout at ff} 880 425 0 0 0.25 0.25 {}

@@ -8,8 +8,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 210 {}
-T {@symname} -60 220 0 0 0.3 0.3 {}
+B 4 -80 -10 80 230 {}
+T {@symname} -60 240 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.3 0.3 {}
 L 7 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vin dir=inout}
@@ -39,5 +39,8 @@ L 7 -100 170 -80 170 {}
 B 5 -102.5 167.5 -97.5 172.5 {name=vbc dir=in}
 T {vbc} -75 164 0 0 0.2 0.2 {}
 L 7 -100 190 -80 190 {}
-B 5 -102.5 187.5 -97.5 192.5 {name=gnd dir=inout}
-T {gnd} -75 184 0 0 0.2 0.2 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=holdb dir=in}
+T {holdb} -75 184 0 0 0.2 0.2 {}
+L 7 -100 210 -80 210 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=gnd dir=inout}
+T {gnd} -75 204 0 0 0.2 0.2 {}

@@ -8,8 +8,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 70 {}
-T {@symname} -60 80 0 0 0.3 0.3 {}
+B 4 -80 -10 80 90 {}
+T {@symname} -60 100 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.3 0.3 {}
 L 7 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vsh dir=in}
@@ -18,5 +18,8 @@ L 7 -100 30 -80 30 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=vg dir=out}
 T {vg} -75 24 0 0 0.2 0.2 {}
 L 7 -100 50 -80 50 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=gnd dir=inout}
-T {gnd} -75 44 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=boost dir=in}
+T {boost} -75 44 0 0 0.2 0.2 {}
+L 7 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=gnd dir=inout}
+T {gnd} -75 64 0 0 0.2 0.2 {}
