@@ -249,7 +249,7 @@ N 720 1370 720 1440 {lab=gnd}
 T {mirror unit} 560 1215 0 0 0.25 0.25 {}
 T {0.75 of a unit, so settled
 stays low until vbn is
-within about 20 mV} 480 1375 0 0 0.25 0.25 {}
+within about 20 mv} 480 1375 0 0 0.25 0.25 {}
 T {0.3 of a unit,
 releases 4 us after
 loop start at ss,
@@ -310,12 +310,12 @@ N 1920 1130 1920 1170 {lab=vbc}
 N 1920 1170 1920 1200 {lab=vbc}
 N 1920 1130 2700 1130 {lab=vbc}
 N 2700 1130 2980 1130 {lab=vbc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1160 0 0 {name=C_FC model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1160 0 0 {name=C_FC model=cap_mim_m3_1 W=30 L=15 MF=1 spiceprefix=X}
 N 2700 1190 2700 1220 {lab=gnd}
 C {lab_pin.sym} 2700 1220 0 0 {name=l61 sig_type=std_logic lab=gnd}
-T {3.6 pF on the 350 kOhm of the
-replica, rolls its noise off
-above 130 kHz} 2715 1195 0 0 0.25 0.25 {}
+T {0.9 pF on the 350 kohm of the
+replica rolls its noise off above
+500 khz, under the loop's peak} 2715 1195 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1940 1230 0 1 {name=M_C W=2.5 L=0.5 body=gnd nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 model=nfet_01v8 spiceprefix=X}
 N 1960 1230 1960 1170 {lab=vbc}
 N 1960 1170 1920 1170 {lab=vbc}

@@ -70,23 +70,23 @@ The leaf cells are drawn xschem schematics in cells/, each beside its symbol, an
 
 | Cell | Ports | Contents |
 |---|---|---|
-| bias | vin vbn vbp vbc gnd | beta multiplier (I_U = 2.5 uA) with start-up, vbn from a two-unit and vbp from an eight-unit diode, each through an RC filter (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain, line preset, boost and hold at power-up |
-| ref_filter | vsh vg gnd | R_F = 150 kOhm res_high_po in series, C_F = 40 pF cap_mim_m3_1 to gnd |
+| bias | vin vbn vbp vbc holdb boost gnd | beta multiplier (I_U = 2.5 uA) with start-up, vbn from a two-unit and vbp from an eight-unit diode, each through an RC filter (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain with 0.9 pF on the line, line preset, boost, and a hold whose timer waits for vbn to settle (holdb low while held, boost high while the lines are boosted) |
+| ref_filter | vsh vg boost gnd | R_F = 150 kOhm res_high_po in series, C_F = 40 pF cap_mim_m3_1 to gnd, and M_FB across R_F while boost is high |
 | level_shift | vref vsh vbn gnd | M_R (one 20/1 um unit, well on vref) and its 2.5 uA sink |
-| cafvf_loop | vin vsense vout vg gate a vbn vbp vbc gnd | M_EA (four 20/1 um units, 10 uA, well on vsense), M_CN, M_B1 (30 uA), M_B2 (20 uA in 32 units), M_B3 (20 uA bleed on vout), and the pass-gate hold (C_HOLD, M_HK, M_HR, an inverter and M_GH) that keeps the pass device off until vbc is released |
+| cafvf_loop | vin vsense vout vg gate a vbn vbp vbc holdb gnd | M_EA (four 20/1 um units, 10 uA, well on vsense), M_CN, M_B1 (30 uA), M_B2 (20 uA in 32 units), M_B3 (20 uA bleed on vout), and M_GH, which holds the pass gate at vin while holdb is low |
 | pass_array | vin gate a vout vsense | M_P (100 units of 4 x 5/0.15 um), C_M = 9.1 pF from gate to vsense through R_M = 0.73 kOhm res_high_po, C_C = 10.9 pF from node a to vsense |
-| core | vin vref vsh vg vsense vout vbn vbp vbc gnd | level_shift, cafvf_loop and pass_array, drawn as one layout cell |
+| core | vin vref vsh vg vsense vout vbn vbp vbc holdb gnd | level_shift, cafvf_loop and pass_array, drawn as one layout cell |
 | donreg | vin vref vout gnd | bias, ref_filter and core, with vsense on vout |
 
 Two choices differ from the usual CAFVF arrangement. Both compensation capacitors return to the sense line, so that the stability bench's probe at vsense breaks every feedback path. M_EA runs at 10 uA and a 20 uA bleed (M_B3) keeps the pass device at 30 uA at zero load, because the damping at 0 mA and 50 pF grows with gm_pass over gm_EA. R_M in series with C_M adds a zero near 24 MHz, which raises the lowest margin and lets the gate return quickly after a load release. doc/notes/compensation.md gives the runs and the pole-zero tables behind these choices.
 
-The MIM capacitors come to 220 units of 30 by 30 um and two of 15 by 15 um, about 0.20 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 11 large units and C_HOLD, 10,125 um2 of MIM, and covers 24,331 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
+The MIM capacitors come to 220 units of 30 by 30 um, one of 30 by 15 um (C_FC on vbc) and one of 15 by 15 um, about 0.20 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 11 large units and C_HOLD, 10,125 um2 of MIM, and covers 24,331 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
 
 ## Layout
 
 `core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The mirrors are at the bottom, with the common-centroid row of M_EA and M_R above them (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that. M_B2 is drawn as four rows of eight fingers, three at the bottom of the mirror stack and one above M_CN, and LVS merges them into the schematic's single 32-finger device. A spine of met3 lines on the right joins the blocks, and C_M and C_C stand beside it as two columns of MIM units whose bottom plates form the sense line. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. R_M, the kit's high-resistance poly resistor, is placed above the pass array left of C_M, over its own n-well whose ring is tied to the vin bar. Its lower end is fed from the top of the gate line on met3, and its upper end reaches the first C_M top plate on met4.
 
-The pass-gate hold circuit is placed right of the spine, under C_M and beside the lowest C_C unit. M_HR, the inverter M_HIN and M_HIP, and M_GH form a row at the bottom, M_HK (20 um long) lies above them, and C_HOLD, one MIM unit of 15 by 15 um, stands above M_HK with its bottom plate on hold. gnd and vbc reach the block on their own met2 tracks from the spine, while vin and gate arrive on the source and drain tracks of the two lowest M_B2 rows, which run on under the spine. hold runs on a met2 bar across the row, and holdb stays on met1.
+The pass-gate hold circuit is placed right of the spine, under C_M and beside the lowest C_C unit. M_HR, the inverter M_HIN and M_HIP, and M_GH form a row at the bottom, M_HK (20 um long) lies above them, and C_HOLD, one MIM unit of 15 by 15 um, stands above M_HK with its bottom plate on hold. gnd and vbc reach the block on their own met2 tracks from the spine, while vin and gate arrive on the source and drain tracks of the two lowest M_B2 rows, which run on under the spine. hold runs on a met2 bar across the row, and holdb stays on met1. This drawing predates the move of the hold node into the bias block. The schematic of cafvf_loop has only M_GH left of it, with its gate on the new port holdb, so LVS of the core fails until C_HOLD, M_HK, M_HR, M_HIP and M_HIN are taken out of the layout and holdb is brought in as a pin.
 
 signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, and the row core_vout, which powers up the extracted core with ideal bias currents (benches/core_dc.sp) and holds vout within 1.32 V to 1.38 V at 0 and 5 mA and at 1.62 and 1.98 V. Its planted fault, merged_wells, draws one n-well under M_EA and M_R, and LVS then finds vsense and vref shorted.
 

@@ -109,11 +109,11 @@ donreg has no large output capacitor and must be stable from 0 to 50 pF. The fir
 
 ### Filtered bias lines
 
-Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of the bias diodes to the output through 1/gm_EA. The first noise runs gave 99 nV/rtHz at 100 kHz against the limit of 60 nV/rtHz. vbn and vbp therefore leave the bias block through RC filters of small res_high_po resistors (30.8 kOhm and 20.9 kOhm) and large MIM capacitors (218 pF and 109 pF), each line from its own diode, and the vbp capacitor returns to vin so that it carries no supply ripple into M_B2. M_EA was widened to four 20 um units at the same time. The bias sources stay static, as in the cells of section 3.1. The design note Output noise from the bias lines gives the figures.
+Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of the bias diodes to the output through 1/gm_EA. The first noise runs gave 99 nV/rtHz at 100 kHz against the limit of 60 nV/rtHz. vbn and vbp therefore leave the bias block through RC filters of small res_high_po resistors (30.8 kOhm and 20.9 kOhm) and large MIM capacitors (218 pF and 109 pF), each line from its own diode, and the vbp capacitor returns to vin so that it carries no supply ripple into M_B2. M_EA was widened to four 20 um units at the same time. vbc comes from a replica of M_CN on a resistor chain of about 350 kOhm, and 0.9 pF on that line rolls the chain's noise off above about 500 kHz, below the closed loop's peak near 3 MHz. The bias sources stay static, as in the cells of section 3.1. The design note Output noise from the bias lines gives the figures.
 
 ### Power-up
 
-With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so cafvf_loop holds it at vin from about 0.4 V of supply until vbc is released. C_HOLD lifts a hold node with vin, M_HR discharges it at the release, and a low-threshold PMOS M_GH, driven through an inverter, ties the gate to vin meanwhile. The row startup_monotonic holds the result. The design notes Output pulled back at power-up and Pass gate held at power-up give the failures and the attempts.
+With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
 
 ### Layout
 
