@@ -310,12 +310,19 @@ N 1920 1130 1920 1170 {lab=vbc}
 N 1920 1170 1920 1200 {lab=vbc}
 N 1920 1130 2700 1130 {lab=vbc}
 N 2700 1130 2980 1130 {lab=vbc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1160 0 0 {name=C_FC model=cap_mim_m3_1 W=30 L=15 MF=1 spiceprefix=X}
-N 2700 1190 2700 1220 {lab=gnd}
-C {lab_pin.sym} 2700 1220 0 0 {name=l61 sig_type=std_logic lab=gnd}
-T {0.9 pF on the 350 kohm of the
-replica rolls its noise off above
-500 khz, under the loop's peak} 2715 1195 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 1160 0 0 {name=R_FC W=0.35 L=97 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2680 1160 0 0 {name=l67 sig_type=std_logic lab=gnd}
+N 2700 1190 2700 1210 {lab=vbc_shunt}
+C {lab_wire.sym} 2700 1200 0 0 {name=l68 sig_type=std_logic lab=vbc_shunt}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1240 0 0 {name=C_FC model=cap_mim_m3_1 W=30 L=15 MF=1 spiceprefix=X}
+N 2700 1270 2700 1290 {lab=gnd}
+C {lab_pin.sym} 2700 1290 0 0 {name=l61 sig_type=std_logic lab=gnd}
+T {100 kohm, so vbc still floats on
+the gate of m_cn near the crossover,
+which holds 50 deg at ss} 2715 1145 0 0 0.25 0.25 {}
+T {0.9 pf, with r_fc a shunt that
+takes the replica chain's noise
+off vbc near 3 mhz} 2715 1225 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1940 1230 0 1 {name=M_C W=2.5 L=0.5 body=gnd nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 model=nfet_01v8 spiceprefix=X}
 N 1960 1230 1960 1170 {lab=vbc}
 N 1960 1170 1920 1170 {lab=vbc}
