@@ -24,3 +24,7 @@ The figures are from the top bench at tt, ss and ff with 0 and 50 pF, run by `si
 cafvf_loop holds the gate itself. C_HOLD (0.45 pF to vin) lifts the node hold with vin from 0 V, a weak keeper holds it on a slow ramp, and M_HR discharges it when vbc rises at the release. An inverter makes holdb, which stays at ground while hold follows vin, and a low-threshold PMOS M_GH (4/1 um, pfet_01v8_lvt) from vin to the gate then holds the pass device off from about 0.4 V of supply. A standard-threshold M_GH of 10/0.35 um left 331 mV to 414 mV of fall at tt and ff, and a low-threshold one of 10/0.35 um leaked enough at ff to lower vout by 4 mV, so the low-threshold device is 1 um long.
 
 `signoff run signoff/donreg.toml` gives the largest fall as the project's own row startup_monotonic (at most 10 mV), 0.08 mV to 0.13 mV at every corner with either load, and t95 of 18.6 us to 20.2 us. The other rows moved by at most 0.7 uA of iq and 0.3 deg of margin.
+
+## Later change
+
+The hold node of cafvf_loop (C_HOLD, M_HK, M_HR and the inverter) was removed when the bias block's timer gained its release condition. M_GH keeps its size and now takes its gate from holdb of the bias block, as the note Restart overshoot after a brown-out describes.
