@@ -226,16 +226,16 @@ the loop start} 970 1163 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 940 1270 0 0 {name=M_HN W=1.2 L=4 body=gnd nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 model=nfet_01v8 spiceprefix=X}
 N 880 1270 920 1270 {lab=ndiode}
 C {lab_pin.sym} 880 1270 0 0 {name=l27 sig_type=std_logic lab=ndiode}
-N 960 1300 960 1350 {lab=hold_tail}
+N 960 1300 960 1370 {lab=hold_tail}
 C {lab_wire.sym} 960 1330 0 0 {name=l62 sig_type=std_logic lab=hold_tail}
-C {sky130_fd_pr/nfet3_01v8.sym} 940 1380 0 0 {name=M_HV W=1 L=0.5 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-N 960 1410 960 1440 {lab=gnd}
+C {sky130_fd_pr/nfet3_01v8.sym} 940 1400 0 0 {name=M_HV W=1 L=0.5 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 960 1430 960 1440 {lab=gnd}
 N 720 1310 800 1310 {lab=settled}
-N 800 1310 800 1380 {lab=settled}
-N 800 1380 920 1380 {lab=settled}
-C {lab_wire.sym} 860 1380 0 0 {name=l63 sig_type=std_logic lab=settled}
+N 800 1310 800 1400 {lab=settled}
+N 800 1400 920 1400 {lab=settled}
+C {lab_wire.sym} 860 1400 0 0 {name=l63 sig_type=std_logic lab=settled}
 T {passes only once vbn
-has settled} 1000 1395 0 0 0.25 0.25 {}
+has settled} 1060 1395 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 700 1250 0 0 {name=M_VP W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
 N 720 1200 720 1220 {lab=vin}
 C {lab_pin.sym} 720 1200 0 1 {name=l64 sig_type=std_logic lab=vin}
@@ -317,12 +317,12 @@ C {lab_wire.sym} 2700 1200 0 0 {name=l68 sig_type=std_logic lab=vbc_shunt}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1240 0 0 {name=C_FC model=cap_mim_m3_1 W=30 L=15 MF=1 spiceprefix=X}
 N 2700 1270 2700 1290 {lab=gnd}
 C {lab_pin.sym} 2700 1290 0 0 {name=l61 sig_type=std_logic lab=gnd}
-T {100 kohm, so vbc still floats on
+T {89 kohm, so vbc still floats on
 the gate of m_cn near the crossover,
-which holds 50 deg at ss} 2715 1145 0 0 0.25 0.25 {}
+which holds 50 deg at ss} 2820 1142 0 0 0.25 0.25 {}
 T {0.9 pf, with r_fc a shunt that
 takes the replica chain's noise
-off vbc near 3 mhz} 2715 1225 0 0 0.25 0.25 {}
+off vbc near 3 mhz} 2820 1215 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1940 1230 0 1 {name=M_C W=2.5 L=0.5 body=gnd nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 model=nfet_01v8 spiceprefix=X}
 N 1960 1230 1960 1170 {lab=vbc}
 N 1960 1170 1920 1170 {lab=vbc}

@@ -70,7 +70,7 @@ The leaf cells are drawn xschem schematics in cells/, each beside its symbol, an
 
 | Cell | Ports | Contents |
 |---|---|---|
-| bias | vin vbn vbp vbc holdb boost gnd | beta multiplier (I_U = 2.5 uA) with start-up, vbn from a two-unit and vbp from an eight-unit diode, each through an RC filter (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain with a 100 kOhm and 0.9 pF shunt on the line, line preset, boost, and a hold whose timer waits for vbn to settle (holdb low while held, boost high while the lines are boosted) |
+| bias | vin vbn vbp vbc holdb boost gnd | beta multiplier (I_U = 2.5 uA) with start-up, vbn from a two-unit and vbp from an eight-unit diode, each through an RC filter (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain with an 89 kOhm and 0.9 pF shunt on the line, line preset, boost, and a hold whose timer waits for vbn to settle (holdb low while held, boost high while the lines are boosted) |
 | ref_filter | vsh vg boost gnd | R_F = 150 kOhm res_high_po in series, C_F = 40 pF cap_mim_m3_1 to gnd, and M_FB across R_F while boost is high |
 | level_shift | vref vsh vbn gnd | M_R (one 20/1 um unit, well on vref) and its 2.5 uA sink |
 | cafvf_loop | vin vsense vout vg gate a vbn vbp vbc holdb gnd | M_EA (four 20/1 um units, 10 uA, well on vsense), M_CN, M_B1 (30 uA), M_B2 (20 uA in 32 units), M_B3 (20 uA bleed on vout), and M_GH, which holds the pass gate at vin while holdb is low |

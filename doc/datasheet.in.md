@@ -109,7 +109,7 @@ donreg has no large output capacitor and must be stable from 0 to 50 pF. The fir
 
 ### Filtered bias lines
 
-Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of the bias diodes to the output through 1/gm_EA. The first noise runs gave 99 nV/rtHz at 100 kHz against the limit of 60 nV/rtHz. vbn and vbp therefore leave the bias block through RC filters of small res_high_po resistors (30.8 kOhm and 20.9 kOhm) and large MIM capacitors (218 pF and 109 pF), each line from its own diode, and the vbp capacitor returns to vin so that it carries no supply ripple into M_B2. M_EA was widened to four 20 um units at the same time. vbc comes from a replica of M_CN on a resistor chain of about 350 kOhm, and a shunt of 100 kOhm and 0.9 pF from that line to ground takes the chain's noise off it near 3 MHz, where the closed loop used to peak. The resistor leaves vbc floating on the gate of M_CN near the loop's crossover, because a capacitor straight on vbc cost 5 deg of margin. The bias sources stay static, as in the cells of section 3.1. The design note Output noise from the bias lines gives the figures.
+Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of the bias diodes to the output through 1/gm_EA. The first noise runs gave 99 nV/rtHz at 100 kHz against the limit of 60 nV/rtHz. vbn and vbp therefore leave the bias block through RC filters of small res_high_po resistors (30.8 kOhm and 20.9 kOhm) and large MIM capacitors (218 pF and 109 pF), each line from its own diode, and the vbp capacitor returns to vin so that it carries no supply ripple into M_B2. M_EA was widened to four 20 um units at the same time. vbc comes from a replica of M_CN on a resistor chain of 276 kOhm, and a shunt of 89 kOhm and 0.9 pF from that line to ground takes the chain's noise off it near 3 MHz, where the closed loop used to peak. The resistor leaves vbc floating on the gate of M_CN near the loop's crossover, because a capacitor straight on vbc cost 5 deg of margin. The bias sources stay static, as in the cells of section 3.1. The design note Output noise from the bias lines gives the figures.
 
 ### Power-up
 

@@ -17,11 +17,11 @@ The device listing at the peak (noise_devices_peak.txt, tt, schematic) puts 95% 
 | M_B1 | 8.9 | 1.4% |
 | M_CN | 6.4 | 0.8% |
 
-ss and ff give the same order within 1%. vbc is the only bias line without a filter. It is a node of about 350 kOhm (the diode M_C on eight copies of R_B) fed by the 1.25 uA of M_P6 and M_P7, so their current noise and the resistors' own noise stand on it at full strength up to several megahertz. M_CN follows vbc with node a, and C_C couples node a onto the sense line. Above the loop's bandwidth the loop no longer corrects that, so the density peaks where the loop gain has fallen off. M_B1 takes 1.4% at the peak and the vbn line (M_N4, R_FN, M_P4) under 0.1%, and the loop's own devices (M_CN, M_B2, M_EA, M_P, R_M) about 1%, so the peak is neither the vbn line nor a noise source of the loop.
+ss and ff give the same order within 1%. vbc is the only bias line without a filter. It is a node of about 300 kOhm (the diode M_C on eight copies of R_B, 276 kOhm in all) fed by the 1.25 uA of M_P6 and M_P7, so their current noise and the resistors' own noise stand on it at full strength up to several megahertz. M_CN follows vbc with node a, and C_C couples node a onto the sense line. Above the loop's bandwidth the loop no longer corrects that, so the density peaks where the loop gain has fallen off. M_B1 takes 1.4% at the peak and the vbn line (M_N4, R_FN, M_P4) under 0.1%, and the loop's own devices (M_CN, M_B2, M_EA, M_P, R_M) about 1%, so the peak is neither the vbn line nor a noise source of the loop.
 
 ## Fix
 
-A shunt from vbc to ground is placed in the bias block: R_FC (res_high_po, 0.35/97 um, about 100 kOhm) in series with C_FC (MIM, 30 by 15 um, 0.9 pF). Near 3 MHz the shunt is well below the 350 kOhm of the chain and takes its noise off vbc. The resistor is there because a capacitor straight on vbc also grounds the gate of M_CN near the loop's crossover (about 120 MHz at 5 mA and 50 pF), and that cost 5 deg of margin at ss. With 100 kOhm in series, vbc still floats on the gate capacitance of M_CN there, as it did before. The capacitor is the smaller of the two that were tried, because M_P7 must charge it after the hold releases vbc, which lengthens the bias start.
+A shunt from vbc to ground is placed in the bias block: R_FC (res_high_po, 0.35/97 um, 89 kOhm) in series with C_FC (MIM, 30 by 15 um, 0.9 pF). Near 3 MHz the shunt is well below the 300 kOhm of the node and takes its noise off vbc. The resistor is there because a capacitor straight on vbc also grounds the gate of M_CN near the loop's crossover (about 120 MHz at 5 mA and 50 pF), and that cost 5 deg of margin at ss. With 89 kOhm in series, vbc still floats on the gate capacitance of M_CN there, as it did before. The capacitor is the smaller of the two that were tried, because M_P7 must charge it after the hold releases vbc, which lengthens the bias start.
 
 The attempts below all include the hold changes of the note Restart overshoot after a brown-out. The margin is the worst of the eight stab points at ss, and the density is at 2.51 MHz at tt, 1 mA.
 
@@ -31,11 +31,11 @@ The attempts below all include the hold changes of the note Restart overshoot af
 | 3.6 pF | 45.7 deg | 13.8 nV/rtHz | 21.8 us |
 | 1.8 pF | not run | 14.7 nV/rtHz | 18.4 us |
 | 0.9 pF | 46.1 deg | 17.5 nV/rtHz | 16.7 us |
-| 50 kOhm and 1.8 pF | 49.1 deg (5 mA, 50 pF, 1.98 V only) | 19.1 nV/rtHz | not run |
-| 150 kOhm and 1.8 pF | 50.6 deg (same point) | 27.2 nV/rtHz | not run |
-| 300 kOhm and 1.8 pF | 50.8 deg (same point) | 36.0 nV/rtHz | not run |
-| 100 kOhm and 1.8 pF | 50.3 deg | 23.4 nV/rtHz | 18.7 us |
-| 100 kOhm and 0.9 pF (chosen) | 50.3 deg | 24.4 nV/rtHz | 16.9 us |
+| 44 kOhm (0.35/48 um) and 1.8 pF | 49.1 deg (5 mA, 50 pF, 1.98 V only) | 19.1 nV/rtHz | not run |
+| 133 kOhm (0.35/145 um) and 1.8 pF | 50.6 deg (same point) | 27.2 nV/rtHz | not run |
+| 266 kOhm (0.35/290 um) and 1.8 pF | 50.8 deg (same point) | 36.0 nV/rtHz | not run |
+| 89 kOhm (0.35/97 um) and 1.8 pF | 50.3 deg | 23.4 nV/rtHz | 18.7 us |
+| 89 kOhm and 0.9 pF (chosen) | 50.3 deg | 24.4 nV/rtHz | 16.9 us |
 
 ## Results
 
