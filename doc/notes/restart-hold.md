@@ -6,7 +6,7 @@ In the supply bench (vin to 0.5 V for 20 us, back in 1 us, 0.1 mA, 50 pF, vref h
 
 ## Cause
 
-The supply bench's own deck was run at tt with the bias lines, vg, vsh and the hold nodes saved. When vin returns, the line preset takes vbn up to vin (1.79 V against 0.68 V settled) and vbp to ground, and the hold timer re-arms. The falling supply had coupled the hold node to −0.23 V, so the return lifted it to 1.29 V instead of vin, and the timer released the hold 1.5 us after vin returned, and the boost had run for only 0.8 us of that. At the release vbn was still 85 mV above its value before the brown-out, vbp 59 mV below, vsh 55 mV below and vg 16 mV above. Once the boost ends, vbn settles only through R_FN and the diode M_N4, with a time constant of about 10 us. M_B1, M_B3 and M_S ran above their design currents until then, the share of M_EA rose with M_B1, and vout stood above regulation.
+The supply bench's own deck was run at tt with the bias lines, vg, vsh and the hold nodes saved. When vin returns, the line preset takes vbn up to vin (1.79 V against 0.68 V settled) and vbp to ground, and the hold timer re-arms. The hold node sat at ground during the brown-out, so the 1.3 V return of vin lifted it to 1.29 V instead of to vin, and the timer released the hold 1.5 us after vin returned, and the boost had run for only 0.8 us of that. At the release vbn was still 85 mV above its value before the brown-out, vbp 59 mV below, vsh 55 mV below and vg 16 mV above. Once the boost ends, vbn settles only through R_FN and the diode M_N4, with a time constant of about 10 us. M_B1, M_B3 and M_S ran above their design currents until then, the share of M_EA rose with M_B1, and vout stood above regulation.
 
 The pass gate had a hold node of its own in cafvf_loop, released when vbc rose, so the core repeated the bias block's timer without adding a condition to it.
 
