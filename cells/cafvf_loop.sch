@@ -170,3 +170,186 @@ T {inverter} 655 455 0 0 0.25 0.25 {}
 T {low threshold, holds the gate at vin
 from 0.4 V of supply, 1 um long since
 0.35 um leaked 4 mV of vout at ff} 880 425 0 0 0.25 0.25 {}
+N 1480 -420 1440 -420 {lab=vg}
+N 1520 -450 1520 -470 {lab=vsense}
+N 1520 -470 1580 -470 {lab=vsense}
+N 1520 -420 1580 -420 {lab=vsense}
+N 1520 -390 1520 -370 {lab=above}
+N 1520 -370 1580 -370 {lab=above}
+N 1480 -200 1440 -200 {lab=vbn}
+N 1520 -230 1520 -250 {lab=above}
+N 1520 -250 1580 -250 {lab=above}
+N 1520 -200 1580 -200 {lab=gnd}
+N 1520 -170 1520 -150 {lab=gnd}
+N 1520 -150 1580 -150 {lab=gnd}
+N 1780 -420 1740 -420 {lab=gate}
+N 1820 -450 1820 -470 {lab=vin}
+N 1820 -470 1880 -470 {lab=vin}
+N 1820 -420 1880 -420 {lab=vin}
+N 1820 -390 1820 -370 {lab=excess}
+N 1820 -370 1880 -370 {lab=excess}
+N 1780 -200 1740 -200 {lab=vbn}
+N 1820 -230 1820 -250 {lab=excess}
+N 1820 -250 1880 -250 {lab=excess}
+N 1820 -200 1880 -200 {lab=gnd}
+N 1820 -170 1820 -150 {lab=gnd}
+N 1820 -150 1880 -150 {lab=gnd}
+N 2080 -200 2040 -200 {lab=above}
+N 2120 -230 2120 -250 {lab=liftb}
+N 2120 -250 2180 -250 {lab=liftb}
+N 2120 -200 2180 -200 {lab=gnd}
+N 2120 -170 2120 -150 {lab=gnd}
+N 2120 -150 2180 -150 {lab=gnd}
+N 2080 20 2040 20 {lab=excess}
+N 2120 -10 2120 -30 {lab=liftb}
+N 2120 -30 2180 -30 {lab=liftb}
+N 2120 20 2180 20 {lab=gnd}
+N 2120 50 2120 70 {lab=gnd}
+N 2120 70 2180 70 {lab=gnd}
+N 2080 -420 2040 -420 {lab=vbp}
+N 2120 -450 2120 -470 {lab=vin}
+N 2120 -470 2180 -470 {lab=vin}
+N 2120 -420 2180 -420 {lab=vin}
+N 2120 -390 2120 -370 {lab=liftb}
+N 2120 -370 2180 -370 {lab=liftb}
+N 2380 -420 2340 -420 {lab=liftb}
+N 2420 -450 2420 -470 {lab=vin}
+N 2420 -470 2480 -470 {lab=vin}
+N 2420 -420 2480 -420 {lab=vin}
+N 2420 -390 2420 -370 {lab=gate}
+N 2420 -370 2480 -370 {lab=gate}
+N 1480 240 1440 240 {lab=vg}
+N 1520 210 1520 190 {lab=vsense}
+N 1520 190 1580 190 {lab=vsense}
+N 1520 240 1580 240 {lab=vsense}
+N 1520 270 1520 290 {lab=belowb}
+N 1520 290 1580 290 {lab=belowb}
+N 1480 460 1440 460 {lab=vbn}
+N 1520 430 1520 410 {lab=belowb}
+N 1520 410 1580 410 {lab=belowb}
+N 1520 460 1580 460 {lab=gnd}
+N 1520 490 1520 510 {lab=gnd}
+N 1520 510 1580 510 {lab=gnd}
+N 1780 240 1740 240 {lab=belowb}
+N 1820 210 1820 190 {lab=vsense}
+N 1820 190 1880 190 {lab=vsense}
+N 1820 240 1880 240 {lab=vsense}
+N 1820 270 1820 290 {lab=lower}
+N 1820 290 1880 290 {lab=lower}
+N 1780 460 1740 460 {lab=vbn}
+N 1820 430 1820 410 {lab=lower}
+N 1820 410 1880 410 {lab=lower}
+N 1820 460 1880 460 {lab=gnd}
+N 1820 490 1820 510 {lab=gnd}
+N 1820 510 1880 510 {lab=gnd}
+N 2080 460 2040 460 {lab=excess}
+N 2120 430 2120 410 {lab=lower}
+N 2120 410 2180 410 {lab=lower}
+N 2120 460 2180 460 {lab=gnd}
+N 2120 490 2120 510 {lab=gnd}
+N 2120 510 2180 510 {lab=gnd}
+N 2380 460 2340 460 {lab=lower}
+N 2420 430 2420 410 {lab=gate}
+N 2420 410 2480 410 {lab=gate}
+N 2420 460 2480 460 {lab=gnd}
+N 2420 490 2420 510 {lab=gnd}
+N 2420 510 2480 510 {lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M_DA W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 -420 0 0 {name=l101 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1580 -470 0 1 {name=l102 sig_type=std_logic lab=vsense}
+C {lab_pin.sym} 1580 -420 0 1 {name=l103 sig_type=std_logic lab=vsense}
+C {lab_pin.sym} 1580 -370 0 1 {name=l104 sig_type=std_logic lab=above}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M_TA W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 -200 0 0 {name=l105 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1580 -250 0 1 {name=l106 sig_type=std_logic lab=above}
+C {lab_pin.sym} 1580 -200 0 1 {name=l107 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1580 -150 0 1 {name=l108 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -420 0 0 {name=M_DX W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 -420 0 0 {name=l109 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1880 -470 0 1 {name=l110 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1880 -420 0 1 {name=l111 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1880 -370 0 1 {name=l112 sig_type=std_logic lab=excess}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M_TX W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 -200 0 0 {name=l113 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1880 -250 0 1 {name=l114 sig_type=std_logic lab=excess}
+C {lab_pin.sym} 1880 -200 0 1 {name=l115 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1880 -150 0 1 {name=l116 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=M_NA W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 -200 0 0 {name=l117 sig_type=std_logic lab=above}
+C {lab_pin.sym} 2180 -250 0 1 {name=l118 sig_type=std_logic lab=liftb}
+C {lab_pin.sym} 2180 -200 0 1 {name=l119 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2180 -150 0 1 {name=l120 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 20 0 0 {name=M_NX W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 20 0 0 {name=l121 sig_type=std_logic lab=excess}
+C {lab_pin.sym} 2180 -30 0 1 {name=l122 sig_type=std_logic lab=liftb}
+C {lab_pin.sym} 2180 20 0 1 {name=l123 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2180 70 0 1 {name=l124 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -420 0 0 {name=M_LL W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 -420 0 0 {name=l125 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2180 -470 0 1 {name=l126 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2180 -420 0 1 {name=l127 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2180 -370 0 1 {name=l128 sig_type=std_logic lab=liftb}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -420 0 0 {name=M_UP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2340 -420 0 0 {name=l129 sig_type=std_logic lab=liftb}
+C {lab_pin.sym} 2480 -470 0 1 {name=l130 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2480 -420 0 1 {name=l131 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2480 -370 0 1 {name=l132 sig_type=std_logic lab=gate}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 240 0 0 {name=M_DB W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 240 0 0 {name=l133 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1580 190 0 1 {name=l134 sig_type=std_logic lab=vsense}
+C {lab_pin.sym} 1580 240 0 1 {name=l135 sig_type=std_logic lab=vsense}
+C {lab_pin.sym} 1580 290 0 1 {name=l136 sig_type=std_logic lab=belowb}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 460 0 0 {name=M_TB W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 460 0 0 {name=l137 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1580 410 0 1 {name=l138 sig_type=std_logic lab=belowb}
+C {lab_pin.sym} 1580 460 0 1 {name=l139 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1580 510 0 1 {name=l140 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 240 0 0 {name=M_IB W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 240 0 0 {name=l141 sig_type=std_logic lab=belowb}
+C {lab_pin.sym} 1880 190 0 1 {name=l142 sig_type=std_logic lab=vsense}
+C {lab_pin.sym} 1880 240 0 1 {name=l143 sig_type=std_logic lab=vsense}
+C {lab_pin.sym} 1880 290 0 1 {name=l144 sig_type=std_logic lab=lower}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 460 0 0 {name=M_LB W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 460 0 0 {name=l145 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1880 410 0 1 {name=l146 sig_type=std_logic lab=lower}
+C {lab_pin.sym} 1880 460 0 1 {name=l147 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1880 510 0 1 {name=l148 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 460 0 0 {name=M_XB W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 460 0 0 {name=l149 sig_type=std_logic lab=excess}
+C {lab_pin.sym} 2180 410 0 1 {name=l150 sig_type=std_logic lab=lower}
+C {lab_pin.sym} 2180 460 0 1 {name=l151 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2180 510 0 1 {name=l152 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 460 0 0 {name=M_DN W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2340 460 0 0 {name=l153 sig_type=std_logic lab=lower}
+C {lab_pin.sym} 2480 410 0 1 {name=l154 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2480 460 0 1 {name=l155 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2480 510 0 1 {name=l156 sig_type=std_logic lab=gnd}
+T {a 2/1 copy of one M_EA unit,
+0.25 uA at rest} 1440 -355 0 0 0.25 0.25 {}
+T {a quarter of an M_B1 unit, 0.6 uA,
+trips at 2.5 times the rest current} 1440 -135 0 0 0.25 0.25 {}
+T {one 2000th of M_P,
+2.5 uA at 5 mA} 1740 -355 0 0 0.25 0.25 {}
+T {10 uA, so the floor sits
+near what 20 mA needs} 1740 -135 0 0 0.25 0.25 {}
+T {minimum, drives liftb only} 2040 -135 0 0 0.25 0.25 {}
+T {minimum, drives liftb only} 2040 85 0 0 0.25 0.25 {}
+T {one M_B2 unit, 0.6 uA,
+holds liftb at vin at rest} 2040 -355 0 0 0.25 0.25 {}
+T {pull-up, 0.5 um long
+for low leakage at ff} 2340 -355 0 0 0.25 0.25 {}
+T {a 4/1 copy of one M_EA unit,
+1 uA at rest} 1440 305 0 0 0.25 0.25 {}
+T {about 0.3 uA,
+trips below a third of the rest current} 1440 525 0 0 0.25 0.25 {}
+T {source on vsense, so it
+is off at rest at every supply} 1740 305 0 0 0.25 0.25 {}
+T {0.6 uA, holds lower
+at gnd at rest} 1740 525 0 0 0.25 0.25 {}
+T {stronger than M_IB,
+so the floor wins in dropout} 2040 525 0 0 0.25 0.25 {}
+T {pull-down, 1 um long because
+0.5 um rang after a release
+at 0.1 mA and 50 pF} 2340 525 0 0 0.25 0.25 {}
+T {gate drive, pull-up} 1400 -540 0 0 0.35 0.35 {}
+T {gate drive, pull-down} 1400 140 0 0 0.35 0.35 {}
