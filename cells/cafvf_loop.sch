@@ -254,12 +254,12 @@ N 2420 410 2480 410 {lab=gate}
 N 2420 460 2480 460 {lab=gnd}
 N 2420 490 2420 510 {lab=gnd}
 N 2420 510 2480 510 {lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M_DA W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M_DA W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 -420 0 0 {name=l101 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 -470 0 1 {name=l102 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1580 -420 0 1 {name=l103 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1580 -370 0 1 {name=l104 sig_type=std_logic lab=above}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M_TA W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M_TA W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 -200 0 0 {name=l105 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 -250 0 1 {name=l106 sig_type=std_logic lab=above}
 C {lab_pin.sym} 1580 -200 0 1 {name=l107 sig_type=std_logic lab=gnd}
@@ -324,20 +324,20 @@ C {lab_pin.sym} 2340 460 0 0 {name=l153 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 2480 410 0 1 {name=l154 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2480 460 0 1 {name=l155 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2480 510 0 1 {name=l156 sig_type=std_logic lab=gnd}
-T {a 2/1 copy of one M_EA unit,
-0.25 uA at rest} 1440 -355 0 0 0.25 0.25 {}
-T {a quarter of an M_B1 unit, 0.6 uA,
-trips at 2.5 times the rest current} 1440 -135 0 0 0.25 0.25 {}
+T {a 4/1 copy of one M_EA unit,
+about 1 uA at rest} 1440 -355 0 0 0.25 0.25 {}
+T {one M_B1 unit, 2.5 uA, trips at about
+twice the rest current of M_DA} 1440 -135 0 0 0.25 0.25 {}
 T {one 2000th of M_P,
 2.5 uA at 5 mA} 1740 -355 0 0 0.25 0.25 {}
-T {10 uA, so the floor sits
-near what 20 mA needs} 1740 -135 0 0 0.25 0.25 {}
+T {10 uA, so the floor sits near
+what 20 mA needs, 5 uA oscillated} 1740 -135 0 0 0.25 0.25 {}
 T {minimum, drives liftb only} 2040 -135 0 0 0.25 0.25 {}
 T {minimum, drives liftb only} 2040 85 0 0 0.25 0.25 {}
 T {one M_B2 unit, 0.6 uA,
 holds liftb at vin at rest} 2040 -355 0 0 0.25 0.25 {}
-T {pull-up, 0.5 um long
-for low leakage at ff} 2340 -355 0 0 0.25 0.25 {}
+T {pull-up, 1/0.5, 2/0.5 made the
+release undershoot 181 mV at 50 pF} 2340 -355 0 0 0.25 0.25 {}
 T {a 4/1 copy of one M_EA unit,
 1 uA at rest} 1440 305 0 0 0.25 0.25 {}
 T {about 0.3 uA,
