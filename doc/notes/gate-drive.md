@@ -49,7 +49,7 @@ Schematic, `signoff sim` of the benches named, with the drawing committed as "Ra
 
 iq is 71.2 uA at tt. Before the gate drive, the schematic at tt gave 171.6 mV and 140.1 mV of overshoot at 0 and 50 pF, 355.7 mV of dropout overshoot and 205.9 mV and 226.2 mV of line rise and fall (5 mA, 50 pF).
 
-Still short: the undershoot at ss and 50 pF is 161.5 mV, over the binding 150 mV limit, so this drawing must not be merged as it stands. The overshoot at 0 pF is over its 150 mV row at tt (150.6 mV) and ff (162.1 mV), the dropout overshoot is over 50 mV at tt and ff, and the line step misses its 100 mV stretch row at every corner. The restart overshoot at ff was 193.1 mV (supply, ff, 0.1 mA not run, 5 mA and 50 pF). The noise peak exceeds 60 nV/rtHz, and it was not compared with the schematic before the change.
+Still short: the undershoot at ss and 50 pF is 161.5 mV, over the binding 150 mV limit, so this drawing must not be merged as it stands. The overshoot at 0 pF is over its 150 mV row at tt (150.6 mV) and ff (162.1 mV), the dropout overshoot is over 50 mV at tt and ff, and the line step misses its 100 mV stretch row at every corner. The same supply run at ff (5 mA, 50 pF) gave 193.1 mV of restart overshoot. The restart row is defined at 0.1 mA, which was not run. The noise peak exceeds 60 nV/rtHz, and it was not compared with the schematic before the change.
 
 ## Failures
 
