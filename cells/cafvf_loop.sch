@@ -254,7 +254,7 @@ N 2420 410 2480 410 {lab=gate}
 N 2420 460 2480 460 {lab=gnd}
 N 2420 490 2420 510 {lab=gnd}
 N 2420 510 2480 510 {lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M_DA W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M_DA W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 -420 0 0 {name=l101 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 -470 0 1 {name=l102 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1580 -420 0 1 {name=l103 sig_type=std_logic lab=vsense}
@@ -289,17 +289,17 @@ C {lab_pin.sym} 2040 -420 0 0 {name=l125 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2180 -470 0 1 {name=l126 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2180 -420 0 1 {name=l127 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2180 -370 0 1 {name=l128 sig_type=std_logic lab=liftb}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -420 0 0 {name=M_UP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -420 0 0 {name=M_UP W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2340 -420 0 0 {name=l129 sig_type=std_logic lab=liftb}
 C {lab_pin.sym} 2480 -470 0 1 {name=l130 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2480 -420 0 1 {name=l131 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2480 -370 0 1 {name=l132 sig_type=std_logic lab=gate}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 240 0 0 {name=M_DB W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 240 0 0 {name=M_DB W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 240 0 0 {name=l133 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 190 0 1 {name=l134 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1580 240 0 1 {name=l135 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1580 290 0 1 {name=l136 sig_type=std_logic lab=belowb}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 460 0 0 {name=M_TB W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 460 0 0 {name=M_TB W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 460 0 0 {name=l137 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 410 0 1 {name=l138 sig_type=std_logic lab=belowb}
 C {lab_pin.sym} 1580 460 0 1 {name=l139 sig_type=std_logic lab=gnd}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1740 240 0 0 {name=l141 sig_type=std_logic lab=belowb}
 C {lab_pin.sym} 1880 190 0 1 {name=l142 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1880 240 0 1 {name=l143 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1880 290 0 1 {name=l144 sig_type=std_logic lab=lower}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 460 0 0 {name=M_LB W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 460 0 0 {name=M_LB W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1740 460 0 0 {name=l145 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1880 410 0 1 {name=l146 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1880 460 0 1 {name=l147 sig_type=std_logic lab=gnd}
@@ -324,10 +324,10 @@ C {lab_pin.sym} 2340 460 0 0 {name=l153 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 2480 410 0 1 {name=l154 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2480 460 0 1 {name=l155 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2480 510 0 1 {name=l156 sig_type=std_logic lab=gnd}
-T {a 4/1 copy of one M_EA unit,
-about 1 uA at rest} 1440 -355 0 0 0.25 0.25 {}
-T {one M_B1 unit, 2.5 uA, trips at about
-twice the rest current of M_DA} 1440 -135 0 0 0.25 0.25 {}
+T {half an M_EA unit, same density,
+1.25 uA at rest} 1440 -355 0 0 0.25 0.25 {}
+T {one M_B1 unit, 2.5 uA, so M_DA
+trips at twice its rest current} 1440 -135 0 0 0.25 0.25 {}
 T {one 2000th of M_P,
 2.5 uA at 5 mA} 1740 -355 0 0 0.25 0.25 {}
 T {10 uA, so the floor sits near
@@ -336,16 +336,17 @@ T {minimum, drives liftb only} 2040 -135 0 0 0.25 0.25 {}
 T {minimum, drives liftb only} 2040 85 0 0 0.25 0.25 {}
 T {one M_B2 unit, 0.6 uA,
 holds liftb at vin at rest} 2040 -355 0 0 0.25 0.25 {}
-T {pull-up, 1/0.5, 2/0.5 made the
-release undershoot 181 mV at 50 pF} 2340 -355 0 0 0.25 0.25 {}
-T {a 4/1 copy of one M_EA unit,
-1 uA at rest} 1440 305 0 0 0.25 0.25 {}
-T {about 0.3 uA,
-trips below a third of the rest current} 1440 525 0 0 0.25 0.25 {}
+T {pull-up, 2/0.5, 4/0.5 made the floor
+and the pull-up oscillate} 2340 -355 0 0 0.25 0.25 {}
+T {one M_EA unit,
+2.5 uA when belowb is low} 1440 305 0 0 0.25 0.25 {}
+T {one M_B1 unit at twice its length,
+so M_DB trips at half its rest current} 1440 525 0 0 0.25 0.25 {}
 T {source on vsense, so it
 is off at rest at every supply} 1740 305 0 0 0.25 0.25 {}
-T {0.6 uA, holds lower
-at gnd at rest} 1740 525 0 0 0.25 0.25 {}
+T {one M_B1 unit, 2.5 uA, turns M_DN off
+fast, 1/4 let the pull-down carry vout
+past vg at power-up} 1740 525 0 0 0.25 0.25 {}
 T {stronger than M_IB,
 so the floor wins in dropout} 2040 525 0 0 0.25 0.25 {}
 T {pull-down, 1 um long because
