@@ -324,8 +324,8 @@ C {lab_pin.sym} 2340 460 0 0 {name=l153 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 2480 410 0 1 {name=l154 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2480 460 0 1 {name=l155 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2480 510 0 1 {name=l156 sig_type=std_logic lab=gnd}
-T {half an M_EA unit, same density,
-1.25 uA at rest} 1440 -355 0 0 0.25 0.25 {}
+T {half an M_EA unit at the same
+density, half its current at rest} 1440 -355 0 0 0.25 0.25 {}
 T {one M_B1 unit, 2.5 uA, so M_DA
 trips at twice its rest current} 1440 -135 0 0 0.25 0.25 {}
 T {one 2000th of M_P,
@@ -336,10 +336,10 @@ T {minimum, drives liftb only} 2040 -135 0 0 0.25 0.25 {}
 T {minimum, drives liftb only} 2040 85 0 0 0.25 0.25 {}
 T {one M_B2 unit, 0.6 uA,
 holds liftb at vin at rest} 2040 -355 0 0 0.25 0.25 {}
-T {pull-up, 2/0.5, 4/0.5 made the floor
-and the pull-up oscillate} 2340 -355 0 0 0.25 0.25 {}
-T {one M_EA unit,
-2.5 uA when belowb is low} 1440 305 0 0 0.25 0.25 {}
+T {pull-up, 2/0.5, 1/0.5 left 126 mV
+of overshoot at ff and 0 pF} 2340 -355 0 0 0.25 0.25 {}
+T {one M_EA unit, so its
+rest current tracks M_EA} 1440 305 0 0 0.25 0.25 {}
 T {one M_B1 unit at twice its length,
 so M_DB trips at half its rest current} 1440 525 0 0 0.25 0.25 {}
 T {source on vsense, so it
