@@ -12,7 +12,7 @@ N 0 -400 740 -400 {lab=vbp}
 N 760 -430 760 -460 {lab=vin}
 N 760 -400 860 -400 {lab=vin}
 N 860 -400 860 -460 {lab=vin}
-N 760 -370 760 -340 {lab=gate}
+N 760 -370 800 -370 {lab=s2}
 N 760 -340 760 -310 {lab=gate}
 N 760 -340 1200 -340 {lab=gate}
 N 0 -280 740 -280 {lab=vbc}
@@ -118,6 +118,46 @@ N 400 520 500 520 {lab=gnd}
 N 500 520 640 520 {lab=gnd}
 N 640 520 740 520 {lab=gnd}
 N 740 520 1200 520 {lab=gnd}
+N 200 790 120 790 {lab=s2}
+N 200 850 200 880 {lab=vin}
+N 420 790 420 760 {lab=vin}
+N 420 760 460 760 {lab=vin}
+N 420 820 460 820 {lab=vin}
+N 460 820 460 760 {lab=vin}
+N 380 820 360 820 {lab=diode}
+N 360 820 360 880 {lab=diode}
+N 360 880 420 880 {lab=diode}
+N 420 850 420 880 {lab=diode}
+N 420 880 420 910 {lab=diode}
+N 420 880 560 880 {lab=diode}
+N 380 940 340 940 {lab=vbn}
+N 420 970 420 1000 {lab=gnd}
+N 420 940 460 940 {lab=gnd}
+N 460 940 460 1000 {lab=gnd}
+N 420 1000 460 1000 {lab=gnd}
+N 460 1000 660 1000 {lab=gnd}
+N 540 910 520 910 {lab=gnd}
+N 560 940 660 940 {lab=cascode}
+N 660 940 740 940 {lab=cascode}
+N 740 940 740 820 {lab=cascode}
+N 740 820 780 820 {lab=cascode}
+N 820 790 860 790 {lab=s2}
+N 860 790 900 790 {lab=s2}
+N 820 820 860 820 {lab=s2}
+N 860 820 860 790 {lab=s2}
+N 820 850 820 880 {lab=gate}
+N 1080 790 1080 760 {lab=vin}
+N 1080 790 1120 790 {lab=vin}
+N 1120 790 1120 820 {lab=vin}
+N 1080 820 1120 820 {lab=vin}
+N 1040 820 1010 820 {lab=vbp}
+N 1080 850 1080 880 {lab=s2}
+N 1280 910 1280 880 {lab=a}
+N 1240 940 1210 940 {lab=vbn}
+N 1280 970 1280 1000 {lab=gnd}
+N 1280 940 1320 940 {lab=gnd}
+N 1320 940 1320 1000 {lab=gnd}
+N 1280 1000 1320 1000 {lab=gnd}
 C {iopin.sym} 0 -460 0 1 {name=p1 lab=vin}
 C {iopin.sym} 0 -200 0 1 {name=p2 lab=vsense}
 C {iopin.sym} 1200 -20 0 0 {name=p3 lab=vout}
@@ -150,6 +190,31 @@ C {lab_pin.sym} 330 430 0 0 {name=l5 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 900 400 0 1 {name=l6 sig_type=std_logic lab=gate}
 C {lab_wire.sym} 480 370 0 0 {name=l7 sig_type=std_logic lab=hold}
 C {lab_wire.sym} 720 360 0 0 {name=l8 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 800 -370 0 1 {name=l9 sig_type=std_logic lab=s2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 820 0 0 {name=C_FF model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 820 0 0 {name=M_FD W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 940 0 0 {name=M_FS W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 560 910 0 0 {name=R_FF W=0.35 L=592 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 970 0 0 {name=C_FG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 820 0 0 {name=M_FF W=48 L=0.5 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.00604 nrs=0.00604 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 790 0 0 {name=l10 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 200 880 0 0 {name=l11 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 460 760 0 1 {name=l12 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 340 940 0 0 {name=l13 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 660 1000 0 1 {name=l14 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 520 910 0 0 {name=l15 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 900 790 0 1 {name=l16 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 820 880 0 1 {name=l17 sig_type=std_logic lab=gate}
+C {lab_wire.sym} 480 880 0 0 {name=l18 sig_type=std_logic lab=diode}
+C {lab_wire.sym} 610 940 0 0 {name=l19 sig_type=std_logic lab=cascode}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 820 0 0 {name=M_FB W=24 L=4 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 940 0 0 {name=M_FK W=6 L=4 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 760 0 1 {name=l20 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1010 820 0 0 {name=l21 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1080 880 0 1 {name=l22 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1280 880 0 1 {name=l23 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1210 940 0 0 {name=l24 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1320 1000 0 1 {name=l25 sig_type=std_logic lab=gnd}
 T {32 units of 0.6 uA, saturated at the 0.2 V
 that the pass device leaves at ff and 0 mA} 700 -450 0 1 0.25 0.25 {}
 T {20 uA near weak inversion,
@@ -170,3 +235,22 @@ T {inverter} 655 455 0 0 0.25 0.25 {}
 T {low threshold, holds the gate at vin
 from 0.4 V of supply, 1 um long since
 0.35 um leaked 4 mV of vout at ff} 880 425 0 0 0.25 0.25 {}
+T {supply feed-forward} 0 700 0 0 0.35 0.35 {}
+T {six units, 10.9 pF, carries the
+ripple current that the gate needs
+through M_FF, bottom plate on vin} 60 900 0 0 0.25 0.25 {}
+T {low threshold, 2/4 at about 0.5 uA,
+splits the headroom under vin between
+M_B2 (ss, 5 mA) and M_FF (ff, 0 mA)} 480 690 0 0 0.25 0.25 {}
+T {about 0.5 uA from vbn} 200 960 0 0 0.25 0.25 {}
+T {540 kOhm with C_FG,
+corner near 160 kHz} 470 1015 0 0 0.25 0.25 {}
+T {1.8 pF, holds the cascode
+gate still above the corner} 675 1010 0 0 0.25 0.25 {}
+T {low threshold, 8 fingers of 6 um,
+weak inversion for gm and for
+headroom at ff and 0 mA} 835 720 0 0 0.25 0.25 {}
+T {six units of 0.6 uA, more
+gm in M_FF at 10 MHz} 960 905 0 0 0.25 0.25 {}
+T {takes the M_FB current
+out of node a, so I_EA holds} 1200 1020 0 0 0.25 0.25 {}
