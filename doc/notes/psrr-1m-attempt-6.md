@@ -26,7 +26,7 @@ The set of attempts 4 and 5 was run at tt, ss and ff on the schematic for two si
 | vn_peak_nv (nV/rtHz) | 70.8 | 72.4 | 72.4 | 70.1 | 71.8 | 71.7 |
 | line_step_mv (mV) | 100.1 | 78.5 | 64.6 | 93.4 | 76.8 | 71.7 |
 
-The worst margins are at 5 mA, 50 pF and 1.98 V (ss) and at 0 mA with 50 pF (tt at 1.98 V, ff at 1.62 V). Every worst undershoot is at 50 pF. iq at tt is 74.3 uA with 3.75 uA and 76.8 uA with 6.25 uA. In the dc runs of the kept design vout stays within 1.347 V to 1.359 V.
+The worst margins are at 5 mA, 50 pF and 1.98 V (ss) and at 0 mA with 50 pF (tt at 1.98 V, ff at 1.62 V). Every worst undershoot is at 50 pF. iq at tt is 74.3 uA with 3.75 uA and 76.8 uA with 6.25 uA. In the dc runs of the kept design vout stays within 1.347 V to 1.359 V. Its 30 mismatch samples of dc at tt (0 and 5 mA, 1.62 and 1.98 V) gave 1.344 V to 1.355 V.
 
 The pull-up that M_FB adds also helps the transients. The undershoot at ss falls from 144.8 mV (attempt 5) to 111.7 mV, and the dropout overshoot of the supply bench (5 mA, 50 pF) falls from 355.7 mV to 113.3 mV at tt and from 586.3 mV to 241.1 mV at ff.
 
