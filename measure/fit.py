@@ -8,26 +8,38 @@ from measure.errors import MeasureError
 #   node a: drain of M_EA and source of M_CN
 #   node gate: pass gate, node cm: between R_M and C_M
 #   node bc: gate of M_CN, fed from the vbc chain and coupled by M_CN's capacitances
+#   node s2: drain of M_B2 and M_FB, C_FF from vin, source of the cascode M_FF into the gate
+#   node cs: gate of M_FF, the diode's copy of vin through R_FF and C_FG
+#   node fc: between R_FC and C_FC, the shunt of the vbc line
 #   inputs: sense (vsense, vout once the loop is closed), vin, vg, vbn, vbp
 # each element: kind, parameter, node p, node q, and for a vccs its controlling pair;
 # a vccs drives parameter * (V(c+) - V(c-)) from p to q inside the element
 ELEMENTS = (
     ("vccs", "gm_ea", "sense", "a", ("sense", "vg")),
+    ("vccs", "gm_d", "sense", "0", ("sense", "vg")),
     ("vccs", "gm_cn", "gate", "a", ("bc", "a")),
     ("g", "gds_cn", "gate", "a"),
     ("vccs", "gm_b1", "a", "0", ("vbn", "0")),
     ("g", "g_a", "a", "0"),
     ("c", "c_a", "a", "0"),
     ("c", "c_c", "a", "sense"),
-    ("g", "g_gv", "gate", "vin"),
+    ("g", "g_gv", "s2", "vin"),
     ("c", "c_gv", "gate", "vin"),
+    ("c", "c_ff", "s2", "vin"),
+    ("c", "c_s2", "s2", "0"),
+    ("vccs", "gm_ff", "s2", "gate", ("s2", "cs")),
+    ("g", "gds_ff", "s2", "gate"),
+    ("g", "g_rf", "cs", "vin"),
+    ("c", "c_fg", "cs", "0"),
     ("c", "c_g0", "gate", "0"),
     ("c", "c_gd", "gate", "out"),
     ("r", "r_m", "gate", "cm"),
     ("c", "c_m", "cm", "sense"),
-    ("vccs", "gm_b2", "vin", "gate", ("vin", "vbp")),
+    ("vccs", "gm_b2", "vin", "s2", ("vin", "vbp")),
     ("g", "g_bc", "bc", "0"),
     ("c", "c_bc", "bc", "0"),
+    ("r", "r_fc", "bc", "fc"),
+    ("c", "c_fc", "fc", "0"),
     ("c", "c_ca", "bc", "a"),
     ("c", "c_cg", "bc", "gate"),
     ("vccs", "g_ci", "vin", "bc", ("vin", "0")),
@@ -39,7 +51,7 @@ ELEMENTS = (
     ("c", "c_ov", "out", "vin"),
     ("c", "cload", "out", "0"),
 )
-UNKNOWN = ("a", "gate", "cm", "bc", "out")
+UNKNOWN = ("a", "gate", "cm", "bc", "out", "s2", "cs", "fc")
 
 # starting point of the fit, from the design's currents and capacitors
 START = {
@@ -47,13 +59,16 @@ START = {
     "c_c": 11e-12, "g_gv": 1e-7, "c_gv": 3e-12, "c_g0": 0.5e-12, "c_gd": 0.8e-12, "r_m": 800.0,
     "c_m": 9e-12, "gm_b2": 1e-4, "g_bc": 3e-5, "c_bc": 0.3e-12, "c_ca": 50e-15, "c_cg": 20e-15,
     "g_ci": 1e-6, "gm_p": 0.05, "gds_p": 3e-3, "gm_b3": 1e-4, "g_o": 2e-4, "c_o": 3e-12,
-    "c_ov": 2e-12,
+    "c_ov": 2e-12, "c_ff": 10.9e-12, "c_s2": 1e-12, "gm_ff": 3e-4, "gds_ff": 3e-6, "g_rf": 1.9e-6,
+    "c_fg": 1.8e-12, "gm_d": 5e-5, "r_fc": 89e3, "c_fc": 0.9e-12,
 }
 FITTED = tuple(START)
 
 # the reference and bias lines of their sources, see line()
 LINES = ("vg", "vbn", "vbp", "ref")
 LINE_Q = (0.1, 0.3, 0.5, 0.7, 1.0, 1.5, 2.5)
+LINE_FLOOR = 0.01
+LINE_HOLD = 0.3
 
 
 def solve(params, frequency, known, closed=False, load=None, currents=None):
@@ -166,7 +181,7 @@ def fit_line(frequency, response):
     The pair covers two real poles as well (q2 below one half) and the bias loops'
     own resonance. The time constants and q2 are searched on a grid and then refined,
     the gains are linear least squares at each point. The error is taken relative to
-    the response's own size. Returns (k_inf, r1, tau1, r2, r3, tau2, q2) and the worst
+    the response's own size, or to LINE_FLOOR of its peak where it is smaller. Returns (k_inf, r1, tau1, r2, r3, tau2, q2) and the worst
     relative error.
     """
     from scipy.optimize import least_squares
@@ -176,7 +191,10 @@ def fit_line(frequency, response):
     if np.any(response == 0):
         raise MeasureError("line response is zero at some frequency")
     s = 2j * np.pi * frequency
-    weight = 1 / np.abs(response)
+
+    # points far below the line's own peak hardly reach the output, so their error is
+    # taken relative to a floor rather than to their own size
+    weight = 1 / np.maximum(np.abs(response), LINE_FLOOR * np.abs(response).max())
     target = response * weight
     goal = np.concatenate([target.real, target.imag])
 
@@ -206,6 +224,64 @@ def fit_line(frequency, response):
     gains, _ = solve_gains(tau1, tau2, q2)
     k_inf, r1, r2, r3 = (float(value) for value in gains)
     return (k_inf, r1, tau1, r2, r3, tau2, q2), float(best[0])
+
+
+def refine_lines(params, frequency, lines, measured, closed, band, hold=LINE_HOLD):
+    """Line gains refined on the closed loop's supply rejection.
+
+    lines maps vg, bn and bp to their fits from line(), measured maps vg and bn to
+    their measured responses and closed is the transistors' vout over vin with the loop
+    closed. The model's output is linear in the gains, so the gains of vg and bn (not
+    their time constants) are linear least squares on the closed loop's relative error
+    inside the band, with each line held near its own measurement by the weight hold.
+    Returns the new lines and the worst relative error of each refined line.
+    """
+    frequency = checks.axis("frequency", frequency, positive=True)
+    closed = checks.trace("closed", closed, frequency.size)
+    s = 2j * np.pi * frequency
+    one = np.ones(frequency.size, dtype=complex)
+    zero = np.zeros(frequency.size, dtype=complex)
+
+    def response(source):
+        known = {"vin": zero, "vg": zero, "vbn": zero, "vbp": zero}
+        known[source] = one
+        return solve(params, frequency, known, closed=True)["out"]
+
+    fixed = response("vin") + response("vbp") * line(frequency, *lines["bp"])
+    refined = ("vg", "bn")
+    sources = {"vg": "vg", "bn": "vbn"}
+    bases = {name: _line_basis(s, *(lines[name][index] for index in (2, 5, 6))) for name in refined}
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 10:
+        raise MeasureError(f"fewer than 10 points between {band[0]:.3g} and {band[1]:.3g} Hz")
+
+    weight = 1 / np.abs(closed)
+    blocks = [np.concatenate([response(sources[name])[:, None] * bases[name] for name in refined], axis=1)
+              * weight[:, None]]
+    targets = [(closed - fixed) * weight]
+    blocks[0], targets[0] = blocks[0][inside], targets[0][inside]
+    for number, name in enumerate(refined):
+        values = checks.trace(name, measured[name], frequency.size)
+        own = 1 / np.maximum(np.abs(values), LINE_FLOOR * np.abs(values).max())
+        block = np.zeros((frequency.size, 4 * len(refined)), dtype=complex)
+        block[:, 4 * number:4 * number + 4] = bases[name] * own[:, None]
+        blocks.append(hold * block)
+        targets.append(hold * values * own)
+    matrix = np.concatenate(blocks)
+    target = np.concatenate(targets)
+    gains, *_ = np.linalg.lstsq(np.concatenate([matrix.real, matrix.imag]),
+                                np.concatenate([target.real, target.imag]), rcond=None)
+
+    result = dict(lines)
+    errors = {}
+    for number, name in enumerate(refined):
+        k_inf, r1, r2, r3 = (float(value) for value in gains[4 * number:4 * number + 4])
+        _, _, tau1, _, _, tau2, q2 = lines[name]
+        result[name] = (k_inf, r1, tau1, r2, r3, tau2, q2)
+        values = measured[name]
+        own = np.maximum(np.abs(values), LINE_FLOOR * np.abs(values).max())
+        errors[name] = float(np.max(np.abs(line(frequency, *result[name]) - values) / own))
+    return result, errors
 
 
 def _weights(measured):

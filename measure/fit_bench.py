@@ -135,6 +135,10 @@ def main():
     benches = [bench_inputs(data["sense"], None), bench_inputs(data["supply"], None),
                bench_inputs(data["load"], np.ones(frequency.size))]
     core, worst = fit.fit_core(frequency, benches, cload=spice_number(str(cload)))
+    measured_lines = {name: data[bench][numerator] / data[bench][denominator]
+                      for name, (bench, numerator, denominator) in LINES.items()}
+    lines, line_errors = fit.refine_lines(core, frequency, lines, measured_lines,
+                                          data["psrr"]["v(vout)"] / data["psrr"]["v(vin)"], RESIDUAL_HZ)
 
     noise_frequency = data["noise"]["frequency"]
     reference = fit.solve(core, noise_frequency, line_inputs(lines, noise_frequency, "vref"), closed=True)["out"]
@@ -207,6 +211,7 @@ def main():
     print(f"transistor_noise_int_uv = {transistor_uv:.4f}")
     print(f"fit_error_pct = {100 * max(worst.values()):.3f}")
     print(f"noise_fit_error_pct = {100 * noise_error:.3f}")
+    print(f"line_error_pct = {100 * max(line_errors.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -136,3 +136,25 @@ def test_operating_point_lines_must_all_be_printed():
     assert fit_bench.echoed(text, ["op_vout_v"]) == {"op_vout_v": 1.34527}
     with pytest.raises(MeasureError, match="op_ground_a"):
         fit_bench.echoed(text, ["op_vout_v", "op_ground_a"])
+
+
+def test_line_refinement_recovers_the_closed_loop():
+    params = known_params()
+    true = {"vg": (1e-4, -5e-3, 1e-5, 1e-3, 2e-4, 3e-6, 0.8),
+            "bn": (3e-4, 6e-3, 1e-5, -1e-4, 1e-3, 1e-8, 0.3),
+            "bp": (1.0, 0.0, 1e-6, 0.0, 0.0, 1e-9, 0.5)}
+    known = {"vin": np.ones(FREQUENCY.size, dtype=complex), "vg": fit.line(FREQUENCY, *true["vg"]),
+             "vbn": fit.line(FREQUENCY, *true["bn"]), "vbp": fit.line(FREQUENCY, *true["bp"])}
+    closed = fit.solve(params, FREQUENCY, known, closed=True)["out"]
+    measured = {"vg": known["vg"], "bn": known["vbn"]}
+
+    # gains off by a fifth, time constants right
+    start = dict(true)
+    for name in ("vg", "bn"):
+        k_inf, r1, tau1, r2, r3, tau2, q2 = true[name]
+        start[name] = (1.2 * k_inf, 0.8 * r1, tau1, 1.2 * r2, 0.8 * r3, tau2, q2)
+    refined, errors = fit.refine_lines(params, FREQUENCY, start, measured, closed, (1e3, 1e7))
+    assert max(errors.values()) < 1e-6
+    for name in ("vg", "bn"):
+        assert refined[name] == pytest.approx(true[name], rel=1e-6)
+    assert refined["bp"] == true["bp"]
