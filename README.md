@@ -12,6 +12,7 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
                                                   ▼    ▼              │
                                               cafvf_loop ── gate ─────┤
                                (M_EA, M_CN, M_B1, M_B2, M_B3) ── a ───┤
+                     (gate drive M_UP, M_DN; feed-forward C_FF, M_FF)  │
                                                   ▲                   │
                                          vsense ──┴──────── vout ─────┴── vout
  bias (beta multiplier, start-up, filtered vbn and vbp, vbc) ── vbn, vbp, vbc
@@ -73,12 +74,14 @@ The leaf cells are drawn xschem schematics in cells/, each beside its symbol, an
 | bias | vin vbn vbp vbc holdb boost gnd | beta multiplier (I_U = 2.5 uA) with start-up, vbn from a two-unit and vbp from an eight-unit diode, each through an RC filter (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain with an 89 kOhm and 0.9 pF shunt on the line, line preset, boost, and a hold whose timer waits for vbn to settle (holdb low while held, boost high while the lines are boosted) |
 | ref_filter | vsh vg boost gnd | R_F = 150 kOhm res_high_po in series, C_F = 40 pF cap_mim_m3_1 to gnd, and M_FB across R_F while boost is high |
 | level_shift | vref vsh vbn gnd | M_R (one 20/1 um unit, well on vref) and its 2.5 uA sink |
-| cafvf_loop | vin vsense vout vg gate a vbn vbp vbc holdb gnd | M_EA (four 20/1 um units, 10 uA, well on vsense), M_CN, M_B1 (30 uA), M_B2 (20 uA in 32 units), M_B3 (20 uA bleed on vout), and M_GH, which holds the pass gate at vin while holdb is low |
+| cafvf_loop | vin vsense vout vg gate a vbn vbp vbc holdb gnd | M_EA (four 20/1 um units, 10 uA, well on vsense), M_CN, M_B1 (30 uA), M_B2 (20 uA in 32 units) into s2, M_B3 (20 uA bleed on vout), M_GH, which holds the pass gate at vin while holdb is low, the supply feed-forward (C_FF = 10.9 pF from vin to s2, the low-threshold cascode M_FF from s2 to the gate, its gate bias M_FD, M_FS, R_FF and C_FG, and M_FB with M_FK for its extra branch current), and the class AB gate drive (pull-up M_UP with the detectors M_DA, M_TA and the floor M_DX, M_TX, pull-down M_DN with the detector M_DB, M_TB), off at rest |
 | pass_array | vin gate a vout vsense | M_P (100 units of 4 x 5/0.15 um), C_M = 9.1 pF from gate to vsense through R_M = 0.73 kOhm res_high_po, C_C = 10.9 pF from node a to vsense |
 | core | vin vref vsh vg vsense vout vbn vbp vbc holdb gnd | level_shift, cafvf_loop and pass_array, drawn as one layout cell |
 | donreg | vin vref vout gnd | bias, ref_filter and core, with vsense on vout |
 
 Two choices differ from the usual CAFVF arrangement. Both compensation capacitors return to the sense line, so that the stability bench's probe at vsense breaks every feedback path. M_EA runs at 10 uA and a 20 uA bleed (M_B3) keeps the pass device at 30 uA at zero load, because the damping at 0 mA and 50 pF grows with gm_pass over gm_EA. R_M in series with C_M adds a zero near 24 MHz, which raises the lowest margin and lets the gate return quickly after a load release. doc/notes/compensation.md gives the runs and the pole-zero tables behind these choices.
+
+Above the loop's bandwidth C_M ties the pass gate to the output, so the rejection at 1 MHz followed C_M alone, and a fast supply edge or a load release moved the gate only at M_B2's 20 uA. Two additions act there. The supply feed-forward takes M_B2's current through the cascode M_FF, whose source s2 is coupled to vin by C_FF, so that the current s·C_FF·v_in flows into the gate and the gate follows the supply without more gate capacitance (doc/notes/psrr-1m-attempt-6.md). The gate drive has a pull-up and a pull-down that are off at rest and trip a few tens of millivolts from regulation, each detector a fraction of an M_EA unit against a unit of M_B1 so that its trip point follows the bias at every corner, and a floor that keeps the gate from winding down in dropout (doc/notes/gate-drive.md).
 
 The MIM capacitors come to 220 units of 30 by 30 um, one of 30 by 15 um (C_FC on vbc) and one of 15 by 15 um, about 0.20 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 11 large units and C_HOLD, 10,125 um2 of MIM, and covers 24,331 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
 
