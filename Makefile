@@ -82,6 +82,7 @@ mismatch: deps netlist layout
 
 # from the last signoff run in build/signoff; fails if a source file changed since that run
 datasheet: deps netlist
+	$(PYTHON) -m measure.plots build/signoff/donreg --output doc/plots/supply_events.png
 	$(PYTHON) -m measure.datasheet
 
 test: deps

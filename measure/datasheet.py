@@ -46,7 +46,7 @@ STEP_ROW = "undershoot"
 MODEL_ROW = "model_psrr"
 
 # psrr figures and the deck parameter that holds their frequency
-PSRR_POINTS = {"psrr.psrr_100k_db": "f_low", "psrr.psrr_1m_db": "f_high"}
+PSRR_POINTS = {"psrr.psrr_100k_db": "f_low", "psrr.psrr_1m_db": "f_high", "psrr.psrr_10m_db": "f_top"}
 
 PLOT_WIDTH = 7.5
 

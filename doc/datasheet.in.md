@@ -23,7 +23,7 @@ The specification table is judged at three corners of process, supply and temper
 
 {{spec_table}}
 
-Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. {{netlist_note}} Stretch rows are printed and gate nothing. startup_monotonic is the project's own row, added to the specification's, and holds the largest fall of vout after it first passes 0.3 V at power-up.
+Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. {{netlist_note}} Stretch rows are printed and gate nothing. The project adds its own rows to the specification's. startup_monotonic holds the largest fall of vout after it first passes 0.3 V at power-up. noise_peak holds the highest output density from 100 kHz to 10 MHz, where the spot row does not look. overshoot holds the rise after the load release, dropout_overshoot the rise after 2 us of supply at 1.2 V, and restart_overshoot the rise after a 20 us brown-out to 0.5 V, each above the output settled over the 1 us before the event, with vref held at 1.35 V behind 1 kOhm because the reference comes from another domain. line_step (the largest move within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges) and psrr_10m are stretch rows. model_psrr_100k and model_lines are described under Model.
 
 The rows, their benches and the conditions swept at each corner are listed below.
 
@@ -46,6 +46,10 @@ The load steps from 0.1 mA to 5 mA and back with 100 ns edges. The undershoot ro
 The supply and the reference ramp together from 0 V. The output rises once after the bias block releases vbc, which startup_monotonic holds from the first time vout passes 0.3 V. Below that level, early in the ramp and before the pass gate is held, vout can follow the supply part of the way and fall back, as it does in the run below.
 
 {{plot_power_up}}
+
+The supply bench powers up, steps the supply from 1.62 V to 1.98 V and back with 100 ns edges, dips it from the corner's supply to 1.2 V for 2 us with 200 ns edges, and drops it to 0.5 V for 20 us, back in 1 us. The plot below is drawn by `make datasheet` (measure/plots.py) from the supply bench of the same run at tt, 5 mA and 50 pF, with the brown-out at 0.1 mA and 50 pF.
+
+![supply events](plots/supply_events.png)
 
 ## Model
 
