@@ -316,7 +316,7 @@ C {lab_pin.sym} 1440 460 0 0 {name=l137 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 410 0 1 {name=l138 sig_type=std_logic lab=belowb}
 C {lab_pin.sym} 1580 460 0 1 {name=l139 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1580 510 0 1 {name=l140 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 240 0 0 {name=M_IB W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 240 0 0 {name=M_IB W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1740 240 0 0 {name=l141 sig_type=std_logic lab=belowb}
 C {lab_pin.sym} 1880 190 0 1 {name=l142 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1880 240 0 1 {name=l143 sig_type=std_logic lab=vsense}
@@ -354,8 +354,9 @@ T {one M_EA unit, so its
 rest current tracks M_EA} 1440 305 0 0 0.25 0.25 {}
 T {one M_B1 unit at twice its length,
 so M_DB trips at half its rest current} 1440 525 0 0 0.25 0.25 {}
-T {source on vsense, so it
-is off at rest at every supply} 1740 305 0 0 0.25 0.25 {}
+T {source on vsense, off at rest, 1 um long
+since 0.5 um fired the pull-down late in
+the power-up ramp and lifted vout past vg} 1740 305 0 0 0.25 0.25 {}
 T {one M_B1 unit, 2.5 uA, turns M_DN off
 fast, 1/4 let the pull-down carry vout
 past vg at power-up} 1740 525 0 0 0.25 0.25 {}
