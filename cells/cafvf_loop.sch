@@ -271,7 +271,7 @@ C {lab_pin.sym} 1440 -420 0 0 {name=l101 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 -470 0 1 {name=l102 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1580 -420 0 1 {name=l103 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1580 -370 0 1 {name=l104 sig_type=std_logic lab=above}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M_TA W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M_TA W=3 L=4 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 -200 0 0 {name=l105 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1580 -250 0 1 {name=l106 sig_type=std_logic lab=above}
 C {lab_pin.sym} 1580 -200 0 1 {name=l107 sig_type=std_logic lab=gnd}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 2040 -420 0 0 {name=l125 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2180 -470 0 1 {name=l126 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2180 -420 0 1 {name=l127 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2180 -370 0 1 {name=l128 sig_type=std_logic lab=liftb}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -420 0 0 {name=M_UP W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -420 0 0 {name=M_UP W=2 L=0.7 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2340 -420 0 0 {name=l129 sig_type=std_logic lab=liftb}
 C {lab_pin.sym} 2480 -470 0 1 {name=l130 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2480 -420 0 1 {name=l131 sig_type=std_logic lab=vin}
@@ -338,8 +338,9 @@ C {lab_pin.sym} 2480 460 0 1 {name=l155 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2480 510 0 1 {name=l156 sig_type=std_logic lab=gnd}
 T {half an M_EA unit at the same
 density, half its current at rest} 1440 -355 0 0 0.25 0.25 {}
-T {one M_B1 unit, 2.5 uA, so M_DA
-trips at twice its rest current} 1440 -135 0 0 0.25 0.25 {}
+T {three quarters of an M_B1 unit, so M_DA
+trips at 1.5 times its rest current, a full
+unit left a gap on the return from dropout} 1440 -135 0 0 0.25 0.25 {}
 T {one 2000th of M_P,
 2.5 uA at 5 mA} 1740 -355 0 0 0.25 0.25 {}
 T {10 uA, so the floor sits near
@@ -348,7 +349,8 @@ T {minimum, drives liftb only} 2040 -135 0 0 0.25 0.25 {}
 T {minimum, drives liftb only} 2040 85 0 0 0.25 0.25 {}
 T {one M_B2 unit, 0.6 uA,
 holds liftb at vin at rest} 2040 -355 0 0 0.25 0.25 {}
-T {pull-up, 2/0.5, 1/0.5 left 126 mV
+T {pull-up, 0.7 um long to soften the lift
+after a supply step at 0 mA, 1/0.5 left 126 mV
 of overshoot at ff and 0 pF} 2340 -355 0 0 0.25 0.25 {}
 T {one M_EA unit, so its
 rest current tracks M_EA} 1440 305 0 0 0.25 0.25 {}
