@@ -84,3 +84,7 @@ The figures of this section name the bench, corner and load. Those of the power-
 **Pull-up strength.** M_UP at 1/0.5 left 116.1 mV, 110.4 mV and 126.4 mV of overshoot at 0 pF (ss, tt, ff), and 2/0.5 lowers them to the figures above. Doubling M_UP moved the dropout overshoot at tt from 54.3 mV to 57.1 mV (supply, 5 mA, 50 pF). The overshoot rises during the 200 ns supply edge, while node a is still near 0.1 V from the dropout and M_CN pulls the gate down.
 
 The dropout overshoot needs a floor that holds node a near its rest voltage in dropout, or a replica of M_P that sees the pass device's own drain voltage, rather than a stronger pull-up.
+
+## Later change
+
+After the merge with the bias hold port and the supply feed-forward, M_IB became 1/1, M_TA 3/4 and M_UP 2/0.7, for the reasons given in the note Transients of the merged core. The tables above keep the sizes and figures of the drive as it was first drawn.
