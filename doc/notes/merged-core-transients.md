@@ -10,7 +10,7 @@ The merged core combines the bias block's hold port, the class-AB gate drive and
 
 ## Results
 
-The figures are from `signoff sim` on the schematic at every row's own conditions. "Before" is the merged core as committed in "List the supply-side rows in the configuration" (run /tmp/merge/m1), and "after" is the core with the three sizes above (run /tmp/tune/run3).
+The figures are from `signoff sim` on the schematic at every row's own conditions. "Before" is the merged core as committed in "List the supply-side rows in the configuration" (run /tmp/merge/m1), and "after" is the core with the three sizes above (run /tmp/tune/run3, repeated as /tmp/tune/run4 with the same figures).
 
 | Row | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
