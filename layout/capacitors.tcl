@@ -1,13 +1,20 @@
 set mim_w 30
 set mim_l 30
 
-# units of 30 x 30 um, as in the schematic of pass_array
+# units of 30 x 30 um, as in the schematics of pass_array and cafvf_loop
 set cm_units 5
 set cc_units 6
+set cff_units 6
+set cfg_units 1
 
 # R_M in series with C_M, high-resistance poly over an n-well
 set rm_w 1.41
 set rm_l 2.0
+
+# R_FF as equal segments in series
+set rff_w 0.35
+set rff_l 592
+set rff_segments 32
 
 # unit pitch of the kit's column; columns keep their met4 0.4 um apart (met4.5b)
 set mim_pitch_y 31.6
@@ -26,4 +33,53 @@ proc mim_column {name units x top} {
 proc plate_landing {x y} {
     rect metal4 [expr {$x - 0.8}] [expr {$y - 1.1}] [expr {$x + 0.8}] [expr {$y + 1.1}]
     rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+}
+
+# met5 from a plate landing at x1 to the met3 line of its net at x2
+proc plate_feed {net x1 x2 y} {
+    rect via3 [expr {$x2 - 0.4}] [expr {$y - 0.6}] [expr {$x2 + 0.4}] [expr {$y + 0.6}]
+    rect metal4 [expr {$x2 - 0.8}] [expr {$y - 0.8}] [expr {$x2 + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x2 - 0.6}] [expr {$y - 0.6}] [expr {$x2 + 0.6}] [expr {$y + 0.6}]
+    rect metal5 [expr {min($x1, $x2) - 1.0}] [expr {$y - 1.0}] [expr {max($x1, $x2) + 1.0}] [expr {$y + 1.0}]
+    plate_landing $x1 $y
+    reach $net [expr {$y - 0.6}] [expr {$y + 0.6}]
+}
+
+proc segment_length {} {
+    global rff_l rff_segments
+    return [expr {$rff_l / double($rff_segments)}]
+}
+
+# segments centred on x y, joined on met1 at alternate ends so that both free ends lie at the foot;
+# the ends rise on met2 over the bodies to their tracks above, and the far end takes the upper
+# track, so that neither track crosses the other riser
+proc segments {name x y low high body} {
+    global rff_w rff_segments
+    set length [segment_length]
+    device $name res_high_po_0p35 $x $y w $rff_w l $length nx $rff_segments guard 1 viagb 100
+    set half [expr {$length / 2.0}]
+    set first [expr {$x - ($rff_segments - 1) * 0.83 / 2.0}]
+    for {set k 0} {$k < $rff_segments - 1} {incr k} {
+        set x1 [expr {$first + $k * 0.83 - 0.125}]
+        set x2 [expr {$first + ($k + 1) * 0.83 + 0.125}]
+        if {$k % 2 == 0} {
+            rect metal1 $x1 [expr {$y + $half - 0.055}] $x2 [expr {$y + $half + 2.05}]
+        } else {
+            rect metal1 $x1 [expr {$y - $half - 2.05}] $x2 [expr {$y - $half + 0.055}]
+        }
+    }
+
+    set foot [expr {$y - $half - 2.05}]
+    set level [expr {$y + $half + 3.2}]
+    set last [expr {$first + ($rff_segments - 1) * 0.83}]
+    foreach {net end} [list $high $last $low $first] {
+        rect metal1 [expr {$end - 0.16}] $foot [expr {$end + 0.16}] [expr {$foot + 1.995}]
+        rect via1 [expr {$end - 0.13}] [expr {$foot + 0.2}] [expr {$end + 0.13}] [expr {$foot + 1.8}]
+        rect metal2 [expr {$end - 0.16}] [expr {$foot + 0.1}] [expr {$end + 0.16}] [expr {$level + 0.7}]
+        track $net $end $end $level [expr {$level + 0.7}]
+        set level [expr {$level + 1.1}]
+    }
+    rect metal1 [expr {$x - 0.3}] [expr {$y - $half - 4.4}] [expr {$x + 0.3}] [expr {$y - $half - 2.6}]
+    rect via1 [expr {$x - 0.2}] [expr {$y - $half - 4.25}] [expr {$x + 0.2}] [expr {$y - $half - 3.75}]
+    track $body [expr {$x - 0.5}] [expr {$x + 0.5}] [expr {$y - $half - 4.35}] [expr {$y - $half - 3.65}]
 }

@@ -4,36 +4,42 @@ source $here/pair.tcl
 source $here/mirrors.tcl
 source $here/pass_array.tcl
 source $here/capacitors.tcl
-source $here/hold.tcl
 
 # met3 lines: vin along the left edge, the others in a spine right of the devices
 array set line {
-    vin    {1.5 2.0}
-    vout   {44.5 1.0}
-    gate   {47.0 3.0}
-    a      {49.6 1.0}
-    vsh    {51.2 1.0}
-    vg     {52.8 1.0}
-    vref   {54.4 1.0}
-    vbc    {56.0 1.0}
-    vbp    {57.6 1.0}
-    vbn    {59.2 1.0}
-    gnd    {60.8 1.0}
-    vsense {63.15 2.5}
+    vin     {1.5 2.0}
+    vout    {44.5 1.0}
+    gate    {47.0 3.0}
+    a       {49.6 1.0}
+    s2      {51.2 1.0}
+    cascode {52.8 1.0}
+    diode   {54.4 1.0}
+    above   {56.0 1.0}
+    excess  {57.6 1.0}
+    liftb   {59.2 1.0}
+    belowb  {60.8 1.0}
+    lower   {62.4 1.0}
+    holdb   {64.0 1.0}
+    vsh     {65.6 1.0}
+    vg      {67.2 1.0}
+    vref    {68.8 1.0}
+    vbc     {70.4 1.0}
+    vbp     {72.0 1.0}
+    vbn     {73.6 1.0}
+    gnd     {75.2 1.0}
+    vsense  {77.55 2.5}
 }
 
 # vout and vsense pins side by side, the level above joins them there
-set load_x 61.3
+set load_x 75.7
 
 cellname create core
 load core
 
-# devices, bottom up: mirrors, the common-centroid row, the pass array;
-# the hold circuit right of the spine, under C_M
-set mirrors_top [mirrors 31.0 5.0]
-set pair_y [expr {$mirrors_top + 14.0}]
+# devices bottom up: the stack of mirror and gate drive rows, the common-centroid row, the pass array
+set stack_top [stack $stack_rows 31.0 5.0]
+set pair_y [expr {$stack_top + 14.0}]
 pair_row 22.0 $pair_y
-hold [expr {[lindex $line(vsense) 0] + 2.85}] $mirror_y(M_B2_1)
 lassign [pass_array 8.6 [expr {$pair_y + 22.0}]] pass_left pass_right vin_bar vout_bar
 
 # vin from its bar along the left edge
@@ -57,7 +63,7 @@ reach vsense $y1 $y2
 pin vsense metal3 [expr {$load_x + 0.6}] $y1 [expr {$load_x + 3.1}] $y2
 
 # capacitors top-aligned: C_M against the sense line, C_C beside it with its bottom plates bridged
-set top [expr {max([lindex $vin_bar 1], max($cm_units, $cc_units) * $mim_pitch_y + 0.4)}]
+set top [expr {max([lindex $vin_bar 1] + 15.0, ($cc_units + $cfg_units) * $mim_pitch_y + 4.0)}]
 set cm_x [expr {[lindex $line(vsense) 0] + 1.25 + 15.93}]
 set cc_x [expr {$cm_x + $mim_pitch_x}]
 set cm_low [mim_column C_M $cm_units $cm_x $top]
@@ -75,6 +81,26 @@ rect via4 [expr {$a_x - 0.6}] [expr {$a_y - 0.6}] [expr {$a_x + 0.6}] [expr {$a_
 rect metal5 [expr {$a_x - 1.0}] [expr {$a_y - 1.0}] [expr {$plate_x + 1.0}] [expr {$a_y + 1.0}]
 plate_landing $plate_x $a_y
 reach a [expr {$a_y - 0.6}] [expr {$a_y + 0.6}]
+
+# C_FF left of the vin line, its bottom plates on it; s2 leaves on met5 between the two lowest
+# units, because the column's own bottom-plate strip (met4) runs along its right side
+set ff_x [expr {[lindex $line(vin) 0] - 1.0 - 15.93}]
+set ff_low [mim_column C_FF $cff_units $ff_x [expr {0.4 + $cff_units * $mim_pitch_y}]]
+plate_feed s2 [expr {$ff_x - 0.73}] [lindex $line(s2) 0] [expr {$ff_low + $mim_pitch_y / 2.0}]
+
+# C_FG under C_C: top plate to the cascode line on met4, bottom plate strip round its foot to gnd
+set fg_y [expr {$cc_low - $mim_pitch_y - 3.0}]
+device C_FG cap_mim_m3_1 $cc_x $fg_y w $mim_w l $mim_l nx 1 ny $cfg_units tconnect 1 bconnect 1
+set cascode_x [lindex $line(cascode) 0]
+rect metal4 [expr {$cascode_x - 0.8}] [expr {$fg_y - 1.0}] [expr {$cc_x - 15.0}] [expr {$fg_y + 1.0}]
+rect via3 [expr {$cascode_x - 0.4}] [expr {$fg_y - 0.8}] [expr {$cascode_x + 0.4}] [expr {$fg_y + 0.8}]
+reach cascode [expr {$fg_y - 1.0}] [expr {$fg_y + 1.0}]
+set gnd_x [lindex $line(gnd) 0]
+set foot [expr {$fg_y - 15.2 * $cfg_units - 1.2}]
+rect metal4 [expr {$cc_x + 15.41}] [expr {$foot - 1.0}] [expr {$cc_x + 15.93}] [expr {$fg_y}]
+rect metal4 [expr {$gnd_x - 0.8}] [expr {$foot - 1.0}] [expr {$cc_x + 15.93}] $foot
+rect via3 [expr {$gnd_x - 0.4}] [expr {$foot - 0.9}] [expr {$gnd_x + 0.4}] [expr {$foot - 0.1}]
+reach gnd [expr {$foot - 1.0}] $foot
 
 # R_M above the pass array, left of C_M: its lower end is fed from the gate line on met3,
 # its upper end reaches the first C_M top plate on met4
@@ -106,7 +132,7 @@ rect via2 [expr {$stub_x - 0.4}] [expr {$rm_y - 0.25}] [expr {$stub_x + 0.4}] [e
 rect metal3 [expr {$stub_x - 0.7}] [lindex $vin_bar 0] [expr {$stub_x + 0.7}] [expr {$rm_y + 0.4}]
 
 # other ports at the bottom edge, inner nets labelled where the benches probe them
-set bottom_pins {vref vsh vg vbn vbp vbc gnd}
+set bottom_pins {vref vsh vg vbn vbp vbc holdb gnd}
 lines 0.0 $bottom_pins
 foreach net $bottom_pins {
     set x [lindex $line($net) 0]
