@@ -11,10 +11,10 @@ set cfg_units 1
 set rm_w 1.41
 set rm_l 2.0
 
-# R_FF as equal segments in series
+# R_FF as one snake of equal fingers
 set rff_w 0.35
 set rff_l 592
-set rff_segments 32
+set rff_fingers 32
 
 # unit pitch of the kit's column; columns keep their met4 0.4 um apart (met4.5b)
 set mim_pitch_y 31.6
@@ -45,41 +45,34 @@ proc plate_feed {net x1 x2 y} {
     reach $net [expr {$y - 0.6}] [expr {$y + 0.6}]
 }
 
-proc segment_length {} {
-    global rff_l rff_segments
-    return [expr {$rff_l / double($rff_segments)}]
+proc finger_length {} {
+    global rff_l rff_fingers
+    return [expr {$rff_l / double($rff_fingers)}]
 }
 
-# segments centred on x y, joined on met1 at alternate ends so that both free ends lie at the foot;
-# the ends rise on met2 over the bodies to their tracks above, and the far end takes the upper
-# track, so that neither track crosses the other riser
-proc segments {name x y low high body} {
-    global rff_w rff_segments
-    set length [segment_length]
-    device $name res_high_po_0p35 $x $y w $rff_w l $length nx $rff_segments guard 1 viagb 100
+# snake centred on x y with both ends at its foot; the ends rise on met2 over the fingers to their
+# tracks above, and the far end takes the upper track, so that neither track crosses the other riser
+proc snake {name x y low high body} {
+    global rff_w rff_fingers
+    set length [finger_length]
+    device $name res_high_po_0p35 $x $y w $rff_w l $length nx $rff_fingers snake 1 guard 1 viagb 100
     set half [expr {$length / 2.0}]
-    set first [expr {$x - ($rff_segments - 1) * 0.83 / 2.0}]
-    for {set k 0} {$k < $rff_segments - 1} {incr k} {
-        set x1 [expr {$first + $k * 0.83 - 0.125}]
-        set x2 [expr {$first + ($k + 1) * 0.83 + 0.125}]
-        if {$k % 2 == 0} {
-            rect metal1 $x1 [expr {$y + $half - 0.055}] $x2 [expr {$y + $half + 2.05}]
-        } else {
-            rect metal1 $x1 [expr {$y - $half - 2.05}] $x2 [expr {$y - $half + 0.055}]
-        }
-    }
+    set first [expr {$x - ($rff_fingers - 1) * 0.83 / 2.0}]
+    set last [expr {$x + ($rff_fingers - 1) * 0.83 / 2.0}]
+    set foot [expr {$y - $half}]
+    set level [expr {$y + $half + 1.0}]
 
-    set foot [expr {$y - $half - 2.05}]
-    set level [expr {$y + $half + 3.2}]
-    set last [expr {$first + ($rff_segments - 1) * 0.83}]
+    # ends of the kit's snake carry local interconnect only
     foreach {net end} [list $high $last $low $first] {
-        rect metal1 [expr {$end - 0.16}] $foot [expr {$end + 0.16}] [expr {$foot + 1.995}]
-        rect via1 [expr {$end - 0.13}] [expr {$foot + 0.2}] [expr {$end + 0.13}] [expr {$foot + 1.8}]
-        rect metal2 [expr {$end - 0.16}] [expr {$foot + 0.1}] [expr {$end + 0.16}] [expr {$level + 0.7}]
+        rect mcon [expr {$end - 0.085}] [expr {$foot + 0.1}] [expr {$end + 0.085}] [expr {$foot + 2.06}]
+        rect metal1 [expr {$end - 0.16}] $foot [expr {$end + 0.16}] [expr {$foot + 2.16}]
+        rect via1 [expr {$end - 0.13}] [expr {$foot + 0.3}] [expr {$end + 0.13}] [expr {$foot + 1.86}]
+        rect metal2 [expr {$end - 0.16}] [expr {$foot + 0.2}] [expr {$end + 0.16}] [expr {$level + 0.7}]
         track $net $end $end $level [expr {$level + 0.7}]
         set level [expr {$level + 1.1}]
     }
-    rect metal1 [expr {$x - 0.3}] [expr {$y - $half - 4.4}] [expr {$x + 0.3}] [expr {$y - $half - 2.6}]
-    rect via1 [expr {$x - 0.2}] [expr {$y - $half - 4.25}] [expr {$x + 0.2}] [expr {$y - $half - 3.75}]
-    track $body [expr {$x - 0.5}] [expr {$x + 0.5}] [expr {$y - $half - 4.35}] [expr {$y - $half - 3.65}]
+
+    rect metal1 [expr {$x - 0.3}] [expr {$foot - 2.4}] [expr {$x + 0.3}] [expr {$foot - 0.565}]
+    rect via1 [expr {$x - 0.2}] [expr {$foot - 2.25}] [expr {$x + 0.2}] [expr {$foot - 1.75}]
+    track $body [expr {$x - 0.5}] [expr {$x + 0.5}] [expr {$foot - 2.35}] [expr {$foot - 1.65}]
 }

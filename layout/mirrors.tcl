@@ -139,7 +139,7 @@ proc stack {rows x y} {
     set below 0
     foreach name $rows {
         if {$name eq "R_FF"} {
-            set half [expr {[segment_length] / 2.0 + 3.6}]
+            set half [expr {[finger_length] / 2.0 + 1.1}]
         } else {
             set half [expr {[lindex [row_device $name] 1] / 2.0}]
         }
@@ -147,7 +147,7 @@ proc stack {rows x y} {
             set y [expr {$y + $below + $half + 4.0}]
         }
         if {$name eq "R_FF"} {
-            segments R_FF $x $y cascode diode gnd
+            snake R_FF $x $y cascode diode gnd
         } else {
             fingers $name $x $y
         }
