@@ -113,3 +113,32 @@ Deliberate test bug: the vbp filter capacitor C_FP returns to gnd instead of vin
 vbp then follows ground, not vin, so supply ripple reaches the gate of M_B2 and the pass gate,
 and the rejection at 100 kHz falls.
 TEXT
+
+typeout gate_pullup '
+import pathlib, re, sys
+root = pathlib.Path(sys.argv[1])
+schematic = root / "cells/cafvf_loop.sch"
+text = schematic.read_text()
+place = re.search(r"C \{sky130_fd_pr/pfet_01v8.sym\} (\S+) (\S+) .*name=M_UP ", text)
+x, y = float(place[1]) + 20, float(place[2]) + 30
+riser = re.search(rf"N {x:g} {y:g} {x:g} (\S+) \{{lab=gate\}}\n", text)
+assert riser, "drain wire of M_UP not found"
+bend = float(riser[1])
+run = re.search(rf"N {x:g} {bend:g} (\S+) {bend:g} \{{lab=gate\}}\n", text)
+assert run, "drain run of M_UP not found"
+end = float(run[1])
+label = re.compile(rf"(C \{{lab_pin.sym\}} {end:g} {bend:g} .*)lab=gate\}}")
+text, count = label.subn(r"\1lab=vin}", text)
+assert count == 1, "gate label of M_UP not found"
+text = text.replace(riser[0], riser[0].replace("lab=gate", "lab=vin"))
+text = text.replace(run[0], run[0].replace("lab=gate", "lab=vin"))
+schematic.write_text(text)
+script = root / "layout/mirrors.tcl"
+text = script.read_text()
+row = "    M_UP {liftb vin gate vin}\n"
+assert text.count(row) == 1, "nets of M_UP not found"
+script.write_text(text.replace(row, "    M_UP {liftb vin vin vin}\n"))
+' cells/cafvf_loop.sch layout/mirrors.tcl <<'TEXT'
+Deliberate test bug: the drain of the transient pull-up M_UP goes to vin instead of the pass gate,
+in the schematic and in the layout script. Nothing then lifts the gate when the load is released.
+TEXT
