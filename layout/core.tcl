@@ -5,33 +5,34 @@ source $here/mirrors.tcl
 source $here/pass_array.tcl
 source $here/capacitors.tcl
 
-# met3 lines: vin along the left edge, the others in a spine right of the devices
+# met3 lines: vin along the left edge, the gate drive nodes on narrow lines beside their rows,
+# the others in a spine right of the devices
 array set line {
     vin     {1.5 2.0}
+    above   {35.0 0.6}
+    excess  {36.8 0.6}
+    liftb   {38.6 0.6}
+    belowb  {40.4 0.6}
+    lower   {42.2 0.6}
     vout    {44.5 1.0}
     gate    {47.0 3.0}
     a       {49.6 1.0}
     s2      {51.2 1.0}
     cascode {52.8 1.0}
     diode   {54.4 1.0}
-    above   {56.0 1.0}
-    excess  {57.6 1.0}
-    liftb   {59.2 1.0}
-    belowb  {60.8 1.0}
-    lower   {62.4 1.0}
-    holdb   {64.0 1.0}
-    vsh     {65.6 1.0}
-    vg      {67.2 1.0}
-    vref    {68.8 1.0}
-    vbc     {70.4 1.0}
-    vbp     {72.0 1.0}
-    vbn     {73.6 1.0}
-    gnd     {75.2 1.0}
-    vsense  {77.55 2.5}
+    holdb   {56.0 1.0}
+    vsh     {57.6 1.0}
+    vg      {59.2 1.0}
+    vref    {60.8 1.0}
+    vbc     {62.4 1.0}
+    vbp     {64.0 1.0}
+    vbn     {65.6 1.0}
+    gnd     {67.2 1.0}
+    vsense  {69.55 2.5}
 }
 
 # vout and vsense pins side by side, the level above joins them there
-set load_x 75.7
+set load_x 67.7
 
 cellname create core
 load core
@@ -48,7 +49,7 @@ rect metal3 0.5 $y1 $pass_left $y2
 reach vin $y1 $y2
 pin vin metal3 0.5 $y1 2.5 $y2
 
-# vout on met4 over the spine to the load point: 0.20 ohm, 4.3 squares at 0.047 ohm/sq
+# vout on met4 over the spine to the load point: 0.31 ohm, 6.7 squares at 0.047 ohm/sq
 lassign $vout_bar y1 y2
 set vout_x [lindex $line(vout) 0]
 rect metal4 [expr {$pass_right - 6.0}] $y1 $load_x $y2

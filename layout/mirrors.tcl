@@ -56,11 +56,12 @@ array set nets {
     M_DN {lower gnd gate gnd}
 }
 
-# rows bottom up: the vin mirrors with the feed-forward bias, the vbn mirrors, then the gate
-# devices under the pair row, so that the gate tracks of M_FF, M_UP, M_DN and M_GH meet the gate
-# line within its run from M_CN to the pass array; the vsense detectors end the stack beside M_EA
-set stack_rows {M_B2_1 M_B2_2 M_B2_3 M_B2_4 M_FB M_FD R_FF M_LL M_B1 M_FK M_FS M_TA M_TB M_LB M_TX
-    M_B3 M_S M_CN M_FF M_UP M_DN M_GH M_DX M_NA M_NX M_XB M_IB M_DA M_DB}
+# rows bottom up: the vin mirrors with M_FF, M_GH and M_CN, which feed the gate line from below,
+# then the vbn mirrors ending in the gate drive sinks, the gate drive and its vsense detectors
+# beside M_EA. The gate drive nodes must stay small, because each tens of femtofarads on them
+# delays the pull-up and the pull-down past the load release
+set stack_rows {M_B2_1 M_B2_2 M_B2_3 M_B2_4 M_FB M_FD R_FF M_FF M_GH M_CN M_B1 M_FK M_FS M_B3 M_S
+    M_TX M_LB M_TB M_TA M_XB M_DX M_NX M_DN M_UP M_LL M_NA M_IB M_DA M_DB}
 
 # size and nets of a row, which is a whole device or one row of a split one
 proc row_device {row} {
