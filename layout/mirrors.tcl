@@ -56,12 +56,15 @@ array set nets {
     M_DN {lower gnd gate gnd}
 }
 
-# rows bottom up: the vin mirrors with M_FF, M_GH and M_CN, which feed the gate line from below,
-# then the vbn mirrors ending in the gate drive sinks, the gate drive and its vsense detectors
-# beside M_EA. The gate drive nodes must stay small, because each tens of femtofarads on them
-# delays the pull-up and the pull-down past the load release
-set stack_rows {M_B2_1 M_B2_2 M_B2_3 M_B2_4 M_FB M_FD R_FF M_FF M_GH M_CN M_B1 M_FK M_FS M_B3 M_S
-    M_TX M_LB M_TB M_TA M_XB M_DX M_NX M_DN M_UP M_LL M_NA M_IB M_DA M_DB}
+# rows bottom up: the vin mirrors, then M_FF, M_GH and M_CN, which feed the gate line from below.
+# The vbn mirrors follow with the pull-down half of the gate drive under them and the pull-up half
+# over them, each half next to its own sinks, so that the gate drive nodes stay small. Every ten
+# femtofarads on above holds the pull-up on for tens of nanoseconds past the load release
+set stack_rows {M_B2_1 M_B2_2 M_B2_3 M_B2_4 M_FB M_FD R_FF M_FF M_GH M_CN M_DB M_IB M_DN M_XB
+    M_TB M_LB M_TX M_B1 M_FK M_FS M_B3 M_S M_TA M_DA M_NA M_NX M_UP M_LL M_DX}
+
+# gate drive nodes, whose drain bands stay short
+set quiet_nets {above excess liftb belowb lower}
 
 # size and nets of a row, which is a whole device or one row of a split one
 proc row_device {row} {
@@ -79,7 +82,7 @@ proc row_device {row} {
 
 # device centred on x y, with its body, source, drain and gate tracks
 proc fingers {name x y} {
-    global mirror_band
+    global mirror_band quiet_nets
     lassign [row_device $name] type w l nf gate source drain body
     set pfet [string match pfet* $type]
 
@@ -107,16 +110,20 @@ proc fingers {name x y} {
         track $drain $left $right {*}$mirror_band($name,drain)
     } else {
         device $name $type $x $y w $w l $l nf $nf guard 1 viagb 100
+        set reach [expr {$half - 0.1}]
+        if {$drain in $quiet_nets} {
+            set reach [expr {min($reach, 1.15)}]
+        }
         for {set k 0} {$k <= $nf} {incr k} {
             set strip [expr {$x + ($k - $nf / 2.0) * $pitch}]
             if {$k % 2 == 0} {
                 via1 $strip [expr {$y - $half + 0.15}] [expr {$y - 0.2}]
             } else {
-                via1 $strip [expr {$y + 0.2}] [expr {$y + $half - 0.15}]
+                via1 $strip [expr {$y + 0.2}] [expr {$y + $reach - 0.05}]
             }
         }
         set mirror_band($name,source) [list [expr {$y - $half + 0.1}] [expr {$y - 0.15}]]
-        set mirror_band($name,drain) [list [expr {$y + 0.15}] [expr {$y + $half - 0.1}]]
+        set mirror_band($name,drain) [list [expr {$y + 0.15}] [expr {$y + $reach}]]
         track $source $left $right {*}$mirror_band($name,source)
         track $drain $left $right {*}$mirror_band($name,drain)
     }
