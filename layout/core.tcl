@@ -49,7 +49,7 @@ rect metal3 0.5 $y1 $pass_left $y2
 reach vin $y1 $y2
 pin vin metal3 0.5 $y1 2.5 $y2
 
-# vout on met4 over the spine to the load point: 0.31 ohm, 6.7 squares at 0.047 ohm/sq
+# vout on met4 over the spine to the load point: 0.25 ohm, 5.4 squares at 0.047 ohm/sq
 lassign $vout_bar y1 y2
 set vout_x [lindex $line(vout) 0]
 rect metal4 [expr {$pass_right - 6.0}] $y1 $load_x $y2

@@ -80,29 +80,29 @@ The leaf cells are drawn xschem schematics in cells/, each beside its symbol, an
 
 Two choices differ from the usual CAFVF arrangement. Both compensation capacitors return to the sense line, so that the stability bench's probe at vsense breaks every feedback path. M_EA runs at 10 uA and a 20 uA bleed (M_B3) keeps the pass device at 30 uA at zero load, because the damping at 0 mA and 50 pF grows with gm_pass over gm_EA. R_M in series with C_M adds a zero near 24 MHz, which raises the lowest margin and lets the gate return quickly after a load release. doc/notes/compensation.md gives the runs and the pole-zero tables behind these choices.
 
-The MIM capacitors come to 220 units of 30 by 30 um, one of 30 by 15 um (C_FC on vbc) and one of 15 by 15 um, about 0.20 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 11 large units and C_HOLD, 10,125 um2 of MIM, and covers 24,331 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
+The MIM capacitors come to 220 units of 30 by 30 um and one of 30 by 15 um (C_FC on vbc), about 0.20 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 18 large units, 16,200 um2 of MIM, and covers 63,433 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
 
 ## Layout
 
-`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The mirrors are at the bottom, with the common-centroid row of M_EA and M_R above them (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that. M_B2 is drawn as four rows of eight fingers, three at the bottom of the mirror stack and one above M_CN, and LVS merges them into the schematic's single 32-finger device. A spine of met3 lines on the right joins the blocks, and C_M and C_C stand beside it as two columns of MIM units whose bottom plates form the sense line. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. R_M, the kit's high-resistance poly resistor, is placed above the pass array left of C_M, over its own n-well whose ring is tied to the vin bar. Its lower end is fed from the top of the gate line on met3, and its upper end reaches the first C_M top plate on met4.
+`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The size, fingers and nets of every transistor are listed once at the top of layout/mirrors.tcl, and those of the pass units, the common-centroid row, the MIM columns, R_M and R_FF at the top of their own scripts. Every transistor outside the pass array and the common-centroid row is a row of one stack, each with its source, drain, gate and body on met2 tracks that run right to a spine of met3 lines, one line to a net. From the bottom up the stack holds M_B2 (four rows of eight fingers, which LVS merges into the schematic's 32-finger device), M_FB and M_FD, R_FF, then M_FF, M_GH and M_CN, which feed the gate line from below, the pull-down half of the gate drive, the vbn mirrors with the drive sinks, and the pull-up half of the gate drive. The common-centroid row of M_EA and M_R lies above the stack (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that.
 
-The pass-gate hold circuit is placed right of the spine, under C_M and beside the lowest C_C unit. M_HR, the inverter M_HIN and M_HIP, and M_GH form a row at the bottom, M_HK (20 um long) lies above them, and C_HOLD, one MIM unit of 15 by 15 um, stands above M_HK with its bottom plate on hold. gnd and vbc reach the block on their own met2 tracks from the spine, while vin and gate arrive on the source and drain tracks of the two lowest M_B2 rows, which run on under the spine. hold runs on a met2 bar across the row, and holdb stays on met1. This drawing predates the move of the hold node into the bias block. The schematic of cafvf_loop has only M_GH left of it, with its gate on the new port holdb, so LVS of the core fails until C_HOLD, M_HK, M_HR, M_HIP and M_HIN are taken out of the layout and holdb is brought in as a pin.
+C_M and C_C stand right of the spine as two columns of MIM units whose bottom plates form the sense line, and C_FG stands under C_C. C_FF stands left of the vin line, which runs along the left edge, with its bottom plates on that line and its top plates led to the s2 line on met5. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. R_M, the kit's high-resistance poly resistor, is placed above the pass array left of C_M, over its own n-well whose ring is tied to the vin bar. Its lower end is fed from the top of the gate line on met3, and its upper end reaches the first C_M top plate on met4. R_FF is the kit's snake resistor of 32 fingers, which extracts as one device. The nodes of the gate drive have short lines of their own beside the stack, because their capacitance delays the pull-up after a load release (note Supply side and gate drive in the core layout).
 
 signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, and the row core_vout, which powers up the extracted core with ideal bias currents (benches/core_dc.sp) and holds vout within 1.32 V to 1.38 V at 0 and 5 mA and at 1.62 and 1.98 V. Its planted fault, merged_wells, draws one n-well under M_EA and M_R, and LVS then finds vsense and vref shorted.
 
 | Figure | Value |
 |---|---|
-| area (core.area_um2) | 24,331 um2, 128.1 by 190.0 um |
-| MIM | 11 units of 30 by 30 um (C_M 5, C_C 6) and one of 15 by 15 um (C_HOLD), 10,125 um2 |
+| area (core.area_um2) | 63,433 um2, 166.3 by 381.4 um |
+| MIM | 18 units of 30 by 30 um (C_M 5, C_C 6, C_FF 6, C_FG 1), 16,200 um2 |
 | gate, from the M_CN drain track to all pass units, the nearest and the farthest | 1.02 ohm, 0.99 ohm, 1.61 ohm |
-| R_M feed, from the top of the gate line to the C_M top plate, in series with R_M | 2.93 ohm |
-| vout, from the pass array's bar to the load point (met4) | 0.20 ohm |
+| R_M feed, from the top of the gate line to the C_M top plate, in series with R_M | 3.08 ohm |
+| vout, from the pass array's bar to the load point (met4) | 0.25 ohm |
 | vsense, from the load point to the M_EA track (met3) | 0.21 ohm |
 | vsense, from the load point to the four M_EA sources | 1.09 ohm |
 | wiring capacitance (core.wiring_fF) | 3,069 fF |
 | core_vout on the extracted core, tt, ss and ff | 1.3453 V to 1.3505 V |
 
-The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml` on the drawing described here. The resistances were counted before M_B2 was widened and the hold circuit added, on wires whose shape neither change altered. They are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq), with the via cuts counted in the GDS. The gate bus is solved as a network, as described in the note Wire resistance of the gate bus and the sense trace, which also shows that these resistances leave the phase margin within 0.05 deg of the extracted core's. `make layout-plot` draws the plot below from the GDS.
+The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml` on the drawing described here. The resistances are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq), with the via cuts counted in the GDS. The gate bus is solved as a network, as described in the note Wire resistance of the gate bus and the sense trace, which also shows that these resistances leave the phase margin within 0.05 deg of the extracted core's. Its figures were solved on an earlier drawing with the same pass array. M_CN now sits about 157 um further down the 3 um gate line, which adds about 2.5 ohm in series with the drains of M_CN and M_FF, both current sources. The vout and R_M feed figures include the 6.4 um of met4 that the wider spine adds to each. `make layout-plot` draws the plot below from the GDS.
 
 ![core layout](doc/plots/core_layout.png)
 
