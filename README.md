@@ -99,8 +99,8 @@ signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayou
 | vout, from the pass array's bar to the load point (met4) | 0.25 ohm |
 | vsense, from the load point to the M_EA track (met3) | 0.21 ohm |
 | vsense, from the load point to the four M_EA sources | 1.09 ohm |
-| wiring capacitance (core.wiring_fF) | 3,069 fF |
-| core_vout on the extracted core, tt, ss and ff | 1.3453 V to 1.3505 V |
+| wiring capacitance (core.wiring_fF) | 4,301 fF |
+| core_vout on the extracted core, tt, ss and ff | 1.3482 V to 1.3592 V |
 
 The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml` on the drawing described here. The resistances are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq), with the via cuts counted in the GDS. The gate bus is solved as a network, as described in the note Wire resistance of the gate bus and the sense trace, which also shows that these resistances leave the phase margin within 0.05 deg of the extracted core's. Its figures were solved on an earlier drawing with the same pass array. M_CN now sits about 157 um further down the 3 um gate line, which adds about 2.5 ohm in series with the drains of M_CN and M_FF, both current sources. The vout and R_M feed figures include the 6.4 um of met4 that the wider spine adds to each. `make layout-plot` draws the plot below from the GDS.
 
