@@ -18,7 +18,7 @@ The taller stack raised the vin bar, and the MIM columns were still aligned to i
 
 ## Ends of R_FF
 
-Both ends of R_FF lie at its foot and rise on met2 over the fingers to their tracks. In the first version the lower track started at the end away from the spine and ran over the riser of the other end, and LVS found cascode and diode as one net, with no res_high_po left in the layout. The far end now takes the upper track.
+Both ends of R_FF lie at its foot and rise on met2 over the fingers to their tracks. In the first version the lower track started at the end away from the spine and ran over the riser of the other end, and LVS found cascode and diode as one net, and R_M as the only res_high_po of the layout. The far end now takes the upper track.
 
 ## Capacitance on the gate drive nodes
 
