@@ -12,16 +12,16 @@ array set size {
     M_FD {pfet_01v8_lvt 2 4 1}
     M_FS {nfet_01v8 1 4 1}
     M_DA {pfet_01v8 10 1 1}
-    M_TA {nfet_01v8 4 4 1}
+    M_TA {nfet_01v8 3 4 1}
     M_DX {pfet_01v8 1 0.15 1}
     M_TX {nfet_01v8 16 4 1}
     M_NA {nfet_01v8 1 0.5 1}
     M_NX {nfet_01v8 1 0.5 1}
     M_LL {pfet_01v8 4 4 1}
-    M_UP {pfet_01v8 2 0.5 1}
+    M_UP {pfet_01v8 2 0.7 1}
     M_DB {pfet_01v8 20 1 1}
     M_TB {nfet_01v8 4 8 1}
-    M_IB {pfet_01v8 1 0.5 1}
+    M_IB {pfet_01v8 1 1 1}
     M_LB {nfet_01v8 4 4 1}
     M_XB {nfet_01v8 2 0.5 1}
     M_DN {nfet_01v8 1 1 1}
