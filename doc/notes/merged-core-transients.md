@@ -59,6 +59,27 @@ M_UP at 0.7 um lowers the fall to 303.6 mV at tt and 818.4 mV at ss. The other c
 
 The pull-up that the dropout return and the load release at 0 pF need is the one that over-corrects at zero load, and no size found serves both. The fall at zero load needs a limit on how far M_UP can lift the gate (about vin minus the threshold of M_P), or a pull-down that works with vsense below 1 V. Both need new devices.
 
+## Clamp on the pull-up
+
+A diode-connected PMOS was placed in series with M_UP (M_UP from vin to a node clamp, the diode from clamp to the gate, body on clamp), so that the pull-up can lift the gate only to vin minus the diode's V_SG. The figures come from the supply decks that `signoff sim` wrote at 0 mA (0 pF and 50 pF) and at ff with 5 mA and 50 pF, rerun in ngspice with the netlist edited and a 5 ns step limit. Each figure is the largest fall (line_dn) or rise (line_up) from the settled output over both supply edges, in mV. The schematic as committed is listed as "none".
+
+| Diode | Condition | line_dn tt | line_dn ss | line_dn ff | line_up tt | line_up ss | line_up ff |
+|---|---|---|---|---|---|---|---|
+| none | 0 mA, 0 pF | 304.6 | 821.2 | 88.1 | 182.1 | 401.0 | 67.4 |
+| none | 0 mA, 50 pF | 137.5 | 248.1 | 72.0 | 59.1 | 86.8 | 68.0 |
+| pfet_01v8_lvt 1/0.5 | 0 mA, 0 pF | 90.4 | 467.0 | 88.1 | 97.2 | 255.3 | 112.1 |
+| pfet_01v8_lvt 1/0.5 | 0 mA, 50 pF | 72.3 | 78.8 | 72.0 | 79.6 | 70.2 | 97.0 |
+| pfet_01v8_lvt 4/0.5 | 0 mA, 0 pF | 90.4 | 471.3 | 88.1 | 97.6 | 255.4 | 110.2 |
+| pfet_01v8_lvt 4/0.5 | 0 mA, 50 pF | 72.3 | 78.8 | 72.0 | 71.0 | 59.4 | 95.3 |
+| pfet_01v8 1/0.5 | 0 mA, 0 pF | 90.4 | 462.1 | 88.1 | 96.6 | 255.1 | 113.9 |
+| pfet_01v8 1/0.5 | 0 mA, 50 pF | 72.3 | 78.8 | 72.0 | 89.0 | 85.0 | 98.5 |
+
+The clamp removes the collapse at tt and with 50 pF at every corner, and the three diodes behave almost alike, because the gate then stops near the clamp whatever its size. At ss with 0 pF the fall stays near 465 mV, which is about what the core gave with M_UP disconnected (447.8 mV), so the rest of that fall comes from the feed-forward and not from the pull-up. It is still above the 408 mV of the core before the gate drive and the feed-forward.
+
+The clamp was not kept. With the pfet_01v8_lvt 1/0.5 diode the dropout overshoot at ff (5 mA, 50 pF) rose from 39.0 mV to 78.6 mV, over its limit of 50 mV, because the pull-up can no longer take the gate past the clamp while vin returns from the dip. The line_up figure at ff with 0 pF also rose from 67.4 mV to about 112 mV with every diode, so the line_step row at ff, which is met now, would be lost. The core therefore stays as committed, and the light-load falls are those of the first table row.
+
+The zero-load fall at ss needs the feed-forward's injection to fall at light load, or a pull-down whose inverter works with vsense below 1 V, in addition to a limit on the pull-up that leaves the dropout return at full strength.
+
 ## Still short
 
 - line_step misses its stretch limit at tt (303.6 mV) and ss (818.4 mV), both at 0 mA and 0 pF, and both are above the figures of the core before the gate drive and the feed-forward (261 mV and 408 mV). The falls at 0 mA with 50 pF also grew, from 108.9 to 136.6 mV at tt and from 172.5 to 248.8 mV at ss. On the falling supply edge M_FF still turns off for about 2 us, which was not addressed.
