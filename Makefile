@@ -17,7 +17,7 @@ PYTHON_EXE ?= python3
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings mismatch datasheet check test pending clean
+.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch datasheet check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -72,6 +72,15 @@ ripple: deps netlist layout
 # outside CI: the shortest bench of each block at the crossings of the ranges
 crossings: deps netlist layout
 	signoff sim benches/crossings.toml dc stab bias_start --samples 0 --out build/crossings
+
+# outside CI: the phase margin with the core's wire resistance extracted, beside the sign-off extraction,
+# at the two loads of the lowest margins; the RC netlist has some 32,000 resistors and runs for minutes
+WIRES_AT := --at iload=0,5m --at cload=50p --at vdd=1.98
+wires: deps netlist layout
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) stab --corner $$corner --samples 0 $(WIRES_AT) -j 2 --out build/wires/c_$$corner | grep '^stab' && \
+	  signoff sim benches/wires.toml stab --corner $$corner --samples 0 $(WIRES_AT) -j 2 --out build/wires/rc_$$corner | grep '^stab' || exit 1; \
+	done
 
 # outside CI: 200 fixed-seed mismatch samples of dc at the two corners of doc/notes/mismatch.md
 mismatch: deps netlist layout
