@@ -120,9 +120,13 @@ Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of
 
 With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
 
+### Supply side
+
+The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward moves M_B2's drain to a node s2, couples s2 to vin through C_FF (10.9 pF), and passes M_B2's current with 3.75 uA more from M_FB through the low-threshold cascode M_FF into the gate, so that s·C_FF·v_in flows into the gate and it follows the supply without more gate capacitance. Its cascode gate is held by its own diode through R_FF and C_FG, and M_FK takes M_FB's extra current back out of node a. A class AB gate drive adds a pull-up M_UP and a pull-down M_DN that are off at rest. Each trips on a detector built from a fraction of an M_EA unit (M_DA, M_DB) against units of M_B1 (M_TA, M_TB), so its trip point sits a few tens of millivolts from regulation at every corner, and a replica of one pass finger (M_DX against M_TX) keeps the gate from winding down in dropout. The design notes Rejection at 1 MHz, attempts 4 to 6, Gate drive and Transients of the merged core give the runs.
+
 ### Layout
 
-The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. M_EA and M_R form one common-centroid row (dummy, EA, EA, R, EA, EA, dummy), each unit in its own n-well inside one p-tap ring. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short met3 trace from that point, so the sense line does not carry the load current. The gate bus is fed from both sides, and the wire resistances that the extraction leaves out (1.02 ohm on the gate bus, 1.09 ohm on vsense) move the phase margin by less than 0.05 deg. C_M and C_C stand in two MIM columns whose bottom plates form the sense line, set 32.3 um apart for the met4 spacing, and node a reaches the C_C top plates on met5 between two units. M_B2, widened to 32 units for saturation at ff, is drawn as four rows of eight fingers. The design notes on the layout give each rule that shaped the drawing, and the note Wire resistance of the gate bus and the sense trace gives the resistances.
+The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. M_EA and M_R form one common-centroid row (dummy, EA, EA, R, EA, EA, dummy), each unit in its own n-well inside one p-tap ring. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short met3 trace from that point, so the sense line does not carry the load current. The gate bus is fed from both sides. The transistors of cafvf_loop stand in one stack below the common-centroid row, with each half of the gate drive beside its own sinks to keep the capacitance of its slow nodes small, C_FF in a MIM column left of the vin line and R_FF as one snake of 32 fingers. C_M and C_C stand in two MIM columns whose bottom plates form the sense line, set 32.3 um apart for the met4 spacing, and node a reaches the C_C top plates on met5 between two units. M_B2, widened to 32 units for saturation at ff, is drawn as four rows of eight fingers. The design notes on the layout give each rule that shaped the drawing.
 
 ## Open items
 

@@ -11,3 +11,5 @@ The placement kept only the 0.4 um of wide met3 spacing. The vin pad stood 0.47 
 ## Fix
 
 C_HOLD is placed 0.5 um further left and 0.5 um lower, which leaves 1.57 um from its plate to the C_C capm. The vin pad is 1.37 um left of the plate, and met4 bridges the gap onto the top plate.
+
+The hold circuit, C_HOLD with it, was later removed from the core, when the pass-gate hold came to take holdb from the bias block (see the note Restart overshoot after a brown-out), so this spacing no longer arises in the drawing.
