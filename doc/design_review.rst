@@ -112,7 +112,7 @@ The per-device noise listing of the noise bench now counts each resistor's head 
 Review of the drawn regulator
 =============================
 
-With every binding row met on the extracted core, the regulator was read again for what the table's spot figures do not show, and findings G1 to G6 came from runs beside the benches. Each failing case was then given a bench or a figure of its own and run once on the unchanged extracted core (commit 5b3398d, ``signoff sim signoff/donreg.toml`` of supply, noise, psrr and top at every corner), and those are the figures marked before.
+With every binding row met on the extracted core, the regulator was read again for what the table's spot figures do not show, and findings G1 to G6 came from runs beside the benches. Each failing case was then given a bench or a figure of its own and run once on the unchanged extracted core (commit 5b3398d, ``signoff sim signoff/donreg.toml`` of supply, noise, psrr and top at every corner), and those are the figures marked before. The figures marked after are from ``signoff run signoff/donreg.toml`` on the redrawn core with the gate drive, the supply feed-forward and the new hold (commit e92b18a, SIGNOFF OPEN), extracted.
 
 .. list-table::
    :header-rows: 1
@@ -129,31 +129,31 @@ With every binding row met on the extracted core, the regulator was read again f
      - serious
      - The noise bench sweeps 1 kHz to 10 MHz, prints the peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and lists the devices at the peak and at 10 kHz. The peak is lowered at its source.
      - The project's row noise_peak (at most 60 nV/rtHz, 1 mA, every corner).
-     - Before: 67.9 nV/rtHz at 2.5 MHz (tt), 67.1 at 2.2 MHz (ss), 67.3 at 3.2 MHz (ff). 173, 169 and 171 nV/rtHz at 10 kHz. 165, 152 and 174 uVrms from 10 kHz to 10 MHz.
+     - Before: 67.9 nV/rtHz at 2.5 MHz (tt), 67.1 at 2.2 MHz (ss), 67.3 at 3.2 MHz (ff). 173, 169 and 171 nV/rtHz at 10 kHz. 165, 152 and 174 uVrms from 10 kHz to 10 MHz. After, with the vbc line shunted by R_FC and C_FC (doc/notes/noise-peak.md): the highest density of the band is the 100 kHz point itself, 49.3, 45.5 and 52.5 nV/rtHz. 178, 167 and 181 nV/rtHz at 10 kHz. 78, 71 and 82 uVrms from 10 kHz to 10 MHz.
    * - G2
      - A 1.62 V to 1.98 V supply step with 100 ns edges moves vout by hundreds of millivolts, and after a 2 us dip to 1.2 V vout overshoots because the gate has wound down in dropout.
      - serious
      - The supply bench, a gate drive with a transient stage that is off at rest, and a floor on the gate in dropout. The line step rests on the rejection at 1 MHz.
      - The project's row dropout_overshoot (at most 50 mV, 5 mA, 50 pF) and the stretch row line_step (at most 100 mV).
-     - Before: dropout 355 mV (tt), 6.0 mV (ss, whose own supply is 1.62 V) and 591 mV (ff) at 5 mA and 50 pF. Line step 246 mV at tt, 5 mA, 50 pF, and 418 mV at worst (ss, 0.1 mA, 50 pF, falling edge).
+     - Before: dropout 355 mV (tt), 6.0 mV (ss, whose own supply is 1.62 V) and 591 mV (ff) at 5 mA and 50 pF. Line step 246 mV at tt, 5 mA, 50 pF, and 418 mV at worst (ss, 0.1 mA, 50 pF, falling edge). After: dropout 22.8 mV (tt), 0 mV (ss) and 64.0 mV (ff), so the row stands in signoff/pending at ff with its attempts. Line step below 100 mV at 5 mA at every corner and at every load at ff, but 357 mV (tt) and 841 mV (ss) at 0 mA and 0 pF, worse than before, because at light load the feed-forward and the pull-up lift the gate to vin after the rising edge (doc/notes/merged-core-transients.md).
    * - G3
      - After a brown-out to 0.5 V for 20 us, the bias hold releases on a fixed delay before the filtered lines have settled, and vout restarts above the accuracy window.
      - moderate
      - The release follows the lines and vg.
      - The project's row restart_overshoot (at most 30 mV, 0.1 mA, 50 pF).
-     - Before: 94.9 mV (tt), 24.7 mV (ss) and 191.0 mV (ff).
+     - Before: 94.9 mV (tt), 24.7 mV (ss) and 191.0 mV (ff). After, with the timer waiting for vbn to settle and vg held at vsh meanwhile (doc/notes/restart-hold.md): 2.2, 1.6 and 0.3 mV.
    * - G4
      - The 5 mA to 0.1 mA release overshoots by up to 181 mV, since the gate is pulled up by M_B2's 20 uA alone.
      - moderate
      - The pull-up half of the transient gate drive.
      - The project's row overshoot (at most 150 mV, 0 and 50 pF).
-     - Before: 175.8, 164.6 and 181.4 mV at 0 pF, 145.3, 139.9 and 147.0 mV at 50 pF (tt, ss, ff).
+     - Before: 175.8, 164.6 and 181.4 mV at 0 pF, 145.3, 139.9 and 147.0 mV at 50 pF (tt, ss, ff). After: at most 66.9, 88.5 and 77.5 mV over both loads. The gate_pullup fault, which ties M_UP's drain to vin, fails the row.
    * - G5
      - The model's supply rejection leaves the transistors' by up to 3.65 dB between 4 kHz and 9 kHz, where the vg line's phase turns faster than two real poles allow.
      - moderate
      - Each line is fitted with a real pole and a pole pair, and the model bench prints the largest gap from 1 kHz to 10 MHz (doc/notes/model-bias-lines.md).
      - The project's row model_lines (at most 3 dB, 5 mA, 1.62 V, every corner).
-     - Before: 3.14, 3.65 and 3.46 dB (tt, ss, ff). With the pole pair on the same core: 1.84, 1.11 and 0.53 dB.
+     - Before: 3.14, 3.65 and 3.46 dB (tt, ss, ff). With the pole pair on the same core: 1.84, 1.11 and 0.53 dB. After, with the feed-forward in the model and the line gains refined on the closed loop (doc/notes/model-feed-forward.md): 1.75, 2.27 and 1.16 dB.
    * - G6
      - The datasheet generator re-derives corner columns and worst points that signoff's own table already gives, and its check that the run is current does not see the schematics, the configurations or the measurement code.
      - moderate

@@ -22,34 +22,41 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 
 <!-- results: written by make datasheet from the last signoff run -->
 
-Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit 22fdd60 (SIGNOFF PASS). The datasheet, doc/datasheet.md, gives every row at every corner.
+Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit e92b18a (SIGNOFF OPEN). The datasheet, doc/datasheet.md, gives every row at every corner.
 
 | Row | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|
-| iq | at most 80 uA | 69.907 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_accuracy | 1.32 V to 1.38 V | 1.3445 V | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_mismatch | 1.32 V to 1.38 V | 1.3405 V | tt, 5 mA, 1.62 V, sample 22 | met on the schematic | extracted core, bias and ref_filter schematic |
-| phase_margin | at least 45 deg | 51.980 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| undershoot | at most 150 mV | 134.21 mV | ss, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| psrr_100k | at least 20 dB | 24.725 dB | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| noise_100k | at most 60 nV/rtHz | 50.293 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| startup | at most 50 us | 20.145 us | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function_tt | at most 30 mV | 4.4918 mV | tt, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function | at most 30 mV | 5.3201 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| bias_startup | at most 20 us | 13.624 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
-| model_psrr | at most 3 dB | 0.047700 dB | tt, 5 mA, 1.62 V | met on the schematic | model |
-| noise_integrated (stretch) | at most 70 uVrms | 53.645 uVrms | ss, 1 mA | met on the schematic (stretch) | model |
-| psrr_1m (stretch) | at least 15 dB | 7.9253 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| startup_monotonic (own row) | at most 10 mV | 0.14644 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| model_psrr_100k (own row) | at least 20 dB | 24.682 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| iq | at most 80 uA | 78.760 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_accuracy | 1.32 V to 1.38 V | 1.3594 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_mismatch | 1.32 V to 1.38 V | 1.3392 V | tt, 5 mA, 1.62 V, sample 30 | met on the schematic | extracted core, bias and ref_filter schematic |
+| phase_margin | at least 45 deg | 51.646 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| undershoot | at most 150 mV | 132.44 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| psrr_100k | at least 20 dB | 33.950 dB | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_100k | at most 60 nV/rtHz | 52.457 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| startup | at most 50 us | 20.566 us | ss, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function_tt | at most 30 mV | 0.49020 mV | tt, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function | at most 30 mV | 1.7415 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| bias_startup | at most 20 us | 16.899 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
+| model_psrr | at most 3 dB | 0.31750 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| noise_integrated (stretch) | at most 70 uVrms | 44.791 uVrms | ff, 1 mA | met on the schematic (stretch) | model |
+| psrr_1m (stretch) | at least 15 dB | 19.512 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| startup_monotonic (own row) | at most 10 mV | 5.8240 mV | tt, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_peak (own row) | at most 60 nV/rtHz | 52.457 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| overshoot (own row) | at most 150 mV | 88.467 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| dropout_overshoot (own row) | at most 50 mV | 63.988 mV | ff, 50 pF, 5 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
+| restart_overshoot (own row) | at most 30 mV | 2.1684 mV | tt, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| line_step (stretch) | at most 100 mV | 840.83 mV | ss, 0 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| psrr_10m (stretch) | at least 10 dB | 4.4158 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| model_psrr_100k (own row) | at least 20 dB | 34.268 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| model_lines (own row) | at most 3 dB | 2.2670 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
 
 ![load step](doc/plots/load_step.png)
 
-Load step of the top bench at ss, 50 pF, the point of the largest undershoot (134.2 mV), at the step (60 us) and at the release (80 us).
+Load step of the top bench at ff, 50 pF, the point of the largest undershoot (132.4 mV), at the step (60 us) and at the release (80 us).
 
 ![loop gain](doc/plots/loop_gain.png)
 
-Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (51.98 deg, crossover at 116 MHz).
+Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (51.65 deg, crossover at 117 MHz).
 
 <!-- end of results -->
 

@@ -24,28 +24,35 @@ The specification table is judged at three corners of process, supply and temper
 
 ## Specification table
 
-Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF PASS) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 22fdd60, whose source files match the inputs recorded by both runs.
+Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit e92b18a, whose source files match the inputs recorded by both runs.
 
 | Row | Limit | tt | ss | ff | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| iq | at most 80 uA | 69.907 | tt only | tt only | 69.907 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_accuracy | 1.32 V to 1.38 V | 1.3449 to 1.3460 | 1.3445 to 1.3454 | 1.3453 to 1.3505 | 1.3445 V | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_mismatch | 1.32 V to 1.38 V | 1.3405 to 1.3508 | tt only | tt only | 1.3405 V | tt, 5 mA, 1.62 V, sample 22 | met on the schematic | extracted core, bias and ref_filter schematic |
-| phase_margin | at least 45 deg | 52.351 | 51.980 | 53.172 | 51.980 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| undershoot | at most 150 mV | 129.91 | 134.21 | 125.45 | 134.21 mV | ss, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| psrr_100k | at least 20 dB | 26.280 | 24.725 | 28.174 | 24.725 dB | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| noise_100k | at most 60 nV/rtHz | 48.552 | 46.615 | 50.293 | 50.293 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| startup | at most 50 us | 19.448 | 20.145 | 18.638 | 20.145 us | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function_tt | at most 30 mV | 4.4918 | tt only | tt only | 4.4918 mV | tt, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function | at most 30 mV | 4.4918 | 5.3201 | 3.6598 | 5.3201 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| bias_startup | at most 20 us | 11.736 | 13.624 | 10.043 | 13.624 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
-| model_psrr | at most 3 dB | 0.047700 | 0.042900 | 0.0026000 | 0.047700 dB | tt, 5 mA, 1.62 V | met on the schematic | model |
-| noise_integrated (stretch) | at most 70 uVrms | 52.690 | 53.645 | 50.050 | 53.645 uVrms | ss, 1 mA | met on the schematic (stretch) | model |
-| psrr_1m (stretch) | at least 15 dB | 8.6748 | 7.9253 | 9.7156 | 7.9253 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| startup_monotonic (own row) | at most 10 mV | 0.12734 | 0.14644 | 0.072930 | 0.14644 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| model_psrr_100k (own row) | at least 20 dB | 26.233 | 24.682 | 28.177 | 24.682 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| iq | at most 80 uA | 78.760 | tt only | tt only | 78.760 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_accuracy | 1.32 V to 1.38 V | 1.3491 to 1.3506 | 1.3505 to 1.3520 | 1.3483 to 1.3594 | 1.3594 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_mismatch | 1.32 V to 1.38 V | 1.3392 to 1.3539 | tt only | tt only | 1.3392 V | tt, 5 mA, 1.62 V, sample 30 | met on the schematic | extracted core, bias and ref_filter schematic |
+| phase_margin | at least 45 deg | 57.403 | 51.646 | 65.522 | 51.646 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| undershoot | at most 150 mV | 109.87 | 99.322 | 132.44 | 132.44 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| psrr_100k | at least 20 dB | 48.904 | 33.950 | 38.175 | 33.950 dB | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_100k | at most 60 nV/rtHz | 49.284 | 45.539 | 52.457 | 52.457 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| startup | at most 50 us | 16.259 | 20.566 | 12.412 | 20.566 us | ss, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function_tt | at most 30 mV | 0.49020 | tt only | tt only | 0.49020 mV | tt, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function | at most 30 mV | 0.49020 | 1.1323 | 1.7415 | 1.7415 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| bias_startup | at most 20 us | 14.237 | 16.899 | 11.831 | 16.899 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
+| model_psrr | at most 3 dB | 0.15420 | 0.31750 | 0.00080000 | 0.31750 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| noise_integrated (stretch) | at most 70 uVrms | 43.323 | 40.131 | 44.791 | 44.791 uVrms | ff, 1 mA | met on the schematic (stretch) | model |
+| psrr_1m (stretch) | at least 15 dB | 22.641 | 19.512 | 23.922 | 19.512 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| startup_monotonic (own row) | at most 10 mV | 5.8240 | 5.8005 | 0.00040815 | 5.8240 mV | tt, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_peak (own row) | at most 60 nV/rtHz | 49.284 | 45.539 | 52.457 | 52.457 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| overshoot (own row) | at most 150 mV | 66.931 | 88.467 | 77.456 | 88.467 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| dropout_overshoot (own row) | at most 50 mV | 22.792 | 0.0000 | 63.988 | 63.988 mV | ff, 50 pF, 5 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
+| restart_overshoot (own row) | at most 30 mV | 2.1684 | 1.5500 | 0.33252 | 2.1684 mV | tt, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| line_step (stretch) | at most 100 mV | 356.67 | 840.83 | 98.714 | 840.83 mV | ss, 0 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| psrr_10m (stretch) | at least 10 dB | 4.9103 | 4.4158 | 5.4392 | 4.4158 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| model_psrr_100k (own row) | at least 20 dB | 49.058 | 34.268 | 38.174 | 34.268 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| model_lines (own row) | at most 3 dB | 1.7466 | 2.2670 | 1.1583 | 2.2670 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
 
-Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. signoff labels a row "on the schematic" whenever any cell is simulated from its schematic. In this run core is simulated from its drawn layout, extracted, and bias and ref_filter from their schematics, which the Netlist column says. The rows model_psrr, noise_integrated and model_psrr_100k come from the model bench. Stretch rows are printed and gate nothing. startup_monotonic is the project's own row, added to the specification's, and holds the largest fall of vout after it first passes 0.3 V at power-up.
+Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. signoff labels a row "on the schematic" whenever any cell is simulated from its schematic. In this run core is simulated from its drawn layout, extracted, and bias and ref_filter from their schematics, which the Netlist column says. The rows model_psrr, noise_integrated, model_psrr_100k and model_lines come from the model bench. Stretch rows are printed and gate nothing. The project adds its own rows to the specification's. startup_monotonic holds the largest fall of vout after it first passes 0.3 V at power-up. noise_peak holds the highest output density from 100 kHz to 10 MHz, where the spot row does not look. overshoot holds the rise after the load release, dropout_overshoot the rise after 2 us of supply at 1.2 V, and restart_overshoot the rise after a 20 us brown-out to 0.5 V, each above the output settled over the 1 us before the event, with vref held at 1.35 V behind 1 kOhm because the reference comes from another domain. line_step (the largest move within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges) and psrr_10m are stretch rows. model_psrr_100k and model_lines are described under Model.
 
 The rows, their benches and the conditions swept at each corner are listed below.
 
@@ -66,7 +73,14 @@ The rows, their benches and the conditions swept at each corner are listed below
 | noise_integrated (stretch) | integrated output noise from 10 kHz to 1 MHz, from the model's .noise | `model.noise_int_uv` | 1 mA | tt, ss and ff |
 | psrr_1m (stretch) | supply rejection at 1 MHz and 5 mA | `psrr.psrr_1m_db` | 1.62 V, 5 mA | tt, ss and ff |
 | startup_monotonic (own row) | largest fall of vout after it first passes 0.3 V at power-up | `top.startup_fall_mv` | 0 pF and 50 pF | tt, ss and ff |
+| noise_peak (own row) | highest output noise density from 100 kHz to 10 MHz | `noise.vn_peak_nv` | 1 mA | tt, ss and ff |
+| overshoot (own row) | largest rise of vout above its settled level after the 5 mA to 0.1 mA release | `top.overshoot_mv` | 0 pF and 50 pF | tt, ss and ff |
+| dropout_overshoot (own row) | largest rise of vout above its settled level after 2 us of supply at 1.2 V | `supply.dropout_over_mv` | 5 mA, 50 pF | tt, ss and ff |
+| restart_overshoot (own row) | largest rise of vout above its settled level after 20 us of supply at 0.5 V | `supply.restart_over_mv` | 0.1 mA, 50 pF | tt, ss and ff |
+| line_step (stretch) | largest move of vout within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges | `supply.line_step_mv` | 0 mA and 5 mA, 0 pF and 50 pF | tt, ss and ff |
+| psrr_10m (stretch) | supply rejection at 10 MHz and 5 mA | `psrr.psrr_10m_db` | 1.62 V, 5 mA | tt, ss and ff |
 | model_psrr_100k (own row) | supply rejection at 100 kHz and 5 mA, from the fitted model | `model.psrr_100k_db` | 1.62 V, 5 mA | tt, ss and ff |
+| model_lines (own row) | largest gap between the model's and the transistors' supply rejection from 1 kHz to 10 MHz, 5 mA | `model.psrr_residual_db` | 1.62 V, 5 mA | tt, ss and ff |
 
 ## Curves
 
@@ -74,11 +88,11 @@ The loop gain is measured with a Tian probe between vout and vsense, so the retu
 
 ![loop gain](plots/loop_gain.png)
 
-Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (51.98 deg, crossover at 116 MHz).
+Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (51.65 deg, crossover at 117 MHz).
 
 ![supply rejection](plots/psrr.png)
 
-Supply rejection, 20 log10 |v(vin)/v(vout)|, of the psrr bench at tt (5 mA, 1.62 V), ss (5 mA, 1.62 V), ff (5 mA, 1.62 V). The triangles are the limits of psrr_100k and psrr_1m (stretch).
+Supply rejection, 20 log10 |v(vin)/v(vout)|, of the psrr bench at tt (5 mA, 1.62 V), ss (5 mA, 1.62 V), ff (5 mA, 1.62 V). The triangles are the limits of psrr_100k, psrr_1m (stretch) and psrr_10m (stretch).
 
 ![output noise](plots/noise.png)
 
@@ -88,13 +102,17 @@ The load steps from 0.1 mA to 5 mA and back with 100 ns edges. The undershoot ro
 
 ![load step](plots/load_step.png)
 
-Load step of the top bench at ss, 50 pF, the point of the largest undershoot (134.2 mV), at the step (60 us) and at the release (80 us).
+Load step of the top bench at ff, 50 pF, the point of the largest undershoot (132.4 mV), at the step (60 us) and at the release (80 us).
 
 The supply and the reference ramp together from 0 V. The output rises once after the bias block releases vbc, which startup_monotonic holds from the first time vout passes 0.3 V. Below that level, early in the ramp and before the pass gate is held, vout can follow the supply part of the way and fall back, as it does in the run below.
 
 ![power-up](plots/power_up.png)
 
-Power-up in the same run of the top bench at ss, 50 pF. The supply ramps from 0 V in 10 us (dotted line).
+Power-up in the same run of the top bench at ff, 50 pF. The supply ramps from 0 V in 10 us (dotted line).
+
+The supply bench powers up, steps the supply from 1.62 V to 1.98 V and back with 100 ns edges, dips it from the corner's supply to 1.2 V for 2 us with 200 ns edges, and drops it to 0.5 V for 20 us, back in 1 us. The plot below is drawn by `make datasheet` (measure/plots.py) from the supply bench of the same run at tt, 5 mA and 50 pF, with the brown-out at 0.1 mA and 50 pF.
+
+![supply events](plots/supply_events.png)
 
 ## Model
 
@@ -103,16 +121,17 @@ model/donreg.va is a small-signal Verilog-A model of the whole regulator about o
 | Part | Elements | Fixed by |
 |---|---|---|
 | error amplifier | gm_ea (M_EA into node a), gm_cn and gds_cn (M_CN from the gate), g_a, c_a, C_C (c_c, node a to the sense line) | sense run: node a, gate, vbc, vout and the sense current |
-| gate node | g_gv and c_gv to vin (M_B2 drain, pass gate to source), c_g0, c_gd (pass gate to drain), R_M and C_M (r_m, c_m) to the sense line | sense and load runs: gate |
-| gate of M_CN | g_bc, c_bc, c_ca and c_cg (its coupling to node a and the gate), g_ci from the vbc chain | every run: vbc |
-| pass device and output | gm_p, gds_p, g_o (M_B3 and M_EA at vout), c_o, c_ov (drain to the n-well on vin) | load run: vout and gate |
-| supply path | gm_b1 (vbn into node a), gm_b2 (vin less vbp into the gate), gm_b3 (vbn into vout), and the lines vg, vbn and vbp over vin | supply run |
+| gate node | c_gv to vin (pass gate to source), c_g0, c_gd (pass gate to drain), R_M and C_M (r_m, c_m) to the sense line | sense and load runs: gate |
+| supply feed-forward | node s2 with g_gv (M_B2 and M_FB drains), c_ff (C_FF) and c_s2, the cascode M_FF into the gate (gm_ff, gds_ff), its gate cs behind g_rf and c_fg (R_FF and C_FG) | every run, through the gate |
+| gate of M_CN | g_bc, c_bc, c_ca and c_cg (its coupling to node a and the gate), r_fc and c_fc (the R_FC and C_FC shunt), g_ci from the vbc chain | every run: vbc |
+| pass device and output | gm_p, gds_p, g_o (M_B3 and M_EA at vout), c_o, c_ov (drain to the n-well on vin), gm_d (the gate drive's detectors M_DA and M_DB from the sense line) | load and sense runs: vout and the sense current |
+| supply path | gm_b1 (vbn into node a), gm_b2 (vin less vbp into s2), gm_b3 (vbn into vout), and the lines vg, vbn and vbp over vin | supply run, and the closed loop for the gains of vg and vbn |
 | reference path | the ref line, vg over vref (the R_F and C_F pole) | reference run |
 | noise | s_ref and k_ref at vref, s_input at the gate of M_EA, s_out at vout | noise run |
 
-The model bench (`signoff run`, bench model, and `make model CORNER=...`) simulates the transistors of bias, ref_filter and the extracted core at the run's corner, supply and load. The loop is opened at the sense port by 1 GH from vout and 1 mF to a drive source, so the operating point is the closed loop's own. Four ac runs drive the sense port, the supply, the load current and the reference in turn. Each line is fitted as k_inf + r1 / (1 + s tau1) + r2 / (1 + s tau2) of its source. The core's 25 elements are then fitted by least squares to the node voltages of node a, the gate, vbc and vout in the first three runs and to the current into the sense port, with the measured line voltages as inputs and a weak pull toward the design values for elements that the runs hardly see. The three noise densities are non-negative least squares on the transistors' output noise from 1 kHz to 2 MHz, through the fitted model's closed-loop transfers. The parameters go into donreg_fit.model in the run folder.
+The model bench (`signoff run`, bench model, and `make model CORNER=...`) simulates the transistors of bias, ref_filter and the extracted core at the run's corner, supply and load. The loop is opened at the sense port by 1 GH from vout and 1 mF to a drive source, so the operating point is the closed loop's own. Four ac runs drive the sense port, the supply, the load current and the reference in turn. Each line is fitted as k_inf + r1 / (1 + s tau1) + (r2 + r3 s tau2) / (1 + s tau2 / q2 + (s tau2)^2) of its source, a real pole and a pole pair, which also covers two real poles. The core's 34 elements are then fitted by least squares to the node voltages of node a, the gate, vbc and vout in the first three runs and to the current into the sense port, with the measured line voltages as inputs and a weak pull toward the design values for elements that the runs hardly see. The gains of the vg and vbn lines are then refined by linear least squares on the closed loop's rejection from 1 kHz to 10 MHz, held near each line's own measurement, because near the notch that the supply feed-forward makes a few percent of line error moves the model's rejection by many decibels. The three noise densities are non-negative least squares on the transistors' output noise from 1 kHz to 2 MHz, through the fitted model's closed-loop transfers. The parameters go into donreg_fit.model in the run folder.
 
-The bench then compiles the model, runs it between the same sources as the psrr bench, and prints its rejection at 100 kHz (model.psrr_100k_db), its difference from the transistors' closed loop of the same run (model.psrr_error_db) and the noise of its own .noise analysis from 10 kHz to 1 MHz (model.noise_int_uv). It stops with an error if the compiled model and the fitted equations part by more than 0.2 dB at 100 kHz.
+The bench then compiles the model, runs it between the same sources as the psrr bench, and prints its rejection at 100 kHz (model.psrr_100k_db), its difference from the transistors' closed loop of the same run (model.psrr_error_db), the largest such difference from 1 kHz to 10 MHz (model.psrr_residual_db, held by the project's row model_lines at 3 dB) and the noise of its own .noise analysis from 10 kHz to 1 MHz (model.noise_int_uv). It stops with an error if the compiled model and the fitted equations part by more than 0.2 dB at 100 kHz.
 
 At 100 kHz the model and the transistors agree within 0.05 dB at every corner. Between 4 kHz and 9 kHz the model's rejection reads high by up to 3.1 dB at tt, 3.6 dB at ss and 3.5 dB at ff (5 mA, 1.62 V, residuals.csv of the run named above), where the vg and vbn lines leave their two-pole fits. This path has not been mended yet. Above 3 MHz the model's noise reads high, because its output node has almost no capacitance of its own.
 
@@ -120,7 +139,7 @@ The project's own row model_psrr_100k holds the model's rejection at 100 kHz to 
 
 ![model residuals](plots/model_residuals.png)
 
-Model against transistors, model_db - transistor_db from residuals.csv of the model bench at tt, 5 mA, 1.62 V, the worst point of model_psrr. The dashed lines are 3 dB either side.
+Model against transistors, model_db - transistor_db from residuals.csv of the model bench at ss, 5 mA, 1.62 V, the worst point of model_psrr. The dashed lines are 3 dB either side.
 
 ## Supply ripple
 
@@ -130,10 +149,10 @@ The record is simulated on the model by `make ripple CORNER=ss`, which writes bu
 
 | Figure | Value |
 |---|---|
-| output ripple, rms | 588.1 uV |
-| largest output spur | 739.4 uV |
+| output ripple, rms | 562.1 uV |
+| largest output spur | 688.1 uV |
 | frequency of that spur | 100 MHz |
-| supply ripple, rms | 0.8174 mV |
+| supply ripple, rms | 0.8785 mV |
 
 ![supply ripple](plots/ripple.png)
 
@@ -143,10 +162,10 @@ Supply-ripple record of the model from `make ripple CORNER=ss`, the first period
 
 | Figure | Value |
 |---|---|
-| area of the drawn core (core.area_um2, `signoff run signoff/core.toml`) | 24,331 um2 |
-| MIM in the core | 11 of 30 by 30 um and 1 of 15 by 15 um, 10,125 um2 |
-| MIM in the whole regulator | 220 of 30 by 30 um and 2 of 15 by 15 um, 198,450 um2 (0.198 mm2) |
-| wiring capacitance of the drawn core (core.wiring_fF) | 3,069 fF |
+| area of the drawn core (core.area_um2, `signoff run signoff/core.toml`) | 63,266 um2 |
+| MIM in the core | 18 of 30 by 30 um, 16,200 um2 |
+| MIM in the whole regulator | 227 of 30 by 30 um, 1 of 30 by 15 um and 1 of 15 by 15 um, 204,975 um2 (0.205 mm2) |
+| wiring capacitance of the drawn core (core.wiring_fF) | 4,299 fF |
 
 The MIM capacitors are counted from the netlists in build/netlist (bias.spice, ref_filter.spice, level_shift.spice, cafvf_loop.spice, pass_array.spice), W times L times MF for each sky130_fd_pr__cap_mim_m3_1.
 
@@ -196,15 +215,19 @@ donreg has no large output capacitor and must be stable from 0 to 50 pF. The fir
 
 ### Filtered bias lines
 
-Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of the bias diodes to the output through 1/gm_EA. The first noise runs gave 99 nV/rtHz at 100 kHz against the limit of 60 nV/rtHz. vbn and vbp therefore leave the bias block through RC filters of small res_high_po resistors (30.8 kOhm and 20.9 kOhm) and large MIM capacitors (218 pF and 109 pF), each line from its own diode, and the vbp capacitor returns to vin so that it carries no supply ripple into M_B2. M_EA was widened to four 20 um units at the same time. The bias sources stay static, as in the cells of section 3.1. The design note Output noise from the bias lines gives the figures.
+Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of the bias diodes to the output through 1/gm_EA. The first noise runs gave 99 nV/rtHz at 100 kHz against the limit of 60 nV/rtHz. vbn and vbp therefore leave the bias block through RC filters of small res_high_po resistors (30.8 kOhm and 20.9 kOhm) and large MIM capacitors (218 pF and 109 pF), each line from its own diode, and the vbp capacitor returns to vin so that it carries no supply ripple into M_B2. M_EA was widened to four 20 um units at the same time. vbc comes from a replica of M_CN on a resistor chain of 276 kOhm, and a shunt of 89 kOhm and 0.9 pF from that line to ground takes the chain's noise off it near 3 MHz, where the closed loop used to peak. The resistor leaves vbc floating on the gate of M_CN near the loop's crossover, because a capacitor straight on vbc cost 5 deg of margin. The bias sources stay static, as in the cells of section 3.1. The design note Output noise from the bias lines gives the figures.
 
 ### Power-up
 
-With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so cafvf_loop holds it at vin from about 0.4 V of supply until vbc is released. C_HOLD lifts a hold node with vin, M_HR discharges it at the release, and a low-threshold PMOS M_GH, driven through an inverter, ties the gate to vin meanwhile. The row startup_monotonic holds the result. The design notes Output pulled back at power-up and Pass gate held at power-up give the failures and the attempts.
+With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
+
+### Supply side
+
+The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward moves M_B2's drain to a node s2, couples s2 to vin through C_FF (10.9 pF), and passes M_B2's current with 3.75 uA more from M_FB through the low-threshold cascode M_FF into the gate, so that s·C_FF·v_in flows into the gate and it follows the supply without more gate capacitance. Its cascode gate is held by its own diode through R_FF and C_FG, and M_FK takes M_FB's extra current back out of node a. A class AB gate drive adds a pull-up M_UP and a pull-down M_DN that are off at rest. Each trips on a detector built from a fraction of an M_EA unit (M_DA, M_DB) against units of M_B1 (M_TA, M_TB), so its trip point sits a few tens of millivolts from regulation at every corner, and a replica of one pass finger (M_DX against M_TX) keeps the gate from winding down in dropout. The design notes Rejection at 1 MHz, attempts 4 to 6, Gate drive and Transients of the merged core give the runs.
 
 ### Layout
 
-The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. M_EA and M_R form one common-centroid row (dummy, EA, EA, R, EA, EA, dummy), each unit in its own n-well inside one p-tap ring. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short met3 trace from that point, so the sense line does not carry the load current. The gate bus is fed from both sides, and the wire resistances that the extraction leaves out (1.02 ohm on the gate bus, 1.09 ohm on vsense) move the phase margin by less than 0.05 deg. C_M and C_C stand in two MIM columns whose bottom plates form the sense line, set 32.3 um apart for the met4 spacing, and node a reaches the C_C top plates on met5 between two units. M_B2, widened to 32 units for saturation at ff, is drawn as four rows of eight fingers. The design notes on the layout give each rule that shaped the drawing, and the note Wire resistance of the gate bus and the sense trace gives the resistances.
+The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. M_EA and M_R form one common-centroid row (dummy, EA, EA, R, EA, EA, dummy), each unit in its own n-well inside one p-tap ring. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short met3 trace from that point, so the sense line does not carry the load current. The gate bus is fed from both sides. The transistors of cafvf_loop stand in one stack below the common-centroid row, with each half of the gate drive beside its own sinks to keep the capacitance of its slow nodes small, C_FF in a MIM column left of the vin line and R_FF as one snake of 32 fingers. C_M and C_C stand in two MIM columns whose bottom plates form the sense line, set 32.3 um apart for the met4 spacing, and node a reaches the C_C top plates on met5 between two units. M_B2, widened to 32 units for saturation at ff, is drawn as four rows of eight fingers. The design notes on the layout give each rule that shaped the drawing.
 
 ## Open items
 
@@ -212,5 +235,6 @@ The items below stand in signoff/pending with their reasons. No release is cut w
 
 | Item | Reason |
 |---|---|
-| psrr_1m | stretch row, missed: 7.9 dB at ss, 5 mA, 1.62 V against at least 15 dB (signoff run, extracted core), after three recorded attempts in doc/notes/psrr-1m-attempt-1.md to psrr-1m-attempt-3.md |
-| model_lines | the model's supply rejection reads up to 3.6 dB high between 4 kHz and 9 kHz (ss, 5 mA, 1.62 V), where the vg and vbn line fits fall short; not mended yet, while model_psrr at 100 kHz is met within 0.05 dB at every corner |
+| donreg:spec:dropout_overshoot | own row, missed on the extracted core: 64.0 mV at ff, 5 mA, 50 pF against at most 50 mV (39.0 mV on the schematic; 9.4 mV at tt, 0 mV at ss), after the recorded sizings of the floor and the pull-up in doc/notes/gate-drive.md and doc/notes/merged-core-transients.md; the drawn drive's node capacitance (doc/notes/layout-supply-side.md) delays the pull-up after the floor lets go |
+| line_step | own stretch row, missed: 841 mV at ss and 0 mA, 0 pF (extracted core), below 100 mV at 5 mA at every corner; at light load the feed-forward and the pull-up lift the gate to vin after the rising edge and the pass device turns off, and the clamp tried in doc/notes/merged-core-transients.md lost the ff line step and the dropout row |
+| psrr_10m | own stretch row, missed: 4.4 dB at ss, 5 mA, 1.62 V (extracted core) against at least 10 dB; the cascode's transconductance would need about three times its branch current, which the iq row does not leave (doc/notes/psrr-1m-attempt-6.md) |
