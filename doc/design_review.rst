@@ -135,7 +135,7 @@ With every binding row met on the extracted core, the regulator was read again f
      - serious
      - The supply bench, a gate drive with a transient stage that is off at rest, and a floor on the gate in dropout. The line step rests on the rejection at 1 MHz.
      - The project's row dropout_overshoot (at most 50 mV, 5 mA, 50 pF) and the stretch row line_step (at most 100 mV).
-     - Before: dropout 355 mV (tt), 6.0 mV (ss, whose own supply is 1.62 V) and 591 mV (ff) at 5 mA and 50 pF. Line step 246 mV at tt, 5 mA, 50 pF, and 418 mV at worst (ss, 0.1 mA, 50 pF, falling edge). After: dropout 22.8 mV (tt), 0 mV (ss) and 64.0 mV (ff), so the row stands in signoff/pending at ff with its attempts. Line step below 100 mV at 5 mA at every corner and at every load at ff, but 357 mV (tt) and 841 mV (ss) at 0 mA and 0 pF, worse than before, because at light load the feed-forward and the pull-up lift the gate to vin after the rising edge (doc/notes/merged-core-transients.md).
+     - Before: dropout 355 mV (tt), 6.0 mV (ss, whose own supply is 1.62 V) and 591 mV (ff) at 5 mA and 50 pF. Line step 246 mV at tt, 5 mA, 50 pF, and 418 mV at worst (ss, 0.1 mA, 50 pF, falling edge). After: dropout 22.8 mV (tt), 0 mV (ss) and 64.0 mV (ff), so the row stands in signoff/pending at ff with its attempts. Line step below 100 mV at 5 mA at every corner and at every load at ff, but 357 mV (tt) and 841 mV (ss) at 0 mA and 0 pF, worse than before, because at light load the feed-forward and the pull-up lift the gate to vin after the rising edge (doc/notes/merged-core-transients.md). After the falling edge the output chatters for about 2 us at tt and ss, between 1.319 V and 1.385 V at worst, as the two halves of the drive trip in turn. Not mended.
    * - G3
      - After a brown-out to 0.5 V for 20 us, the bias hold releases on a fixed delay before the filtered lines have settled, and vout restarts above the accuracy window.
      - moderate

@@ -51,6 +51,8 @@ The supply bench powers up, steps the supply from 1.62 V to 1.98 V and back with
 
 ![supply events](plots/supply_events.png)
 
+After the falling supply edge the output chatters by up to 65 mV for about 2 us at tt and ss before it settles, as the two halves of the gate drive trip in turn (the design note Transients of the merged core). The line_step row counts only the largest move.
+
 ## Model
 
 model/donreg.va is a small-signal Verilog-A model of the whole regulator about one operating point, with the ports vin, vref, vout and gnd. Every internal node holds a deviation from that point, so the model is linear. It is valid for supply ripple, reference and load disturbances that leave the devices near their bias, and not for power-up or the full load step. OpenVAF compiles it and ngspice loads it with pre_osdi.

@@ -89,3 +89,7 @@ The zero-load fall at ss needs the feed-forward's injection to fall at light loa
 ## Layout
 
 M_TA is 3/4 um, three quarters of an M_B1 unit, so it no longer matches the unit width of the vbn row. M_UP is 0.7 um long and M_IB 1 um long. The gate-drive note's device table lists the sizes before this change.
+
+## Chatter after the falling supply edge
+
+On the extracted core (signoff run at e92b18a, supply bench, 5 mA, 50 pF) the output chatters for about 2 us after the 1.98 V to 1.62 V edge, between 1.330 V and 1.385 V at tt (56 turns) and between 1.319 V and 1.384 V at ss (64 turns), then settles. At ff it turns 16 times and settles within the same time. The falling edge turns the cascode M_FF off while C_FF pulls s2 down, and the two halves of the gate drive then trip in turn as the gate overshoots each way. The line_step row counts only the largest move, which stays under 100 mV at 5 mA, so the chatter shows in no row. It is not mended. A hysteresis on the detectors, or a slower release of the pull-down, is the next thing to try, together with the light-load fall above.
