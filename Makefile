@@ -54,7 +54,7 @@ psrr: deps netlist layout
 	signoff sim $(CONFIG) psrr --corner $(CORNER) --samples 0 $(at) $(temp) | grep -E 'psrr_100k_db|error|fail'
 
 noise: deps netlist layout
-	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0 $(at) $(temp) | grep -E 'vn_100k_nv|vn_int_uv|error|fail'
+	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0 $(at) $(temp) | grep -E 'vn_|error|fail'
 
 pz: deps netlist layout
 	signoff sim $(CONFIG) stab --corner $(CORNER) --samples 0 --at iload=0,20u,50u,0.1m,5m --at cload=0,50p --out build/pz

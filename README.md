@@ -70,7 +70,7 @@ make check
 make model datasheet
 ```
 
-`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md) and `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
+`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise with the band's peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md) `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md), and `make wires` runs the stab bench on the core extracted with its wire resistance (doc/notes/layout-wire-resistance.md). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
 
 ## Cells
 
@@ -90,7 +90,7 @@ Two choices differ from the usual CAFVF arrangement. Both compensation capacitor
 
 Above the loop's bandwidth C_M ties the pass gate to the output, so the rejection at 1 MHz followed C_M alone, and a fast supply edge or a load release moved the gate only at M_B2's 20 uA. Two additions act there. The supply feed-forward takes M_B2's current through the cascode M_FF, whose source s2 is coupled to vin by C_FF, so that the current s·C_FF·v_in flows into the gate and the gate follows the supply without more gate capacitance (doc/notes/psrr-1m-attempt-6.md). The gate drive has a pull-up and a pull-down that are off at rest and trip a few tens of millivolts from regulation, each detector a fraction of an M_EA unit against a unit of M_B1 so that its trip point follows the bias at every corner, and a floor that keeps the gate from winding down in dropout (doc/notes/gate-drive.md).
 
-The MIM capacitors come to 227 units of 30 by 30 um, one of 30 by 15 um (C_FC on vbc) and one of 15 by 15 um (C_S), about 0.21 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 18 large units, 16,200 um2 of MIM, and covers 63,433 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
+The MIM capacitors come to 227 units of 30 by 30 um, one of 30 by 15 um (C_FC on vbc) and one of 15 by 15 um (C_S), about 0.21 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 18 large units, 16,200 um2 of MIM, and covers 63,266 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
 
 ## Layout
 
@@ -102,17 +102,17 @@ signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayou
 
 | Figure | Value |
 |---|---|
-| area (core.area_um2) | 63,433 um2, 166.3 by 381.4 um |
+| area (core.area_um2) | 63,266 um2 |
 | MIM | 18 units of 30 by 30 um (C_M 5, C_C 6, C_FF 6, C_FG 1), 16,200 um2 |
 | gate, from the M_CN drain track to all pass units, the nearest and the farthest | 1.02 ohm, 0.99 ohm, 1.61 ohm |
 | R_M feed, from the top of the gate line to the C_M top plate, in series with R_M | 3.08 ohm |
 | vout, from the pass array's bar to the load point (met4) | 0.25 ohm |
 | vsense, from the load point to the M_EA track (met3) | 0.21 ohm |
 | vsense, from the load point to the four M_EA sources | 1.09 ohm |
-| wiring capacitance (core.wiring_fF) | 4,301 fF |
+| wiring capacitance (core.wiring_fF) | 4,299 fF |
 | core_vout on the extracted core, tt, ss and ff | 1.3482 V to 1.3592 V |
 
-The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml` on the drawing described here. The resistances are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq), with the via cuts counted in the GDS. The gate bus is solved as a network, as described in the note Wire resistance of the gate bus and the sense trace, which also shows that these resistances leave the phase margin within 0.05 deg of the extracted core's. Its figures were solved on an earlier drawing with the same pass array. M_CN now sits about 157 um further down the 3 um gate line, which adds about 2.5 ohm in series with the drains of M_CN and M_FF, both current sources. The vout and R_M feed figures include the 6.4 um of met4 that the wider spine adds to each. `make layout-plot` draws the plot below from the GDS.
+The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml` on the drawing described here. The resistances are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq), with the via cuts counted in the GDS. The gate bus is solved as a network, as described in the note Wire resistance of the gate bus and the sense trace, which also shows that these resistances leave the phase margin within 0.05 deg of the extracted core's. Its figures were solved on an earlier drawing with the same pass array. On the drawing described here, `make wires` runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction), and the margin at the two loads of the lowest margins moved by 0.04 deg to 0.8 deg, upward, at every corner (the same note). M_CN now sits about 157 um further down the 3 um gate line, which adds about 2.5 ohm in series with the drains of M_CN and M_FF, both current sources. The vout and R_M feed figures include the 6.4 um of met4 that the wider spine adds to each. `make layout-plot` draws the plot below from the GDS.
 
 ![core layout](doc/plots/core_layout.png)
 

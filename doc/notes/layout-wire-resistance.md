@@ -62,3 +62,18 @@ and likewise at ss and ff, and with build/f5/stab_extracted.toml for the unedite
 | ff | 0 mA, 50 pF | 1.98 V | 62.05 deg | 62.07 deg |
 
 The resistors move the margin by less than 0.05 deg, and the worst case stays at tt, 0 mA and 50 pF with 1.98 V.
+
+## Redrawn core
+
+The core was redrawn with the gate drive and the supply feed-forward, and the gate line from M_CN now runs about 157 um further down the stack. The count above was not repeated by hand. Instead `make wires` extracts the drawn core with its wire resistance (Magic's RC extraction, parasitics = "rc" in benches/wires.toml, some 32,000 resistors) and runs the stab bench at the two loads of the lowest margins beside the same bench on the sign-off extraction, which keeps capacitance only. The gate line between M_CN and the pass array lies in series with the drains of M_CN, M_FF, M_UP, M_DN and M_GH, which are current sources or off at rest, so its length does not enter the loop.
+
+| Corner | Load | Sign-off extraction | With wire resistance |
+|---|---|---|---|
+| tt | 0 mA, 50 pF, 1.98 V | 62.49 deg | 62.95 deg |
+| tt | 5 mA, 50 pF, 1.98 V | 57.40 deg | 57.65 deg |
+| ss | 0 mA, 50 pF, 1.98 V | 62.27 deg | 62.71 deg |
+| ss | 5 mA, 50 pF, 1.98 V | 51.65 deg | 51.99 deg |
+| ff | 0 mA, 50 pF, 1.98 V | 73.13 deg | 73.97 deg |
+| ff | 5 mA, 50 pF, 1.98 V | 65.52 deg | 65.56 deg |
+
+The wire resistance raises the margin by 0.04 deg to 0.8 deg at every point, and the worst case stays at ss, 5 mA and 50 pF with 1.98 V.
