@@ -24,7 +24,7 @@ The specification table is judged at three corners of process, supply and temper
 
 ## Specification table
 
-Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit e92b18a, whose source files match the inputs recorded by both runs.
+Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 6f8a75e, whose source files match the inputs recorded by both runs.
 
 | Row | Limit | tt | ss | ff | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -114,6 +114,8 @@ The supply bench powers up, steps the supply from 1.62 V to 1.98 V and back with
 
 ![supply events](plots/supply_events.png)
 
+After the falling supply edge the output chatters by up to 65 mV for about 2 us at tt and ss before it settles, as the two halves of the gate drive trip in turn (the design note Transients of the merged core). The line_step row counts only the largest move.
+
 ## Model
 
 model/donreg.va is a small-signal Verilog-A model of the whole regulator about one operating point, with the ports vin, vref, vout and gnd. Every internal node holds a deviation from that point, so the model is linear. It is valid for supply ripple, reference and load disturbances that leave the devices near their bias, and not for power-up or the full load step. OpenVAF compiles it and ngspice loads it with pre_osdi.
@@ -133,7 +135,7 @@ The model bench (`signoff run`, bench model, and `make model CORNER=...`) simula
 
 The bench then compiles the model, runs it between the same sources as the psrr bench, and prints its rejection at 100 kHz (model.psrr_100k_db), its difference from the transistors' closed loop of the same run (model.psrr_error_db), the largest such difference from 1 kHz to 10 MHz (model.psrr_residual_db, held by the project's row model_lines at 3 dB) and the noise of its own .noise analysis from 10 kHz to 1 MHz (model.noise_int_uv). It stops with an error if the compiled model and the fitted equations part by more than 0.2 dB at 100 kHz.
 
-At 100 kHz the model and the transistors agree within 0.05 dB at every corner. Between 4 kHz and 9 kHz the model's rejection reads high by up to 3.1 dB at tt, 3.6 dB at ss and 3.5 dB at ff (5 mA, 1.62 V, residuals.csv of the run named above), where the vg and vbn lines leave their two-pole fits. This path has not been mended yet. Above 3 MHz the model's noise reads high, because its output node has almost no capacitance of its own.
+In the signoff run named above the model's rejection agrees with the transistors' within 0.32 dB at 100 kHz (model_psrr) and within 2.3 dB from 1 kHz to 10 MHz (model_lines, 1.75 dB at tt, 2.27 dB at ss and 1.16 dB at ff, residuals.csv of each run folder), at 5 mA and 1.62 V. With two real poles a line and no feed-forward in the model, the same gap had reached 3.65 dB between 4 kHz and 9 kHz on the core before the supply-side change. Above 3 MHz the model's noise reads high, because its output node has almost no capacitance of its own.
 
 The project's own row model_psrr_100k holds the model's rejection at 100 kHz to the specification's 20 dB, and a goal repeats it, so that a supply fault in the transistors must show in the model too. With the vbp filter capacitor returned to ground (the bias_ground_ref fault), a run at ss, 5 mA, 1.62 V gave -3.4 dB from the transistors and -3.5 dB from the model fitted to them.
 
