@@ -8,22 +8,22 @@ M_B2 now has 32 units at the same 20 uA, and the vbp diode M_P5 and its boost co
 
 ## 200 samples
 
-`make mismatch` runs the dc bench with 200 fixed-seed mismatch samples at two points, outside CI, and prints the spread of vout, of the pass gate and of node a. The figures below are from that run at commit ef6b8d8, with the drawn core extracted and bias and ref_filter as schematics.
+`make mismatch` runs the dc bench with 200 fixed-seed mismatch samples at two points, outside CI, and prints the spread of vout, of the pass gate and of node a. The figures below are from that run on the redrawn core with the gate drive and the supply feed-forward (the circuit and drawing of the signoff run at e92b18a), with the drawn core extracted and bias and ref_filter as schematics.
 
 tt, 27 C, 5 mA, 1.62 V:
 
 | Figure | Mean | Sigma | Least | Greatest | Worst sample |
 |---|---|---|---|---|---|
-| vout | 1.3448 V | 2.72 mV | 1.3380 V | 1.3523 V | 1.3380 V (sample 48) |
-| pass gate | 0.7685 V | 0.66 mV | 0.7665 V | 0.7701 V | |
-| node a | 0.3690 V | 11.3 mV | 0.3408 V | 0.4159 V | |
+| vout | 1.3492 V | 3.01 mV | 1.3334 V | 1.3560 V | 1.3334 V (sample 146) |
+| pass gate | 0.7676 V | 0.61 mV | 0.7661 V | 0.7707 V | |
+| node a | 0.3637 V | 10.6 mV | 0.3369 V | 0.4018 V | |
 
 ff, 85 C, 0 mA, 1.98 V:
 
 | Figure | Mean | Sigma | Least | Greatest | Worst sample |
 |---|---|---|---|---|---|
-| vout | 1.3506 V | 2.26 mV | 1.3455 V | 1.3574 V | 1.3574 V (sample 103) |
-| pass gate | 1.7878 V | 2.87 mV | 1.7777 V | 1.7973 V | 1.7973 V (sample 112) |
-| node a | 0.4667 V | 11.8 mV | 0.4374 V | 0.5165 V | |
+| vout | 1.3595 V | 2.05 mV | 1.3536 V | 1.3643 V | 1.3643 V (sample 90) |
+| pass gate | 1.7751 V | 2.53 mV | 1.7677 V | 1.7822 V | 1.7822 V (sample 59) |
+| node a | 0.4618 V | 11.0 mV | 0.4355 V | 0.5028 V | |
 
-Every sample keeps vout within the 1.32 V to 1.38 V of the specification, the worst by 18.0 mV at tt and 22.6 mV at ff. At ff the highest pass gate leaves M_B2 with 0.183 V, still above the nominal V_DSAT of 0.156 V.
+Every sample keeps vout within the 1.32 V to 1.38 V of the specification, the worst by 13.4 mV at tt and 15.7 mV at ff. Against the run before the supply-side change (commit ef6b8d8: sigma 2.72 mV and 2.26 mV, worst 1.3380 V and 1.3574 V) the mean at ff rose by 8.9 mV and the worst sample at tt fell by 4.6 mV. M_B2's drain is now s2, the source of the cascode M_FF, which the dc bench does not print, so the headroom of M_B2 across the samples was not read in this run.
