@@ -164,6 +164,12 @@ def current(params, frequency, known, voltages, node):
 LINE_GAINS = ("kinf", "r1", "tau1", "r2", "r3", "tau2", "q2")
 
 
+def _line_scale(response):
+    """|response|, raised to LINE_FLOOR of its peak where it is smaller."""
+    magnitude = np.abs(response)
+    return np.maximum(magnitude, LINE_FLOOR * magnitude.max())
+
+
 def _line_basis(s, tau1, tau2, q2):
     pair = 1 + s * tau2 / q2 + (s * tau2) ** 2
     return np.stack([np.ones_like(s), 1 / (1 + s * tau1), 1 / pair, s * tau2 / pair], axis=1)
@@ -181,8 +187,8 @@ def fit_line(frequency, response):
     The pair covers two real poles as well (q2 below one half) and the bias loops'
     own resonance. The time constants and q2 are searched on a grid and then refined,
     the gains are linear least squares at each point. The error is taken relative to
-    the response's own size, or to LINE_FLOOR of its peak where it is smaller. Returns (k_inf, r1, tau1, r2, r3, tau2, q2) and the worst
-    relative error.
+    the response's own size, or to LINE_FLOOR of its peak where it is smaller. Returns
+    (k_inf, r1, tau1, r2, r3, tau2, q2) and the worst relative error.
     """
     from scipy.optimize import least_squares
 
@@ -194,7 +200,7 @@ def fit_line(frequency, response):
 
     # points far below the line's own peak hardly reach the output, so their error is
     # taken relative to a floor rather than to their own size
-    weight = 1 / np.maximum(np.abs(response), LINE_FLOOR * np.abs(response).max())
+    weight = 1 / _line_scale(response)
     target = response * weight
     goal = np.concatenate([target.real, target.imag])
 
@@ -262,7 +268,7 @@ def refine_lines(params, frequency, lines, measured, closed, band, hold=LINE_HOL
     blocks[0], targets[0] = blocks[0][inside], targets[0][inside]
     for number, name in enumerate(refined):
         values = checks.trace(name, measured[name], frequency.size)
-        own = 1 / np.maximum(np.abs(values), LINE_FLOOR * np.abs(values).max())
+        own = 1 / _line_scale(values)
         block = np.zeros((frequency.size, 4 * len(refined)), dtype=complex)
         block[:, 4 * number:4 * number + 4] = bases[name] * own[:, None]
         blocks.append(hold * block)
@@ -279,8 +285,7 @@ def refine_lines(params, frequency, lines, measured, closed, band, hold=LINE_HOL
         _, _, tau1, _, _, tau2, q2 = lines[name]
         result[name] = (k_inf, r1, tau1, r2, r3, tau2, q2)
         values = measured[name]
-        own = np.maximum(np.abs(values), LINE_FLOOR * np.abs(values).max())
-        errors[name] = float(np.max(np.abs(line(frequency, *result[name]) - values) / own))
+        errors[name] = float(np.max(np.abs(line(frequency, *result[name]) - values) / _line_scale(values)))
     return result, errors
 
 

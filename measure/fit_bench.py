@@ -129,14 +129,12 @@ def main():
             raise MeasureError(f"{name}.dat has another frequency scale than sense.dat")
 
     # fit
-    lines = {}
-    for name, (bench, numerator, denominator) in LINES.items():
-        lines[name], _ = fit.fit_line(frequency, data[bench][numerator] / data[bench][denominator])
+    measured_lines = {name: data[bench][numerator] / data[bench][denominator]
+                      for name, (bench, numerator, denominator) in LINES.items()}
+    lines = {name: fit.fit_line(frequency, response)[0] for name, response in measured_lines.items()}
     benches = [bench_inputs(data["sense"], None), bench_inputs(data["supply"], None),
                bench_inputs(data["load"], np.ones(frequency.size))]
     core, worst = fit.fit_core(frequency, benches, cload=spice_number(str(cload)))
-    measured_lines = {name: data[bench][numerator] / data[bench][denominator]
-                      for name, (bench, numerator, denominator) in LINES.items()}
     lines, line_errors = fit.refine_lines(core, frequency, lines, measured_lines,
                                           data["psrr"]["v(vout)"] / data["psrr"]["v(vin)"], RESIDUAL_HZ)
 
@@ -192,7 +190,7 @@ def main():
     model_density = np.interp(data["noise"]["frequency"], model_noise["frequency"], model_noise["onoise_spectrum"])
     for f, a, b in zip(data["noise"]["frequency"], decibel(data["noise"]["onoise_spectrum"]), decibel(model_density)):
         rows.append(("noise", f, a, b))
-    measured, modelled = pairs[3][1:]
+    measured, modelled = dict((quantity, (a, b)) for quantity, a, b in pairs)["psrr"]
     inside = (frequency >= RESIDUAL_HZ[0]) & (frequency <= RESIDUAL_HZ[1])
     if inside.sum() < 10:
         raise MeasureError(f"fewer than 10 psrr points between {RESIDUAL_HZ[0]:.3g} and {RESIDUAL_HZ[1]:.3g} Hz")
