@@ -77,9 +77,13 @@ crossings: deps netlist layout
 # at the two loads of the lowest margins; the RC netlist has some 32,000 resistors and runs for minutes
 WIRES_AT := --at iload=0,5m --at cload=50p --at vdd=1.98
 wires: deps netlist layout
+	@mkdir -p build/wires
 	for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) stab --corner $$corner --samples 0 $(WIRES_AT) -j 2 --out build/wires/c_$$corner | grep '^stab' && \
-	  signoff sim benches/wires.toml stab --corner $$corner --samples 0 $(WIRES_AT) -j 2 --out build/wires/rc_$$corner | grep '^stab' || exit 1; \
+	  signoff sim $(CONFIG) stab --corner $$corner --samples 0 $(WIRES_AT) -j 2 --out build/wires/c_$$corner \
+	    > build/wires/c_$$corner.log || exit 1; \
+	  signoff sim benches/wires.toml stab --corner $$corner --samples 0 $(WIRES_AT) -j 2 --out build/wires/rc_$$corner \
+	    > build/wires/rc_$$corner.log || exit 1; \
+	  grep -h '^stab' build/wires/c_$$corner.log build/wires/rc_$$corner.log; \
 	done
 
 # outside CI: 200 fixed-seed mismatch samples of dc at the two corners of doc/notes/mismatch.md

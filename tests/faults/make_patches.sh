@@ -140,5 +140,6 @@ assert text.count(row) == 1, "nets of M_UP not found"
 script.write_text(text.replace(row, "    M_UP {liftb vin vin vin}\n"))
 ' cells/cafvf_loop.sch layout/mirrors.tcl <<'TEXT'
 Deliberate test bug: the drain of the transient pull-up M_UP goes to vin instead of the pass gate,
-in the schematic and in the layout script. Nothing then lifts the gate when the load is released.
+in the schematic and in the layout script. After the load release the gate is then lifted only by
+M_B2's current through the cascode, so the output overshoots further.
 TEXT
