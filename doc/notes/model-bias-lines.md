@@ -25,3 +25,5 @@ The model bench prints psrr_residual_db, the largest gap from 1 kHz to 10 MHz, a
 With the supply feed-forward in the core, the rejection at tt has a notch of about 72 dB near 28 kHz, where the line paths and the direct path cancel. A 3% error in the vbn fit moved the model's notch by 14 dB there, and the model's rejection at ff stayed 2.9 dB off near 10 kHz even with the measured lines in place of the fits (model bench on the schematic of the merged core, 5 mA, 1.62 V).
 
 The gains of the vg and vbn lines (not their time constants) are therefore refined after the core fit, by linear least squares on the relative error of the closed loop's rejection from 1 kHz to 10 MHz. The model's output is linear in those gains, so this is one solve. A term with the weight LINE_HOLD (0.3) keeps each line near its own measurement, and the bench prints the worst line error after the refinement as line_error_pct. On the merged schematic the rejection residual fell to 0.49, 0.23 and 0.83 dB (tt, ss, ff), with line errors of 22%, 17% and 41%, the largest where the line is far below the direct path.
+
+On the extracted core the refinement moves the lines further from their measurements: the model bench at ss, 5 mA, 1.62 V (the point of model_lines in the signoff run) prints line_error_pct = 107, so one refined line there differs from its measured response by as much as the response itself, relative to the floor, while the rejection it produces stays within 2.3 dB of the transistors'. The refined lines are then fitting parameters of the closed loop, not a description of the bias lines.
