@@ -24,7 +24,7 @@ The specification table is judged at three corners of process, supply and temper
 
 ## Specification table
 
-Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 6f8a75e, whose source files match the inputs recorded by both runs.
+Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 6186946, whose source files match the inputs recorded by both runs.
 
 | Row | Limit | tt | ss | ff | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -131,7 +131,7 @@ model/donreg.va is a small-signal Verilog-A model of the whole regulator about o
 | reference path | the ref line, vg over vref (the R_F and C_F pole) | reference run |
 | noise | s_ref and k_ref at vref, s_input at the gate of M_EA, s_out at vout | noise run |
 
-The model bench (`signoff run`, bench model, and `make model CORNER=...`) simulates the transistors of bias, ref_filter and the extracted core at the run's corner, supply and load. The loop is opened at the sense port by 1 GH from vout and 1 mF to a drive source, so the operating point is the closed loop's own. Four ac runs drive the sense port, the supply, the load current and the reference in turn. Each line is fitted as k_inf + r1 / (1 + s tau1) + (r2 + r3 s tau2) / (1 + s tau2 / q2 + (s tau2)^2) of its source, a real pole and a pole pair, which also covers two real poles. The core's 34 elements are then fitted by least squares to the node voltages of node a, the gate, vbc and vout in the first three runs and to the current into the sense port, with the measured line voltages as inputs and a weak pull toward the design values for elements that the runs hardly see. The gains of the vg and vbn lines are then refined by linear least squares on the closed loop's rejection from 1 kHz to 10 MHz, held near each line's own measurement, because near the notch that the supply feed-forward makes a few percent of line error moves the model's rejection by many decibels. The three noise densities are non-negative least squares on the transistors' output noise from 1 kHz to 2 MHz, through the fitted model's closed-loop transfers. The parameters go into donreg_fit.model in the run folder.
+The model bench (`signoff run`, bench model, and `make model CORNER=...`) simulates the transistors of bias, ref_filter and the extracted core at the run's corner, supply and load. The loop is opened at the sense port by 1 GH from vout and 1 mF to a drive source, so the operating point is the closed loop's own. Four ac runs drive the sense port, the supply, the load current and the reference in turn. Each line is fitted as k_inf + r1 / (1 + s tau1) + (r2 + r3 s tau2) / (1 + s tau2 / q2 + (s tau2)^2) of its source, a real pole and a pole pair, which also covers two real poles. The core's 34 elements are then fitted by least squares to the node voltages of node a, the gate, vbc and vout in the first three runs and to the current into the sense port, with the measured line voltages as inputs and a weak pull toward the design values for elements that the runs hardly see. The gains of the vg and vbn lines are then refined by linear least squares on the closed loop's rejection from 1 kHz to 10 MHz, with a weak pull toward each line's own measurement (on the extracted core at ss a refined line ends as far from its measurement as the response's own size, so the refined lines are fitting parameters rather than a description of the bias lines), because near the notch that the supply feed-forward makes a few percent of line error moves the model's rejection by many decibels. The three noise densities are non-negative least squares on the transistors' output noise from 1 kHz to 2 MHz, through the fitted model's closed-loop transfers. The parameters go into donreg_fit.model in the run folder.
 
 The bench then compiles the model, runs it between the same sources as the psrr bench, and prints its rejection at 100 kHz (model.psrr_100k_db), its difference from the transistors' closed loop of the same run (model.psrr_error_db), the largest such difference from 1 kHz to 10 MHz (model.psrr_residual_db, held by the project's row model_lines at 3 dB) and the noise of its own .noise analysis from 10 kHz to 1 MHz (model.noise_int_uv). It stops with an error if the compiled model and the fitted equations part by more than 0.2 dB at 100 kHz.
 
@@ -147,18 +147,7 @@ Model against transistors, model_db - transistor_db from residuals.csv of the mo
 
 The record is 1 ms of the regulator's supply beside switching logic, too long for the transistors. The board supply reaches the rail through 50 mOhm and 1 nH of package, the rail has 2 nF of on-chip decoupling with 0.1 Ohm in series, and the regulator takes its input from the rail through the same 0.2 Ohm as the benches. Four clock domains of logic (100 MHz, 40 MHz, 10 MHz and 1 MHz, with 20 mA, 10 mA, 5 mA and 30 mA peaks) draw a triangular current pulse at each rising clock edge, scaled by an activity that wanders at random, from a fixed seed, once a microsecond. The regulator is the model fitted at 5 mA and 1.62 V. The rail then carries ripple from 1 MHz to 100 MHz, and the output follows it where the loop has given up (the stretch row psrr_1m).
 
-The record is simulated on the model by `make ripple CORNER=ss`, which writes build/ripple/ripple.csv and build/ripple/figures.txt.
-
-| Figure | Value |
-|---|---|
-| output ripple, rms | 562.1 uV |
-| largest output spur | 688.1 uV |
-| frequency of that spur | 100 MHz |
-| supply ripple, rms | 0.8785 mV |
-
-![supply ripple](plots/ripple.png)
-
-Supply-ripple record of the model from `make ripple CORNER=ss`, the first periods of vin and vout and the spectrum of vout over the whole record.
+The supply-ripple record was not run, so there is no build/ripple (`make ripple CORNER=ss` writes it from the model).
 
 ## Area
 
