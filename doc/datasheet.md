@@ -24,7 +24,7 @@ The specification table is judged at three corners of process, supply and temper
 
 ## Specification table
 
-Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 6186946, whose source files match the inputs recorded by both runs.
+Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 6744c04, whose source files match the inputs recorded by both runs.
 
 | Row | Limit | tt | ss | ff | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -147,7 +147,18 @@ Model against transistors, model_db - transistor_db from residuals.csv of the mo
 
 The record is 1 ms of the regulator's supply beside switching logic, too long for the transistors. The board supply reaches the rail through 50 mOhm and 1 nH of package, the rail has 2 nF of on-chip decoupling with 0.1 Ohm in series, and the regulator takes its input from the rail through the same 0.2 Ohm as the benches. Four clock domains of logic (100 MHz, 40 MHz, 10 MHz and 1 MHz, with 20 mA, 10 mA, 5 mA and 30 mA peaks) draw a triangular current pulse at each rising clock edge, scaled by an activity that wanders at random, from a fixed seed, once a microsecond. The regulator is the model fitted at 5 mA and 1.62 V. The rail then carries ripple from 1 MHz to 100 MHz, and the output follows it where the loop has given up (the stretch row psrr_1m).
 
-The supply-ripple record was not run, so there is no build/ripple (`make ripple CORNER=ss` writes it from the model).
+The record is simulated on the model by `make ripple CORNER=ss`, which writes build/ripple/ripple.csv and build/ripple/figures.txt.
+
+| Figure | Value |
+|---|---|
+| output ripple, rms | 562.1 uV |
+| largest output spur | 688.1 uV |
+| frequency of that spur | 100 MHz |
+| supply ripple, rms | 0.8785 mV |
+
+![supply ripple](plots/ripple.png)
+
+Supply-ripple record of the model from `make ripple CORNER=ss`, the first periods of vin and vout and the spectrum of vout over the whole record.
 
 ## Area
 
