@@ -44,6 +44,14 @@ def run_folder():
     return pathlib.Path(folder)
 
 
+def transient_vout(path):
+    data = read_wrdata(path)
+    for name in ("time", "v(vout)"):
+        if name not in data:
+            raise MeasureError(f"{path}: no vector {name}")
+    return data["time"], data["v(vout)"]
+
+
 def check_floor(time, vout):
     low = int(np.argmin(vout))
     if vout[low] < FLOOR_V:
@@ -53,8 +61,7 @@ def check_floor(time, vout):
 # timing and frequency points are read from the deck's .param lines, so they are written once
 def top(folder):
     times = deck_params("benches/top.sp", ["tramp", "tsettle", "tstep", "trelease"])
-    data = read_wrdata(folder / "top.dat")
-    time, vout = data["time"], data["v(vout)"]
+    time, vout = transient_vout(folder / "top.dat")
     check_floor(time, vout)
     window = times["tstep"] - times["tsettle"]
     end = float(time[-1])
@@ -155,6 +162,10 @@ SETTLED_SPAN = 1e-6
 LINE_WINDOW = 10e-6
 SETTLED_V = (1.2, 1.5)
 
+# the settle window skips the first swing after an edge, and a reversal must undo more than ripple
+SETTLE_START = 2e-6
+REVERSAL_V = 5e-3
+
 
 def settled(time, vout, event):
     level = transient.settled_before(time, vout, event, SETTLED_SPAN)
@@ -165,11 +176,10 @@ def settled(time, vout, event):
 
 
 def supply(folder):
-    times = deck_params("benches/supply.sp", ["tup", "tdown", "tline", "tdip", "tdip_edge",
+    times = deck_params("benches/supply.sp", ["tup", "tdown", "tmove", "tline", "tdip", "tdip_edge",
                                                "tdip_hold", "tbrown", "tbrown_edge", "tbrown_hold",
                                                "tstop"])
-    data = read_wrdata(folder / "supply.dat")
-    time, vout = data["time"], data["v(vout)"]
+    time, vout = transient_vout(folder / "supply.dat")
     check_floor(time, vout)
 
     rises, falls = [], []
@@ -182,13 +192,31 @@ def supply(folder):
     dip_return = times["tdip"] + times["tdip_edge"] + times["tdip_hold"]
     brown_level = settled(time, vout, times["tbrown"])
     brown_return = times["tbrown"] + times["tbrown_edge"] + times["tbrown_hold"]
-    return {"line_up_mv": max(rises) * 1e3, "line_dn_mv": max(falls) * 1e3,
-            "line_step_mv": max(rises + falls) * 1e3,
-            "dropout_over_mv": transient.overshoot(time, vout, dip_return, times["tbrown"],
-                                                   dip_level) * 1e3,
-            "restart_over_mv": transient.overshoot(time, vout, brown_return, times["tstop"],
-                                                   brown_level) * 1e3,
-            "vout_settled_v": brown_level}
+    figures = {"line_up_mv": max(rises) * 1e3, "line_dn_mv": max(falls) * 1e3,
+               "line_step_mv": max(rises + falls) * 1e3,
+               "dropout_over_mv": transient.overshoot(time, vout, dip_return, times["tbrown"],
+                                                      dip_level) * 1e3,
+               "restart_over_mv": transient.overshoot(time, vout, brown_return, times["tstop"],
+                                                      brown_level) * 1e3,
+               "vout_settled_v": brown_level}
+
+    # each edge settles to the mean before the next event
+    edges = {"up": (times["tup"], times["tdown"]), "dn": (times["tdown"], times["tmove"]),
+             "dip": (dip_return, times["tbrown"])}
+    settles, turns = {}, {}
+    for name, (edge, following) in edges.items():
+        if edge + LINE_WINDOW > following - SETTLED_SPAN:
+            raise MeasureError(f"the window after the edge at {edge * 1e6:g} us runs into the final "
+                               f"level before {following * 1e6:g} us")
+        final = settled(time, vout, following)
+        settles[name] = transient.settle_distance(time, vout, edge + SETTLE_START, edge + LINE_WINDOW,
+                                                  final) * 1e3
+        turns[name] = transient.reversals(time, vout, edge, edge + LINE_WINDOW, REVERSAL_V)
+    figures |= {f"settle_{name}_mv": value for name, value in settles.items()}
+    figures["settle_mv"] = max(settles.values())
+    figures |= {f"reversals_{name}": count for name, count in turns.items()}
+    figures["reversals"] = max(turns.values())
+    return figures
 
 
 BENCHES = {"top": top, "stab": stab, "psrr": psrr_figures, "noise": noise_figures,

@@ -42,6 +42,37 @@ def overshoot(time, value, release_time, stop, before):
     return max(0.0, float(np.max(values)) - before)
 
 
+def settle_distance(time, value, start, stop, level):
+    """Largest distance of the value from level between start and stop."""
+    level = checks.number("level", level)
+    _, values = _window(time, value, start, stop)
+    return float(np.max(np.abs(values - level)))
+
+
+def reversals(time, value, start, stop, threshold):
+    """Turning points between start and stop after which the value moves back by more than threshold.
+
+    The first move of more than threshold only sets the direction, and ripple
+    smaller than threshold counts nothing.
+    """
+    threshold = checks.number("threshold", threshold)
+    if threshold <= 0:
+        raise MeasureError(f"threshold must be positive, is {threshold:.6g}")
+    _, values = _window(time, value, start, stop)
+
+    count, direction = 0, 0
+    high = low = float(values[0])
+    for point in values[1:].tolist():
+        high, low = max(high, point), min(low, point)
+        if direction >= 0 and high - point > threshold:
+            count += direction > 0
+            direction, low = -1, point
+        elif direction <= 0 and point - low > threshold:
+            count += direction < 0
+            direction, high = 1, point
+    return int(count)
+
+
 def largest_fall(time, value, level, stop):
     """Deepest fall below the running peak, from the first time the value reaches level until stop."""
     level = checks.number("level", level)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -173,6 +175,116 @@ def test_supply_fails_when_never_regulated(tmp_path):
         bench.supply(tmp_path)
     write_wrdata(tmp_path / "supply.dat", ("time", time[:2000]), [("v(vout)", vout[:2000])])
     with pytest.raises(MeasureError, match="outside the time data"):
+        bench.supply(tmp_path)
+
+
+SUPPLY_DECK = Path(__file__).parent.parent / "benches" / "supply.sp"
+
+
+def ringing_supply(time, rings, line_shift=0.0):
+    """vout flat at 1.346 V through the supply deck's events, but for a ring after each named edge.
+
+    A ring's extremes are in mV, 1 us apart from 0.5 us after the edge, and
+    line_shift moves the level between the line edges.
+    """
+    times = bench.deck_params(SUPPLY_DECK, ["tup", "tdown", "tdip", "tdip_edge", "tdip_hold"])
+    edges = {"up": times["tup"], "dn": times["tdown"],
+             "dip": times["tdip"] + times["tdip_edge"] + times["tdip_hold"]}
+    value = np.full_like(time, 1.346)
+    value[time < 10e-6] = 1.346 * time[time < 10e-6] / 10e-6
+    # the shift lasts 1 ns past the falling edge, so a grid point rounded onto it is still shifted
+    value[(time >= edges["up"]) & (time < edges["dn"] + 1e-9)] += line_shift
+    for name, extremes in rings.items():
+        edge = edges[name]
+        knots = [edge] + [edge + 0.5e-6 + k * 1e-6 for k in range(len(extremes) + 1)]
+        levels = [0] + [extreme * 1e-3 for extreme in extremes] + [0]
+        value += np.interp(time, knots, levels, left=0, right=0)
+    return value
+
+
+def supply_run(folder, vout):
+    time = np.linspace(0, 230e-6, 46001)
+    write_wrdata(folder / "supply.dat", ("time", time), [("v(vout)", vout(time))])
+    return bench.supply(folder)
+
+
+def test_supply_settling_with_the_dip_worst(tmp_path):
+    # worst from 2 us on is the third extreme of each ring, at 2.5 us
+    rings = {"up": [40, -20, 10, -4, 2, -1], "dn": [-60, 30, -16, 4], "dip": [80, -50, 30, -20, 12, -8, 3]}
+    figures = supply_run(tmp_path, lambda time: ringing_supply(time, rings, line_shift=2e-3))
+
+    # the line step's ring is judged from its own level, 2 mV up, so 10 mV and not 12 mV
+    assert figures["settle_up_mv"] == pytest.approx(10, abs=1e-6)
+    assert figures["settle_dn_mv"] == pytest.approx(16, abs=1e-6)
+    assert figures["settle_dip_mv"] == pytest.approx(30, abs=1e-6)
+    assert figures["settle_mv"] == pytest.approx(30, abs=1e-6)
+
+    # every turn of more than 5 mV counts, which leaves out 2 to -1 mV in up and each return to rest
+    assert (figures["reversals_up"], figures["reversals_dn"], figures["reversals_dip"]) == (4, 3, 6)
+    assert figures["reversals"] == 6
+
+
+def test_supply_settling_with_a_line_edge_worst(tmp_path):
+    rings = {"up": [90, -60, 40, -25, 15, -9, 4], "dn": [-30, 14, -6, 2], "dip": [20, -8, 3]}
+    figures = supply_run(tmp_path, lambda time: ringing_supply(time, rings))
+    assert figures["settle_up_mv"] == pytest.approx(40, abs=1e-6)
+    assert figures["settle_dn_mv"] == pytest.approx(6, abs=1e-6)
+    assert figures["settle_dip_mv"] == pytest.approx(3, abs=1e-6)
+    assert figures["settle_mv"] == pytest.approx(40, abs=1e-6)
+    assert (figures["reversals_up"], figures["reversals_dn"], figures["reversals_dip"]) == (6, 3, 2)
+    assert figures["reversals"] == 6
+
+
+def test_supply_limit_cycle_after_the_falling_edge(tmp_path):
+    times = bench.deck_params(SUPPLY_DECK, ["tdown", "tmove"])
+
+    # 30 mV triangle at 2 MHz from the falling edge up to the move, 40 turns in the first 10 us
+    def chatter(time):
+        value = ringing_supply(time, {})
+        after = (time >= times["tdown"]) & (time < times["tmove"])
+        phase = ((time[after] - times["tdown"]) / 0.5e-6) % 1
+        value[after] += 0.03 * np.interp(phase, [0, 0.25, 0.75, 1], [0, 1, -1, 0])
+        return value
+
+    figures = supply_run(tmp_path, chatter)
+    assert figures["settle_dn_mv"] == pytest.approx(30, abs=1e-6)
+    assert figures["reversals_dn"] == 40
+    assert figures["settle_mv"] == pytest.approx(30, abs=1e-6)
+    assert figures["reversals"] == 40
+    assert figures["settle_up_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["reversals_up"] == figures["reversals_dip"] == 0
+
+
+def test_supply_settling_with_garbled_input(tmp_path, monkeypatch):
+    time = np.linspace(0, 230e-6, 4601)
+    vout = ringing_supply(time, {"dn": [-60, 30, -16, 4]})
+    write_wrdata(tmp_path / "supply.dat", ("time", time), [("v(vin)", np.full_like(time, 1.8))])
+    with pytest.raises(MeasureError, match="no vector v\\(vout\\)"):
+        bench.supply(tmp_path)
+
+    write_wrdata(tmp_path / "supply.dat", ("time", time), [("v(vout)", vout)])
+    text = (tmp_path / "supply.dat").read_text().splitlines()
+    text[1000] = text[1000].split()[0] + " nan"
+    (tmp_path / "supply.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError, match="nan"):
+        bench.supply(tmp_path)
+
+    # data that stops 5 us after the falling edge
+    early = time < 85e-6
+    write_wrdata(tmp_path / "supply.dat", ("time", time[early]), [("v(vout)", vout[early])])
+    with pytest.raises(MeasureError, match="outside the time data"):
+        bench.supply(tmp_path)
+
+    # decks without tmove, and with a move too close to the falling edge to leave a final level
+    write_wrdata(tmp_path / "supply.dat", ("time", time), [("v(vout)", vout)])
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "benches").mkdir()
+    deck = SUPPLY_DECK.read_text()
+    (tmp_path / "benches" / "supply.sp").write_text(deck.replace(" tmove=100u", ""))
+    with pytest.raises(MeasureError, match="sets no .param tmove"):
+        bench.supply(tmp_path)
+    (tmp_path / "benches" / "supply.sp").write_text(deck.replace(" tmove=100u", " tmove=90u"))
+    with pytest.raises(MeasureError, match="runs into the final level before 90 us"):
         bench.supply(tmp_path)
 
 

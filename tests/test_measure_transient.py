@@ -6,8 +6,8 @@ import pytest
 
 from measure import MeasureError
 from measure.spicedata import read_wrdata
-from measure.transient import (largest_fall, mean_between, overshoot, settled_before, time_to_stay_above,
-                               undershoot, worst_error)
+from measure.transient import (largest_fall, mean_between, overshoot, reversals, settle_distance, settled_before,
+                               time_to_stay_above, undershoot, worst_error)
 
 CASES = Path(__file__).parent / "cases" / "measure"
 
@@ -153,3 +153,101 @@ def test_settled_before_an_event():
         settled_before(time, value, 10e-6, 0)
     with pytest.raises(MeasureError, match="outside the time data"):
         settled_before(time, value, 0.5e-6, 1e-6)
+
+
+
+def ring(extremes, first=0.5e-6, spacing=1e-6, level=1.35):
+    """vout that leaves level at 0, swings through the extremes (mV) and comes back to rest."""
+    times = [0.0] + [first + k * spacing for k in range(len(extremes) + 1)] + [30e-6]
+    levels = [level] + [level + extreme * 1e-3 for extreme in extremes] + [level, level]
+    grid = np.union1d(np.linspace(0, 30e-6, 3001), times)
+    return grid, np.interp(grid, times, levels)
+
+
+def test_damped_ring_settles():
+    # extremes at 0.5, 1.5, 2.5 ... us, so from 2 us on the worst is the 10 mV swing at 2.5 us
+    time, value = ring([40, -20, 10, -4, 2, -1])
+    assert settle_distance(time, value, 2e-6, 10e-6, 1.35) == pytest.approx(0.010, abs=1e-12)
+    assert settle_distance(time, value, 3e-6, 10e-6, 1.35) == pytest.approx(0.004, abs=1e-12)
+    assert settle_distance(time, value, 7e-6, 10e-6, 1.35) == 0
+
+    # 40 to -20, -20 to 10, 10 to -4 and -4 to 2 turn back by more than 5 mV, 2 to -1 does not
+    assert reversals(time, value, 0, 10e-6, 5e-3) == 4
+    assert reversals(time, value, 0, 10e-6, 2.5e-3) == 5
+    assert reversals(time, value, 2e-6, 10e-6, 5e-3) == 2
+
+
+def test_steady_oscillation_never_settles():
+    # 30 mV triangle at 2 MHz, extremes every 0.25 us from 0.125 us, and each one turns back
+    time = np.linspace(0, 12e-6, 24001)
+    phase = (time / 0.5e-6) % 1
+    value = 1.35 + 0.03 * np.interp(phase, [0, 0.25, 0.75, 1], [0, 1, -1, 0])
+    assert settle_distance(time, value, 2e-6, 10e-6, 1.35) == pytest.approx(0.03, abs=1e-9)
+    assert reversals(time, value, 0, 10e-6, 5e-3) == 40
+
+
+def test_worst_point_at_the_window_edges():
+    # the 16 mV extreme at 2.01 us counts; at 1.99 us only the edge value, 0.48 mV lower, is left
+    inside = ring([40, -24, 16, -8, 4], first=1.01e-6, spacing=0.5e-6)
+    outside = ring([40, -24, 16, -8, 4], first=0.99e-6, spacing=0.5e-6)
+    assert settle_distance(*inside, 2e-6, 10e-6, 1.35) == pytest.approx(0.016, abs=1e-12)
+    assert settle_distance(*outside, 2e-6, 10e-6, 1.35) == pytest.approx(0.01552, abs=1e-12)
+
+    # a growing ring whose 12 mV extreme lands at 9.99 us or at 10.01 us
+    inside = ring([1, -2, 3, -6, 12], first=7.99e-6, spacing=0.5e-6)
+    outside = ring([1, -2, 3, -6, 12], first=8.01e-6, spacing=0.5e-6)
+    assert settle_distance(*inside, 2e-6, 10e-6, 1.35) == pytest.approx(0.012, abs=1e-12)
+    assert settle_distance(*outside, 2e-6, 10e-6, 1.35) == pytest.approx(0.01164, abs=1e-12)
+
+    # the turn at -6 mV counts in both, the 12 mV one has not come back 5 mV when the window closes
+    assert reversals(*inside, 0, 10e-6, 5e-3) == 1
+    assert reversals(*outside, 0, 10e-6, 5e-3) == 1
+    assert reversals(*inside, 0, 10.3e-6, 5e-3) == 2
+
+
+def test_settle_from_below_and_above():
+    time = np.linspace(0, 20e-6, 2001)
+    tail = 0.02 * np.exp(-time / 2e-6)
+    for value in (1.35 - tail, 1.35 + tail):
+        assert settle_distance(time, value, 2e-6, 10e-6, 1.35) == pytest.approx(0.02 * math.exp(-1), rel=1e-12)
+        assert reversals(time, value, 0, 10e-6, 5e-3) == 0
+
+    time, value = ring([-40, 20, -10, 4, -2, 1])
+    assert settle_distance(time, value, 2e-6, 10e-6, 1.35) == pytest.approx(0.010, abs=1e-12)
+    assert reversals(time, value, 0, 10e-6, 5e-3) == 4
+
+
+def test_twice_the_ring():
+    time, value = ring([40, -20, 10, -4, 2, -1])
+    double = 1.35 + 2 * (value - 1.35)
+    assert settle_distance(time, double, 2e-6, 10e-6, 1.35) == pytest.approx(
+        2 * settle_distance(time, value, 2e-6, 10e-6, 1.35), rel=1e-9)
+    assert reversals(time, double, 0, 10e-6, 10e-3) == reversals(time, value, 0, 10e-6, 5e-3)
+    assert reversals(time, double, 0, 10e-6, 5e-3) == 5
+
+
+def test_ripple_counts_no_reversal():
+    time = np.linspace(0, 10e-6, 2001)
+    value = 1.35 + np.random.default_rng(7).uniform(-2e-3, 2e-3, time.size)
+    assert reversals(time, value, 0, 10e-6, 5e-3) == 0
+    assert settle_distance(time, value, 2e-6, 10e-6, 1.35) <= 2e-3
+
+
+def test_garbled_settling():
+    time, value = ring([40, -20, 10, -4, 2, -1])
+    with pytest.raises(MeasureError, match="empty or reversed"):
+        settle_distance(time, value, 5e-6, 5e-6, 1.35)
+    with pytest.raises(MeasureError, match="empty or reversed"):
+        reversals(time, value, 10e-6, 2e-6, 5e-3)
+    with pytest.raises(MeasureError, match="stop = .* outside the time data"):
+        reversals(time, value, 25e-6, 35e-6, 5e-3)
+    with pytest.raises(MeasureError, match="threshold must be positive"):
+        reversals(time, value, 0, 10e-6, 0)
+    with pytest.raises(MeasureError, match="level must be finite"):
+        settle_distance(time, value, 2e-6, 10e-6, float("nan"))
+    broken = value.copy()
+    broken[300] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        settle_distance(time, broken, 2e-6, 10e-6, 1.35)
+    with pytest.raises(MeasureError, match="non-finite"):
+        reversals(time, broken, 0, 10e-6, 5e-3)
