@@ -1,3 +1,7 @@
+# a recipe fails with the first command or pipe stage that fails, so signoff's status survives a grep
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
 CORNER ?= tt
 TEMP ?=
 VIN ?=
@@ -37,8 +41,8 @@ layout:
 	@mkdir -p build/layout
 	@# magic writes to a name of its own, so a concurrent reader never sees a partial core.gds
 	tmp=build/layout/core.$$$$.gds; log=build/layout/magic.$$$$.log; \
-	LAYOUT_GDS=$$tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >$$log 2>&1; \
-	if test -s $$tmp; then mv -f $$tmp build/layout/core.gds; mv -f $$log build/layout/magic.log; \
+	if LAYOUT_GDS=$$tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >$$log 2>&1 \
+	  && test -s $$tmp; then mv -f $$tmp build/layout/core.gds; mv -f $$log build/layout/magic.log; \
 	else tail -20 $$log; rm -f $$tmp $$log; exit 1; fi
 
 layout-plot: layout
