@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The three sign-off corners pair slow transistors with cold, low supply and high passives, and fast transistors with hot, high supply and low passives. `make crossings` runs the shortest bench of each block at the four combinations that they leave out, from benches/crossings.toml, which lies outside signoff/ so that CI does not run it.
+The sign-off corner ss pairs slow transistors with cold, low supply and high passives, ff pairs fast transistors with hot, high supply and low passives, and ff_cold runs fast transistors cold at low supply. `make crossings` runs the shortest bench of each block at the seven combinations that they leave out, from benches/crossings.toml, which lies outside signoff/ so that CI does not run it. The last three cross the temperature with the process, and each keeps the passives of its process.
 
 | Crossing | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -8,10 +8,13 @@ The three sign-off corners pair slow transistors with cold, low supply and high 
 | ff_low_supply | ff | 1.62 V | 85 C | low |
 | ss_fast_passives | ss | 1.62 V | -20 C | low |
 | ff_slow_passives | ff | 1.98 V | 85 C | high |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ss_hot_high_supply | ss | 1.98 V | 85 C | high |
+| ff_cold_high_supply | ff | 1.98 V | -20 C | low |
 
 ## Results
 
-The figures below are from `make crossings` on the redrawn core with the gate drive and the supply feed-forward (the circuit and drawing of the signoff run at e92b18a), with the drawn core extracted and bias and ref_filter as schematics. Every case met its limit.
+The figures below are from `make crossings` on the redrawn core with the gate drive and the supply feed-forward (the circuit and drawing of the signoff run at e92b18a), with the drawn core extracted and bias and ref_filter as schematics. Every case met its limit. The three temperature crossings were added after this run and have not been simulated. Only `signoff validate benches/crossings.toml` has been run on them.
 
 | Crossing | vout at 0 mA | vout at 5 mA | Phase margin, 0 mA, 50 pF | bias_start t_on |
 |---|---|---|---|---|
