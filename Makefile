@@ -21,7 +21,7 @@ PYTHON_EXE ?= python3
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch datasheet check test pending clean
+.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch headroom datasheet check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -96,6 +96,14 @@ mismatch: deps netlist layout
 	signoff sim $(CONFIG) dc --corner ff --samples 200 --at iload=0 --at vdd=1.98 -j 3 --out build/mismatch/ff > build/mismatch-ff.log
 	$(PYTHON) -m measure.mismatch build/mismatch/tt/spec/dc vout_v=1.35 gate_v=0 node_a_v=0
 	$(PYTHON) -m measure.mismatch build/mismatch/ff/spec/dc vout_v=1.35 gate_v=0 node_a_v=0
+
+# outside CI: V_DS above V_DSAT of the loop's devices at the operating point, over the corners of
+# benches/headroom.toml. The table is printed even when a run misses the output row, and the target then fails.
+headroom: deps netlist
+	status=0; signoff sim benches/headroom.toml headroom --schematic --samples 0 --at iload=0,5m -j 2 \
+	  --out build/headroom > build/headroom.log || status=$$?; \
+	grep -v '^headroom ' build/headroom.log || true; \
+	$(PYTHON) -m measure.headroom build/headroom/spec/headroom benches/headroom.toml; exit $$status
 
 # from the last signoff run in build/signoff; fails if a source file changed since that run
 datasheet: deps netlist
