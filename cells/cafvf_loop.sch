@@ -5,386 +5,386 @@ K {}
 V {}
 S {}
 E {}
-N 0 -460 760 -460 {lab=vin}
-N 760 -460 860 -460 {lab=vin}
-N 860 -460 1200 -460 {lab=vin}
-N 0 -400 740 -400 {lab=vbp}
-N 760 -430 760 -460 {lab=vin}
-N 760 -400 860 -400 {lab=vin}
-N 860 -400 860 -460 {lab=vin}
-N 760 -370 800 -370 {lab=s2}
-N 760 -340 760 -310 {lab=gate}
-N 760 -340 1200 -340 {lab=gate}
-N 0 -280 740 -280 {lab=vbc}
-N 760 -280 860 -280 {lab=gnd}
-N 760 -250 760 -120 {lab=a}
-N 760 -120 760 -50 {lab=a}
-N 760 -50 760 30 {lab=a}
-N 760 -120 1200 -120 {lab=a}
-N 0 -200 90 -200 {lab=vsense}
-N 90 -200 180 -200 {lab=vsense}
-N 180 -200 300 -200 {lab=vsense}
-N 300 -200 390 -200 {lab=vsense}
-N 390 -200 480 -200 {lab=vsense}
-N 480 -200 600 -200 {lab=vsense}
-N 600 -200 690 -200 {lab=vsense}
-N 180 -150 180 -200 {lab=vsense}
-N 300 -150 300 -200 {lab=vsense}
-N 480 -150 480 -200 {lab=vsense}
-N 600 -150 600 -200 {lab=vsense}
-N 180 -120 90 -120 {lab=vsense}
-N 90 -120 90 -200 {lab=vsense}
-N 300 -120 390 -120 {lab=vsense}
-N 480 -120 390 -120 {lab=vsense}
-N 390 -120 390 -200 {lab=vsense}
-N 600 -120 690 -120 {lab=vsense}
-N 690 -120 690 -200 {lab=vsense}
-N 180 -90 180 -50 {lab=a}
-N 300 -90 300 -50 {lab=a}
-N 480 -90 480 -50 {lab=a}
-N 600 -90 600 -50 {lab=a}
-N 180 -50 300 -50 {lab=a}
-N 300 -50 480 -50 {lab=a}
-N 480 -50 600 -50 {lab=a}
-N 600 -50 760 -50 {lab=a}
-N 220 -120 240 -120 {lab=vg}
-N 240 -120 260 -120 {lab=vg}
-N 240 -120 240 0 {lab=vg}
-N 520 -120 540 -120 {lab=vg}
-N 540 -120 560 -120 {lab=vg}
-N 540 -120 540 0 {lab=vg}
-N 0 0 240 0 {lab=vg}
-N 240 0 540 0 {lab=vg}
-N 0 60 720 60 {lab=vbn}
-N 760 90 760 140 {lab=gnd}
-N 760 60 860 60 {lab=gnd}
-N 860 60 860 140 {lab=gnd}
-N 960 60 930 60 {lab=vbn}
-N 1000 30 1000 -20 {lab=vout}
-N 1000 -20 1200 -20 {lab=vout}
-N 1000 90 1000 140 {lab=gnd}
-N 1000 60 1100 60 {lab=gnd}
-N 1100 60 1100 140 {lab=gnd}
-N 0 140 760 140 {lab=gnd}
-N 760 140 860 140 {lab=gnd}
-N 860 140 1000 140 {lab=gnd}
-N 1000 140 1100 140 {lab=gnd}
-N 1100 140 1200 140 {lab=gnd}
-N 0 240 860 240 {lab=vin}
-N 0 360 820 360 {lab=holdb}
-N 860 240 960 240 {lab=vin}
-N 960 240 1200 240 {lab=vin}
-N 860 330 860 240 {lab=vin}
-N 860 360 960 360 {lab=vin}
-N 960 360 960 240 {lab=vin}
-N 860 390 860 400 {lab=gate}
-N 860 400 900 400 {lab=gate}
-N 200 790 120 790 {lab=s2}
-N 200 850 200 880 {lab=vin}
-N 420 790 420 760 {lab=vin}
-N 420 760 460 760 {lab=vin}
-N 420 820 460 820 {lab=vin}
-N 460 820 460 760 {lab=vin}
-N 380 820 360 820 {lab=diode}
-N 360 820 360 880 {lab=diode}
-N 360 880 420 880 {lab=diode}
-N 420 850 420 880 {lab=diode}
-N 420 880 420 910 {lab=diode}
-N 420 880 560 880 {lab=diode}
-N 380 940 340 940 {lab=vbn}
-N 420 970 420 1000 {lab=gnd}
-N 420 940 460 940 {lab=gnd}
-N 460 940 460 1000 {lab=gnd}
-N 420 1000 460 1000 {lab=gnd}
-N 460 1000 660 1000 {lab=gnd}
-N 540 910 520 910 {lab=gnd}
-N 560 940 660 940 {lab=cascode}
-N 660 940 740 940 {lab=cascode}
-N 740 940 740 820 {lab=cascode}
-N 740 820 780 820 {lab=cascode}
-N 820 790 860 790 {lab=s2}
-N 860 790 900 790 {lab=s2}
-N 820 820 860 820 {lab=s2}
-N 860 820 860 790 {lab=s2}
-N 820 850 820 880 {lab=gate}
-N 1080 790 1080 760 {lab=vin}
-N 1080 790 1120 790 {lab=vin}
-N 1120 790 1120 820 {lab=vin}
-N 1080 820 1120 820 {lab=vin}
-N 1040 820 1010 820 {lab=vbp}
-N 1080 850 1080 880 {lab=s2}
-N 1280 910 1280 880 {lab=a}
-N 1240 940 1210 940 {lab=vbn}
-N 1280 970 1280 1000 {lab=gnd}
-N 1280 940 1320 940 {lab=gnd}
-N 1320 940 1320 1000 {lab=gnd}
-N 1280 1000 1320 1000 {lab=gnd}
-C {iopin.sym} 0 -460 0 1 {name=p1 lab=vin}
-C {iopin.sym} 0 -200 0 1 {name=p2 lab=vsense}
-C {iopin.sym} 1200 -20 0 0 {name=p3 lab=vout}
-C {ipin.sym} 0 0 0 0 {name=p4 lab=vg}
-C {iopin.sym} 1200 -340 0 0 {name=p5 lab=gate}
-C {iopin.sym} 1200 -120 0 0 {name=p6 lab=a}
-C {ipin.sym} 0 60 0 0 {name=p7 lab=vbn}
-C {ipin.sym} 0 -400 0 0 {name=p8 lab=vbp}
-C {ipin.sym} 0 -280 0 0 {name=p9 lab=vbc}
-C {ipin.sym} 0 360 0 0 {name=p11 lab=holdb}
-C {iopin.sym} 0 140 0 1 {name=p10 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 1 {name=M_EA1 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 280 -120 0 0 {name=M_EA2 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -120 0 1 {name=M_EA3 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 580 -120 0 0 {name=M_EA4 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 740 -280 0 0 {name=M_CN W=40 L=0.5 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 740 60 0 0 {name=M_B1 W=48 L=4 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006042 nrs=0.006042 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 740 -400 0 0 {name=M_B2 W=128 L=4 nf=32 mult=1 ad=18.56 as=19.72 pd=137.3 ps=145.9 nrd=0.002266 nrs=0.002266 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 980 60 0 0 {name=M_B3 W=32 L=4 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 -280 0 1 {name=l1 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 930 60 0 0 {name=l2 sig_type=std_logic lab=vbn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 360 0 0 {name=M_GH W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 0 240 0 0 {name=l3 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 900 400 0 1 {name=l6 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 800 -370 0 1 {name=l9 sig_type=std_logic lab=s2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 820 0 0 {name=C_FF model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 820 0 0 {name=M_FD W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 940 0 0 {name=M_FS W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 560 910 0 0 {name=R_FF W=0.35 L=592 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 970 0 0 {name=C_FG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 820 0 0 {name=M_FF W=48 L=0.5 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.00604 nrs=0.00604 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 790 0 0 {name=l10 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 200 880 0 0 {name=l11 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 460 760 0 1 {name=l12 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 340 940 0 0 {name=l13 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 660 1000 0 1 {name=l14 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 520 910 0 0 {name=l15 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 900 790 0 1 {name=l16 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 820 880 0 1 {name=l17 sig_type=std_logic lab=gate}
-C {lab_wire.sym} 480 880 0 0 {name=l18 sig_type=std_logic lab=diode}
-C {lab_wire.sym} 610 940 0 0 {name=l19 sig_type=std_logic lab=cascode}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 820 0 0 {name=M_FB W=24 L=4 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 940 0 0 {name=M_FK W=6 L=4 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 760 0 1 {name=l20 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1010 820 0 0 {name=l21 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1080 880 0 1 {name=l22 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1280 880 0 1 {name=l23 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1210 940 0 0 {name=l24 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1320 1000 0 1 {name=l25 sig_type=std_logic lab=gnd}
-T {32 units of 0.6 uA, saturated at the 0.2 V
-that the pass device leaves at ff and 0 mA} 700 -450 0 1 0.25 0.25 {}
-T {20 uA near weak inversion,
-so node a is fast} 700 -330 0 1 0.25 0.25 {}
-T {four units of 2.5 uA,
-long for low DIBL} 270 -40 0 0 0.25 0.25 {}
-T {12 units, 30 uA,
-long for low gm and noise} 700 10 0 1 0.25 0.25 {}
-T {8 units, 20 uA bleed,
-lifts gm_pass at 0 mA} 1015 -12 0 0 0.25 0.25 {}
-T {pass gate hold} 0 170 0 0 0.35 0.35 {}
+C {iopin.sym} -300 0 0 1 {name=p1 lab=vin}
+N -300 0 -200 0 {lab=vin}
+C {lab_pin.sym} -200 0 0 1 {name=l1 sig_type=std_logic lab=vin}
+C {iopin.sym} -300 60 0 1 {name=p2 lab=vsense}
+N -300 60 -200 60 {lab=vsense}
+C {lab_pin.sym} -200 60 0 1 {name=l2 sig_type=std_logic lab=vsense}
+C {iopin.sym} -300 120 0 1 {name=p3 lab=vout}
+N -300 120 -200 120 {lab=vout}
+C {lab_pin.sym} -200 120 0 1 {name=l3 sig_type=std_logic lab=vout}
+C {ipin.sym} -300 180 0 0 {name=p4 lab=vg}
+N -300 180 -200 180 {lab=vg}
+C {lab_pin.sym} -200 180 0 1 {name=l4 sig_type=std_logic lab=vg}
+C {iopin.sym} -300 240 0 1 {name=p5 lab=gate}
+N -300 240 -200 240 {lab=gate}
+C {lab_pin.sym} -200 240 0 1 {name=l5 sig_type=std_logic lab=gate}
+C {iopin.sym} -300 300 0 1 {name=p6 lab=a}
+N -300 300 -200 300 {lab=a}
+C {lab_pin.sym} -200 300 0 1 {name=l6 sig_type=std_logic lab=a}
+C {ipin.sym} -300 360 0 0 {name=p7 lab=vbn}
+N -300 360 -200 360 {lab=vbn}
+C {lab_pin.sym} -200 360 0 1 {name=l7 sig_type=std_logic lab=vbn}
+C {ipin.sym} -300 420 0 0 {name=p8 lab=vbp}
+N -300 420 -200 420 {lab=vbp}
+C {lab_pin.sym} -200 420 0 1 {name=l8 sig_type=std_logic lab=vbp}
+C {ipin.sym} -300 480 0 0 {name=p9 lab=vbc}
+N -300 480 -200 480 {lab=vbc}
+C {lab_pin.sym} -200 480 0 1 {name=l9 sig_type=std_logic lab=vbc}
+C {ipin.sym} -300 540 0 0 {name=p10 lab=holdb}
+N -300 540 -200 540 {lab=holdb}
+C {lab_pin.sym} -200 540 0 1 {name=l10 sig_type=std_logic lab=holdb}
+C {iopin.sym} -300 600 0 1 {name=p11 lab=gnd}
+N -300 600 -200 600 {lab=gnd}
+C {lab_pin.sym} -200 600 0 1 {name=l11 sig_type=std_logic lab=gnd}
+T {loop and supply feed-forward} 100 -60 0 0 0.35 0.35 {}
+N 100 0 2700 0 {lab=vin}
+C {lab_pin.sym} 100 0 0 0 {name=l12 sig_type=std_logic lab=vin}
+N 100 600 2700 600 {lab=gnd}
+C {lab_pin.sym} 100 600 0 0 {name=l13 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 120 0 0 {name=M_B2 W=176 L=4 nf=44 mult=1 ad=25.52 as=26.68 pd=188.8 ps=197.3 nrd=0.001648 nrs=0.001648 model=pfet_01v8 spiceprefix=X}
+N 280 120 260 120 {lab=vbp}
+C {lab_pin.sym} 260 120 0 0 {name=l14 sig_type=std_logic lab=vbp}
+N 320 90 320 0 {lab=vin}
+N 320 150 320 170 {lab=gate}
+C {lab_pin.sym} 320 170 0 1 {name=l15 sig_type=std_logic lab=gate}
+N 320 120 360 120 {lab=vin}
+N 360 120 360 0 {lab=vin}
+T {44 units, 27 uA, alone under vin, so the gate can sit 0.2 V below it} 370 75 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M_CN W=40 L=0.5 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 model=nfet_01v8 spiceprefix=X}
+N 680 260 660 260 {lab=vbc}
+C {lab_pin.sym} 660 260 0 0 {name=l16 sig_type=std_logic lab=vbc}
+N 720 290 720 310 {lab=a}
+C {lab_pin.sym} 720 310 0 1 {name=l17 sig_type=std_logic lab=a}
+N 720 230 720 210 {lab=gate}
+C {lab_pin.sym} 720 210 0 1 {name=l18 sig_type=std_logic lab=gate}
+N 720 260 760 260 {lab=gnd}
+N 760 260 760 600 {lab=gnd}
+T {17 uA near weak inversion, so node a is fast} 770 215 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 260 0 0 {name=M_FF W=16 L=0.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 model=nfet_01v8 spiceprefix=X}
+N 1080 260 1060 260 {lab=vbc}
+C {lab_pin.sym} 1060 260 0 0 {name=l19 sig_type=std_logic lab=vbc}
+N 1120 290 1120 310 {lab=s2}
+C {lab_pin.sym} 1120 310 0 1 {name=l20 sig_type=std_logic lab=s2}
+N 1120 230 1120 210 {lab=gate}
+C {lab_pin.sym} 1120 210 0 1 {name=l21 sig_type=std_logic lab=gate}
+N 1120 260 1160 260 {lab=gnd}
+N 1160 260 1160 600 {lab=gnd}
+T {cascode at the density of M_CN, class AB for falling supply} 1170 215 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 500 0 0 {name=M_B1 W=52 L=4 nf=13 mult=1 ad=8.12 as=8.12 pd=60.06 ps=60.06 nrd=0.005577 nrs=0.005577 model=nfet_01v8 spiceprefix=X}
+N 680 500 660 500 {lab=vbn}
+C {lab_pin.sym} 660 500 0 0 {name=l22 sig_type=std_logic lab=vbn}
+N 720 530 720 600 {lab=gnd}
+N 720 470 720 450 {lab=a}
+C {lab_pin.sym} 720 450 0 1 {name=l23 sig_type=std_logic lab=a}
+N 720 500 760 500 {lab=gnd}
+N 760 500 760 600 {lab=gnd}
+T {13 units, 32 uA, long for low gm and noise} 770 455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=M_FS W=12 L=4 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.02417 nrs=0.02417 model=nfet_01v8 spiceprefix=X}
+N 1080 500 1060 500 {lab=vbn}
+C {lab_pin.sym} 1060 500 0 0 {name=l24 sig_type=std_logic lab=vbn}
+N 1120 530 1120 600 {lab=gnd}
+N 1120 470 1120 450 {lab=s2}
+C {lab_pin.sym} 1120 450 0 1 {name=l25 sig_type=std_logic lab=s2}
+N 1120 500 1160 500 {lab=gnd}
+N 1160 500 1160 600 {lab=gnd}
+T {three units, 7 uA} 1170 455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M_B3 W=20 L=4 nf=5 mult=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+N 1480 500 1460 500 {lab=vbn}
+C {lab_pin.sym} 1460 500 0 0 {name=l26 sig_type=std_logic lab=vbn}
+N 1520 530 1520 600 {lab=gnd}
+N 1520 470 1520 450 {lab=vout}
+C {lab_pin.sym} 1520 450 0 1 {name=l27 sig_type=std_logic lab=vout}
+N 1520 500 1560 500 {lab=gnd}
+N 1560 500 1560 600 {lab=gnd}
+T {five units, 12 uA bleed, lifts gm_pass at 0 mA} 1570 455 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 180 0 0 {name=C_FF model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+N 1500 150 1500 130 {lab=s2}
+C {lab_pin.sym} 1500 130 0 1 {name=l28 sig_type=std_logic lab=s2}
+N 1500 210 1500 230 {lab=vin}
+C {lab_pin.sym} 1500 230 0 1 {name=l29 sig_type=std_logic lab=vin}
+T {six units, 10.9 pF, carries the ripple current
+that the gate needs, bottom plate on vin} 1560 160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 300 0 0 {name=M_EA1 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
+N 1880 300 1860 300 {lab=vg}
+C {lab_pin.sym} 1860 300 0 0 {name=l30 sig_type=std_logic lab=vg}
+N 1920 270 1920 250 {lab=vsense}
+C {lab_pin.sym} 1920 250 0 1 {name=l31 sig_type=std_logic lab=vsense}
+N 1920 330 1920 350 {lab=a}
+C {lab_pin.sym} 1920 350 0 1 {name=l32 sig_type=std_logic lab=a}
+N 1920 300 1950 300 {lab=vsense}
+C {lab_pin.sym} 1950 300 0 1 {name=l33 sig_type=std_logic lab=vsense}
+T {four units of 3 uA, long for low DIBL} 1970 255 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=M_EA2 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
+N 2080 300 2060 300 {lab=vg}
+C {lab_pin.sym} 2060 300 0 0 {name=l34 sig_type=std_logic lab=vg}
+N 2120 270 2120 250 {lab=vsense}
+C {lab_pin.sym} 2120 250 0 1 {name=l35 sig_type=std_logic lab=vsense}
+N 2120 330 2120 350 {lab=a}
+C {lab_pin.sym} 2120 350 0 1 {name=l36 sig_type=std_logic lab=a}
+N 2120 300 2150 300 {lab=vsense}
+C {lab_pin.sym} 2150 300 0 1 {name=l37 sig_type=std_logic lab=vsense}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 300 0 0 {name=M_EA3 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
+N 2280 300 2260 300 {lab=vg}
+C {lab_pin.sym} 2260 300 0 0 {name=l38 sig_type=std_logic lab=vg}
+N 2320 270 2320 250 {lab=vsense}
+C {lab_pin.sym} 2320 250 0 1 {name=l39 sig_type=std_logic lab=vsense}
+N 2320 330 2320 350 {lab=a}
+C {lab_pin.sym} 2320 350 0 1 {name=l40 sig_type=std_logic lab=a}
+N 2320 300 2350 300 {lab=vsense}
+C {lab_pin.sym} 2350 300 0 1 {name=l41 sig_type=std_logic lab=vsense}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 300 0 0 {name=M_EA4 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
+N 2480 300 2460 300 {lab=vg}
+C {lab_pin.sym} 2460 300 0 0 {name=l42 sig_type=std_logic lab=vg}
+N 2520 270 2520 250 {lab=vsense}
+C {lab_pin.sym} 2520 250 0 1 {name=l43 sig_type=std_logic lab=vsense}
+N 2520 330 2520 350 {lab=a}
+C {lab_pin.sym} 2520 350 0 1 {name=l44 sig_type=std_logic lab=a}
+N 2520 300 2550 300 {lab=vsense}
+C {lab_pin.sym} 2550 300 0 1 {name=l45 sig_type=std_logic lab=vsense}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 500 0 0 {name=M_FL W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+N 1880 500 1860 500 {lab=gate}
+C {lab_pin.sym} 1860 500 0 0 {name=l46 sig_type=std_logic lab=gate}
+N 1920 470 1920 450 {lab=vsense}
+C {lab_pin.sym} 1920 450 0 1 {name=l47 sig_type=std_logic lab=vsense}
+N 1920 530 1920 550 {lab=a}
+C {lab_pin.sym} 1920 550 0 1 {name=l48 sig_type=std_logic lab=a}
+N 1920 500 1950 500 {lab=vsense}
+C {lab_pin.sym} 1950 500 0 1 {name=l49 sig_type=std_logic lab=vsense}
+T {dropout floor: a pass finger from the sense line to node a,
+on only once the pass device leaves saturation} 1990 470 0 0 0.25 0.25 {}
+T {pull-up on the output} 100 840 0 0 0.35 0.35 {}
+N 100 900 1900 900 {lab=vin}
+C {lab_pin.sym} 100 900 0 0 {name=l50 sig_type=std_logic lab=vin}
+N 100 1500 1900 1500 {lab=gnd}
+C {lab_pin.sym} 100 1500 0 0 {name=l51 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 250 1180 0 0 {name=M_EU W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
+N 230 1180 210 1180 {lab=vg}
+C {lab_pin.sym} 210 1180 0 0 {name=l52 sig_type=std_logic lab=vg}
+N 270 1150 270 1130 {lab=vsense}
+C {lab_pin.sym} 270 1130 0 1 {name=l53 sig_type=std_logic lab=vsense}
+N 270 1210 270 1230 {lab=x}
+C {lab_pin.sym} 270 1230 0 1 {name=l54 sig_type=std_logic lab=x}
+N 270 1180 300 1180 {lab=vsense}
+C {lab_pin.sym} 300 1180 0 1 {name=l55 sig_type=std_logic lab=vsense}
+T {one M_EA unit} 320 1135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 1380 0 0 {name=M_XS W=5 L=4 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 model=nfet_01v8 spiceprefix=X}
+N 530 1380 510 1380 {lab=vbn}
+C {lab_pin.sym} 510 1380 0 0 {name=l56 sig_type=std_logic lab=vbn}
+N 570 1410 570 1500 {lab=gnd}
+N 570 1350 570 1330 {lab=x}
+C {lab_pin.sym} 570 1330 0 1 {name=l57 sig_type=std_logic lab=x}
+N 570 1380 610 1380 {lab=gnd}
+N 610 1380 610 1500 {lab=gnd}
+T {1.25 M_B1 units, holds x low
+until M_EU carries 25% more} 620 1335 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 950 1380 0 0 {name=M_XD W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=nfet_01v8 spiceprefix=X}
+N 930 1380 910 1380 {lab=x}
+C {lab_pin.sym} 910 1380 0 0 {name=l58 sig_type=std_logic lab=x}
+N 970 1410 970 1500 {lab=gnd}
+N 970 1350 970 1330 {lab=x}
+C {lab_pin.sym} 970 1330 0 1 {name=l59 sig_type=std_logic lab=x}
+N 970 1380 1010 1380 {lab=gnd}
+N 1010 1380 1010 1500 {lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1380 0 0 {name=M_XM W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=nfet_01v8 spiceprefix=X}
+N 1280 1380 1260 1380 {lab=x}
+C {lab_pin.sym} 1260 1380 0 0 {name=l60 sig_type=std_logic lab=x}
+N 1320 1410 1320 1500 {lab=gnd}
+N 1320 1350 1320 1330 {lab=um}
+C {lab_pin.sym} 1320 1330 0 1 {name=l61 sig_type=std_logic lab=um}
+N 1320 1380 1360 1380 {lab=gnd}
+N 1360 1380 1360 1500 {lab=gnd}
+T {1:1, the excess of M_EU} 1370 1335 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 950 1020 0 0 {name=M_UB W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+N 930 1020 910 1020 {lab=vbp}
+C {lab_pin.sym} 910 1020 0 0 {name=l62 sig_type=std_logic lab=vbp}
+N 970 990 970 900 {lab=vin}
+N 970 1050 970 1070 {lab=um}
+C {lab_pin.sym} 970 1070 0 1 {name=l63 sig_type=std_logic lab=um}
+N 970 1020 1010 1020 {lab=vin}
+N 1010 1020 1010 900 {lab=vin}
+T {0.3 uA, returns um
+to vin in tens of ns} 1020 975 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1020 0 0 {name=M_UM W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8_lvt spiceprefix=X}
+N 1280 1020 1260 1020 {lab=um}
+C {lab_pin.sym} 1260 1020 0 0 {name=l64 sig_type=std_logic lab=um}
+N 1320 990 1320 900 {lab=vin}
+N 1320 1050 1320 1070 {lab=um}
+C {lab_pin.sym} 1320 1070 0 1 {name=l65 sig_type=std_logic lab=um}
+N 1320 1020 1360 1020 {lab=vin}
+N 1360 1020 1360 900 {lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 1020 0 0 {name=M_UL W=200 L=0.15 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.2 nrd=0.00145 nrs=0.00145 model=pfet_01v8 spiceprefix=X}
+N 1630 1020 1610 1020 {lab=gate}
+C {lab_pin.sym} 1610 1020 0 0 {name=l66 sig_type=std_logic lab=gate}
+N 1670 990 1670 900 {lab=vin}
+N 1670 1050 1670 1070 {lab=ul}
+C {lab_pin.sym} 1670 1070 0 1 {name=l67 sig_type=std_logic lab=ul}
+N 1670 1020 1710 1020 {lab=vin}
+N 1710 1020 1710 900 {lab=vin}
+T {ten pass units, limit the pull-up
+to a tenth of the pass current} 1720 975 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 1240 0 0 {name=M_UO W=10 L=0.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 model=pfet_01v8_lvt spiceprefix=X}
+N 1630 1240 1610 1240 {lab=um}
+C {lab_pin.sym} 1610 1240 0 0 {name=l68 sig_type=std_logic lab=um}
+N 1670 1210 1670 1190 {lab=ul}
+C {lab_pin.sym} 1670 1190 0 1 {name=l69 sig_type=std_logic lab=ul}
+N 1670 1270 1670 1290 {lab=gate}
+C {lab_pin.sym} 1670 1290 0 1 {name=l70 sig_type=std_logic lab=gate}
+N 1670 1240 1710 1240 {lab=vin}
+N 1710 1240 1710 900 {lab=vin}
+T {1:10, low threshold
+for headroom at 1.62 V} 1720 1195 0 0 0.25 0.25 {}
+T {pull-up on supply edges} 2100 840 0 0 0.35 0.35 {}
+N 2100 900 3510 900 {lab=vin}
+C {lab_pin.sym} 2100 900 0 0 {name=l71 sig_type=std_logic lab=vin}
+N 2100 1500 3500 1500 {lab=gnd}
+C {lab_pin.sym} 2100 1500 0 0 {name=l72 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1150 0 0 {name=C_DV model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 2200 1120 2200 1100 {lab=up}
+C {lab_pin.sym} 2200 1100 0 1 {name=l73 sig_type=std_logic lab=up}
+N 2200 1180 2200 1200 {lab=vin}
+C {lab_pin.sym} 2200 1200 0 1 {name=l74 sig_type=std_logic lab=vin}
+T {one unit, carries
+supply edges to up} 2260 1130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 1250 0 0 {name=R_DU W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+N 2500 1220 2500 1200 {lab=up}
+C {lab_pin.sym} 2500 1200 0 1 {name=l75 sig_type=std_logic lab=up}
+N 2500 1280 2500 1300 {lab=ub}
+C {lab_pin.sym} 2500 1300 0 1 {name=l76 sig_type=std_logic lab=ub}
+N 2480 1250 2460 1250 {lab=gnd}
+C {lab_pin.sym} 2460 1250 0 0 {name=l77 sig_type=std_logic lab=gnd}
+T {23 kohm, 45 ns with C_DV,
+so up follows only the edge} 2560 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1020 0 0 {name=M_DP W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+N 2780 1020 2760 1020 {lab=vbp}
+C {lab_pin.sym} 2760 1020 0 0 {name=l78 sig_type=std_logic lab=vbp}
+N 2820 990 2820 900 {lab=vin}
+N 2820 1050 2820 1070 {lab=ub}
+C {lab_pin.sym} 2820 1070 0 1 {name=l79 sig_type=std_logic lab=ub}
+N 2820 1020 2860 1020 {lab=vin}
+N 2860 1020 2860 900 {lab=vin}
+T {0.3 uA} 2870 975 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1380 0 0 {name=M_DR W=6 L=2 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 model=nfet_01v8 spiceprefix=X}
+N 2780 1380 2760 1380 {lab=ub}
+C {lab_pin.sym} 2760 1380 0 0 {name=l80 sig_type=std_logic lab=ub}
+N 2820 1410 2820 1500 {lab=gnd}
+N 2820 1350 2820 1330 {lab=ub}
+C {lab_pin.sym} 2820 1330 0 1 {name=l81 sig_type=std_logic lab=ub}
+N 2820 1380 2860 1380 {lab=gnd}
+N 2860 1380 2860 1500 {lab=gnd}
+T {sets M_DU to 0.1 uA} 2870 1335 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3150 1380 0 0 {name=M_DU W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 3130 1380 3110 1380 {lab=up}
+C {lab_pin.sym} 3110 1380 0 0 {name=l82 sig_type=std_logic lab=up}
+N 3170 1410 3170 1500 {lab=gnd}
+N 3170 1350 3170 1330 {lab=vm}
+C {lab_pin.sym} 3170 1330 0 1 {name=l83 sig_type=std_logic lab=vm}
+N 3170 1380 3210 1380 {lab=gnd}
+N 3210 1380 3210 1500 {lab=gnd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3150 1020 0 0 {name=M_VM W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8_lvt spiceprefix=X}
+N 3130 1020 3110 1020 {lab=vm}
+C {lab_pin.sym} 3110 1020 0 0 {name=l84 sig_type=std_logic lab=vm}
+N 3170 990 3170 900 {lab=vin}
+N 3170 1050 3170 1070 {lab=vm}
+C {lab_pin.sym} 3170 1070 0 1 {name=l85 sig_type=std_logic lab=vm}
+N 3170 1020 3210 1020 {lab=vin}
+N 3210 1020 3210 900 {lab=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3450 1020 0 0 {name=M_VO W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 model=pfet_01v8_lvt spiceprefix=X}
+N 3430 1020 3410 1020 {lab=vm}
+C {lab_pin.sym} 3410 1020 0 0 {name=l86 sig_type=std_logic lab=vm}
+N 3470 990 3470 900 {lab=vin}
+N 3470 1050 3470 1070 {lab=gate}
+C {lab_pin.sym} 3470 1070 0 1 {name=l87 sig_type=std_logic lab=gate}
+N 3470 1020 3510 1020 {lab=vin}
+N 3510 1020 3510 900 {lab=vin}
+T {1:6} 3520 975 0 0 0.25 0.25 {}
+T {hold while holdb is low} 100 1740 0 0 0.35 0.35 {}
+N 100 1800 2300 1800 {lab=vin}
+C {lab_pin.sym} 100 1800 0 0 {name=l88 sig_type=std_logic lab=vin}
+N 100 2400 2300 2400 {lab=gnd}
+C {lab_pin.sym} 100 2400 0 0 {name=l89 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 1920 0 0 {name=M_GH W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
+N 230 1920 210 1920 {lab=holdb}
+C {lab_pin.sym} 210 1920 0 0 {name=l90 sig_type=std_logic lab=holdb}
+N 270 1890 270 1800 {lab=vin}
+N 270 1950 270 1970 {lab=gate}
+C {lab_pin.sym} 270 1970 0 1 {name=l91 sig_type=std_logic lab=gate}
+N 270 1920 310 1920 {lab=vin}
+N 310 1920 310 1800 {lab=vin}
 T {low threshold, holds the gate at vin
-from 0.4 V of supply, 1 um long since
-0.35 um leaked 4 mV of vout at ff} 880 425 0 0 0.25 0.25 {}
-N 1480 -420 1440 -420 {lab=vg}
-N 1520 -450 1520 -470 {lab=vsense}
-N 1520 -470 1580 -470 {lab=vsense}
-N 1520 -420 1580 -420 {lab=vsense}
-N 1520 -390 1520 -370 {lab=above}
-N 1520 -370 1580 -370 {lab=above}
-N 1480 -200 1440 -200 {lab=vbn}
-N 1520 -230 1520 -250 {lab=above}
-N 1520 -250 1580 -250 {lab=above}
-N 1520 -200 1580 -200 {lab=gnd}
-N 1520 -170 1520 -150 {lab=gnd}
-N 1520 -150 1580 -150 {lab=gnd}
-N 1780 -420 1740 -420 {lab=gate}
-N 1820 -450 1820 -470 {lab=vin}
-N 1820 -470 1880 -470 {lab=vin}
-N 1820 -420 1880 -420 {lab=vin}
-N 1820 -390 1820 -370 {lab=excess}
-N 1820 -370 1880 -370 {lab=excess}
-N 1780 -200 1740 -200 {lab=vbn}
-N 1820 -230 1820 -250 {lab=excess}
-N 1820 -250 1880 -250 {lab=excess}
-N 1820 -200 1880 -200 {lab=gnd}
-N 1820 -170 1820 -150 {lab=gnd}
-N 1820 -150 1880 -150 {lab=gnd}
-N 2080 -200 2040 -200 {lab=above}
-N 2120 -230 2120 -250 {lab=liftb}
-N 2120 -250 2180 -250 {lab=liftb}
-N 2120 -200 2180 -200 {lab=gnd}
-N 2120 -170 2120 -150 {lab=gnd}
-N 2120 -150 2180 -150 {lab=gnd}
-N 2080 20 2040 20 {lab=excess}
-N 2120 -10 2120 -30 {lab=liftb}
-N 2120 -30 2180 -30 {lab=liftb}
-N 2120 20 2180 20 {lab=gnd}
-N 2120 50 2120 70 {lab=gnd}
-N 2120 70 2180 70 {lab=gnd}
-N 2080 -420 2040 -420 {lab=vbp}
-N 2120 -450 2120 -470 {lab=vin}
-N 2120 -470 2180 -470 {lab=vin}
-N 2120 -420 2180 -420 {lab=vin}
-N 2120 -390 2120 -370 {lab=liftb}
-N 2120 -370 2180 -370 {lab=liftb}
-N 2380 -420 2340 -420 {lab=liftb}
-N 2420 -450 2420 -470 {lab=vin}
-N 2420 -470 2480 -470 {lab=vin}
-N 2420 -420 2480 -420 {lab=vin}
-N 2420 -390 2420 -370 {lab=gate}
-N 2420 -370 2480 -370 {lab=gate}
-N 1480 240 1440 240 {lab=vg}
-N 1520 210 1520 190 {lab=vsense}
-N 1520 190 1580 190 {lab=vsense}
-N 1520 240 1580 240 {lab=vsense}
-N 1520 270 1520 290 {lab=belowb}
-N 1520 290 1580 290 {lab=belowb}
-N 1480 460 1440 460 {lab=vbn}
-N 1520 430 1520 410 {lab=belowb}
-N 1520 410 1580 410 {lab=belowb}
-N 1520 460 1580 460 {lab=gnd}
-N 1520 490 1520 510 {lab=gnd}
-N 1520 510 1580 510 {lab=gnd}
-N 1780 240 1740 240 {lab=belowb}
-N 1820 210 1820 190 {lab=vsense}
-N 1820 190 1880 190 {lab=vsense}
-N 1820 240 1880 240 {lab=vsense}
-N 1820 270 1820 290 {lab=lower}
-N 1820 290 1880 290 {lab=lower}
-N 1780 460 1740 460 {lab=vbn}
-N 1820 430 1820 410 {lab=lower}
-N 1820 410 1880 410 {lab=lower}
-N 1820 460 1880 460 {lab=gnd}
-N 1820 490 1820 510 {lab=gnd}
-N 1820 510 1880 510 {lab=gnd}
-N 2080 460 2040 460 {lab=excess}
-N 2120 430 2120 410 {lab=lower}
-N 2120 410 2180 410 {lab=lower}
-N 2120 460 2180 460 {lab=gnd}
-N 2120 490 2120 510 {lab=gnd}
-N 2120 510 2180 510 {lab=gnd}
-N 2380 460 2340 460 {lab=lower}
-N 2420 430 2420 410 {lab=gate}
-N 2420 410 2480 410 {lab=gate}
-N 2420 460 2480 460 {lab=gnd}
-N 2420 490 2420 510 {lab=gnd}
-N 2420 510 2480 510 {lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=M_DA W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1440 -420 0 0 {name=l101 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1580 -470 0 1 {name=l102 sig_type=std_logic lab=vsense}
-C {lab_pin.sym} 1580 -420 0 1 {name=l103 sig_type=std_logic lab=vsense}
-C {lab_pin.sym} 1580 -370 0 1 {name=l104 sig_type=std_logic lab=above}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M_TA W=3 L=4 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1440 -200 0 0 {name=l105 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1580 -250 0 1 {name=l106 sig_type=std_logic lab=above}
-C {lab_pin.sym} 1580 -200 0 1 {name=l107 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1580 -150 0 1 {name=l108 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -420 0 0 {name=M_DX W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1740 -420 0 0 {name=l109 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1880 -470 0 1 {name=l110 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1880 -420 0 1 {name=l111 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1880 -370 0 1 {name=l112 sig_type=std_logic lab=excess}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M_TX W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1740 -200 0 0 {name=l113 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1880 -250 0 1 {name=l114 sig_type=std_logic lab=excess}
-C {lab_pin.sym} 1880 -200 0 1 {name=l115 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1880 -150 0 1 {name=l116 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=M_NA W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2040 -200 0 0 {name=l117 sig_type=std_logic lab=above}
-C {lab_pin.sym} 2180 -250 0 1 {name=l118 sig_type=std_logic lab=liftb}
-C {lab_pin.sym} 2180 -200 0 1 {name=l119 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2180 -150 0 1 {name=l120 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 20 0 0 {name=M_NX W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2040 20 0 0 {name=l121 sig_type=std_logic lab=excess}
-C {lab_pin.sym} 2180 -30 0 1 {name=l122 sig_type=std_logic lab=liftb}
-C {lab_pin.sym} 2180 20 0 1 {name=l123 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2180 70 0 1 {name=l124 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -420 0 0 {name=M_LL W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2040 -420 0 0 {name=l125 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2180 -470 0 1 {name=l126 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2180 -420 0 1 {name=l127 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2180 -370 0 1 {name=l128 sig_type=std_logic lab=liftb}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -420 0 0 {name=M_UP W=2 L=0.7 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2340 -420 0 0 {name=l129 sig_type=std_logic lab=liftb}
-C {lab_pin.sym} 2480 -470 0 1 {name=l130 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2480 -420 0 1 {name=l131 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2480 -370 0 1 {name=l132 sig_type=std_logic lab=gate}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 240 0 0 {name=M_DB W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1440 240 0 0 {name=l133 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1580 190 0 1 {name=l134 sig_type=std_logic lab=vsense}
-C {lab_pin.sym} 1580 240 0 1 {name=l135 sig_type=std_logic lab=vsense}
-C {lab_pin.sym} 1580 290 0 1 {name=l136 sig_type=std_logic lab=belowb}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 460 0 0 {name=M_TB W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1440 460 0 0 {name=l137 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1580 410 0 1 {name=l138 sig_type=std_logic lab=belowb}
-C {lab_pin.sym} 1580 460 0 1 {name=l139 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1580 510 0 1 {name=l140 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 240 0 0 {name=M_IB W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1740 240 0 0 {name=l141 sig_type=std_logic lab=belowb}
-C {lab_pin.sym} 1880 190 0 1 {name=l142 sig_type=std_logic lab=vsense}
-C {lab_pin.sym} 1880 240 0 1 {name=l143 sig_type=std_logic lab=vsense}
-C {lab_pin.sym} 1880 290 0 1 {name=l144 sig_type=std_logic lab=lower}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 460 0 0 {name=M_LB W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1740 460 0 0 {name=l145 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1880 410 0 1 {name=l146 sig_type=std_logic lab=lower}
-C {lab_pin.sym} 1880 460 0 1 {name=l147 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1880 510 0 1 {name=l148 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 460 0 0 {name=M_XB W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2040 460 0 0 {name=l149 sig_type=std_logic lab=excess}
-C {lab_pin.sym} 2180 410 0 1 {name=l150 sig_type=std_logic lab=lower}
-C {lab_pin.sym} 2180 460 0 1 {name=l151 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2180 510 0 1 {name=l152 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 460 0 0 {name=M_DN W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2340 460 0 0 {name=l153 sig_type=std_logic lab=lower}
-C {lab_pin.sym} 2480 410 0 1 {name=l154 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 2480 460 0 1 {name=l155 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2480 510 0 1 {name=l156 sig_type=std_logic lab=gnd}
-T {half an M_EA unit at the same
-density, half its current at rest} 1440 -355 0 0 0.25 0.25 {}
-T {three quarters of an M_B1 unit, so M_DA
-trips at 1.5 times its rest current, a full
-unit left a gap on the return from dropout} 1440 -135 0 0 0.25 0.25 {}
-T {one 2000th of M_P,
-2.5 uA at 5 mA} 1740 -355 0 0 0.25 0.25 {}
-T {10 uA, so the floor sits near
-what 20 mA needs, 5 uA oscillated} 1740 -135 0 0 0.25 0.25 {}
-T {minimum, drives liftb only} 2040 -135 0 0 0.25 0.25 {}
-T {minimum, drives liftb only} 2040 85 0 0 0.25 0.25 {}
-T {one M_B2 unit, 0.6 uA,
-holds liftb at vin at rest} 2040 -355 0 0 0.25 0.25 {}
-T {pull-up, 0.7 um long to soften the lift
-after a supply step at 0 mA, 1/0.5 left 126 mV
-of overshoot at ff and 0 pF} 2340 -355 0 0 0.25 0.25 {}
-T {one M_EA unit, so its
-rest current tracks M_EA} 1440 305 0 0 0.25 0.25 {}
-T {one M_B1 unit at twice its length,
-so M_DB trips at half its rest current} 1440 525 0 0 0.25 0.25 {}
-T {source on vsense, off at rest, 1 um long
-since 0.5 um fired the pull-down late in
-the power-up ramp and lifted vout past vg} 1740 305 0 0 0.25 0.25 {}
-T {one M_B1 unit, 2.5 uA, turns M_DN off
-fast, 1/4 let the pull-down carry vout
-past vg at power-up} 1740 525 0 0 0.25 0.25 {}
-T {stronger than M_IB,
-so the floor wins in dropout} 2040 525 0 0 0.25 0.25 {}
-T {pull-down, 1 um long because
-0.5 um rang after a release
-at 0.1 mA and 50 pF} 2340 525 0 0 0.25 0.25 {}
-T {gate drive, pull-up} 1400 -540 0 0 0.35 0.35 {}
-T {gate drive, pull-down} 1400 140 0 0 0.35 0.35 {}
-T {supply feed-forward} 0 700 0 0 0.35 0.35 {}
-T {six units, 10.9 pF, carries the
-ripple current that the gate needs
-through M_FF, bottom plate on vin} 60 900 0 0 0.25 0.25 {}
-T {low threshold, 2/4 at about 0.5 uA,
-splits the headroom under vin between
-M_B2 (ss, 5 mA) and M_FF (ff, 0 mA)} 480 690 0 0 0.25 0.25 {}
-T {about 0.5 uA from vbn} 200 960 0 0 0.25 0.25 {}
-T {540 kOhm with C_FG,
-corner near 160 kHz} 470 1015 0 0 0.25 0.25 {}
-T {1.8 pF, holds the cascode
-gate still above the corner} 675 1010 0 0 0.25 0.25 {}
-T {low threshold, 8 fingers of 6 um,
-weak inversion for gm and for
-headroom at ff and 0 mA} 835 720 0 0 0.25 0.25 {}
-T {six units of 0.6 uA, more
-gm in M_FF at 10 MHz} 960 905 0 0 0.25 0.25 {}
-T {takes the M_FB current
-out of node a, so I_EA holds} 1200 1020 0 0 0.25 0.25 {}
+from 0.4 V of supply} 320 1875 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1920 0 0 {name=M_HIP W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+N 680 1920 660 1920 {lab=holdb}
+C {lab_pin.sym} 660 1920 0 0 {name=l92 sig_type=std_logic lab=holdb}
+N 720 1890 720 1800 {lab=vin}
+N 720 1950 720 1970 {lab=hold}
+C {lab_pin.sym} 720 1970 0 1 {name=l93 sig_type=std_logic lab=hold}
+N 720 1920 760 1920 {lab=vin}
+N 760 1920 760 1800 {lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2280 0 0 {name=M_HIN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 680 2280 660 2280 {lab=holdb}
+C {lab_pin.sym} 660 2280 0 0 {name=l94 sig_type=std_logic lab=holdb}
+N 720 2310 720 2400 {lab=gnd}
+N 720 2250 720 2230 {lab=hold}
+C {lab_pin.sym} 720 2230 0 1 {name=l95 sig_type=std_logic lab=hold}
+N 720 2280 760 2280 {lab=gnd}
+N 760 2280 760 2400 {lab=gnd}
+T {inverter} 770 2235 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1920 0 0 {name=M_HM W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+N 980 1920 960 1920 {lab=holdb}
+C {lab_pin.sym} 960 1920 0 0 {name=l96 sig_type=std_logic lab=holdb}
+N 1020 1890 1020 1800 {lab=vin}
+N 1020 1950 1020 1970 {lab=um}
+C {lab_pin.sym} 1020 1970 0 1 {name=l97 sig_type=std_logic lab=um}
+N 1020 1920 1060 1920 {lab=vin}
+N 1060 1920 1060 1800 {lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1920 0 0 {name=M_HV W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+N 1280 1920 1260 1920 {lab=holdb}
+C {lab_pin.sym} 1260 1920 0 0 {name=l98 sig_type=std_logic lab=holdb}
+N 1320 1890 1320 1800 {lab=vin}
+N 1320 1950 1320 1970 {lab=vm}
+C {lab_pin.sym} 1320 1970 0 1 {name=l99 sig_type=std_logic lab=vm}
+N 1320 1920 1360 1920 {lab=vin}
+N 1360 1920 1360 1800 {lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1920 0 0 {name=M_HL W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+N 1580 1920 1560 1920 {lab=holdb}
+C {lab_pin.sym} 1560 1920 0 0 {name=l100 sig_type=std_logic lab=holdb}
+N 1620 1890 1620 1800 {lab=vin}
+N 1620 1950 1620 1970 {lab=ul}
+C {lab_pin.sym} 1620 1970 0 1 {name=l101 sig_type=std_logic lab=ul}
+N 1620 1920 1660 1920 {lab=vin}
+N 1660 1920 1660 1800 {lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2280 0 0 {name=M_HA W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 980 2280 960 2280 {lab=hold}
+C {lab_pin.sym} 960 2280 0 0 {name=l102 sig_type=std_logic lab=hold}
+N 1020 2310 1020 2400 {lab=gnd}
+N 1020 2250 1020 2230 {lab=a}
+C {lab_pin.sym} 1020 2230 0 1 {name=l103 sig_type=std_logic lab=a}
+N 1020 2280 1060 2280 {lab=gnd}
+N 1060 2280 1060 2400 {lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2280 0 0 {name=M_HS W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 1280 2280 1260 2280 {lab=hold}
+C {lab_pin.sym} 1260 2280 0 0 {name=l104 sig_type=std_logic lab=hold}
+N 1320 2310 1320 2400 {lab=gnd}
+N 1320 2250 1320 2230 {lab=s2}
+C {lab_pin.sym} 1320 2230 0 1 {name=l105 sig_type=std_logic lab=s2}
+N 1320 2280 1360 2280 {lab=gnd}
+N 1360 2280 1360 2400 {lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2280 0 0 {name=M_HX W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 1580 2280 1560 2280 {lab=hold}
+C {lab_pin.sym} 1560 2280 0 0 {name=l106 sig_type=std_logic lab=hold}
+N 1620 2310 1620 2400 {lab=gnd}
+N 1620 2250 1620 2230 {lab=x}
+C {lab_pin.sym} 1620 2230 0 1 {name=l107 sig_type=std_logic lab=x}
+N 1620 2280 1660 2280 {lab=gnd}
+N 1660 2280 1660 2400 {lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2280 0 0 {name=M_HU W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 1880 2280 1860 2280 {lab=hold}
+C {lab_pin.sym} 1860 2280 0 0 {name=l108 sig_type=std_logic lab=hold}
+N 1920 2310 1920 2400 {lab=gnd}
+N 1920 2250 1920 2230 {lab=up}
+C {lab_pin.sym} 1920 2230 0 1 {name=l109 sig_type=std_logic lab=up}
+N 1920 2280 1960 2280 {lab=gnd}
+N 1960 2280 1960 2400 {lab=gnd}
+T {the drive and the cascode stay defined while the bias block is off} 1000 2080 0 0 0.25 0.25 {}

@@ -30,7 +30,7 @@ C {opin.sym} 680 -30 0 0 {name=p2 lab=vsh}
 C {ipin.sym} 0 20 0 0 {name=p3 lab=vbn}
 C {iopin.sym} 0 100 0 1 {name=p4 lab=gnd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M_R W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 20 0 0 {name=M_S W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
-T {one M_EA unit at a quarter of its
+C {sky130_fd_pr/nfet_01v8.sym} 300 20 0 0 {name=M_S W=4.4 L=4 nf=1 mult=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+T {one M_EA unit at nearly its
 current, so equal current density} 440 -120 0 0 0.25 0.25 {}
-T {one mirror unit, 2.5 uA} 440 30 0 0 0.25 0.25 {}
+T {1.1 mirror units, 2.75 uA, so vout sits centred} 440 30 0 0 0.25 0.25 {}
