@@ -5,37 +5,36 @@ from measure import checks
 from measure.errors import MeasureError
 
 # small-signal elements of the regulator model, as in model/donreg.va
-#   node a: drain of M_EA and source of M_CN
+#   node a: drains of M_EA and the floor M_FL, source of M_CN
 #   node gate: pass gate, node cm: between R_M and C_M
-#   node bc: gate of M_CN, fed from the vbc chain and coupled by M_CN's capacitances
-#   node s2: drain of M_B2 and M_FB, C_FF from vin, source of the cascode M_FF into the gate
-#   node cs: gate of M_FF, the diode's copy of vin through R_FF and C_FG
+#   node bc: vbc at the gates of M_CN and M_FF, fed from the vbc chain and coupled by M_CN's capacitances
+#   node s2: C_FF from vin, source of the cascode M_FF, whose gate is vbc, and drain of M_FS
 #   node fc: between R_FC and C_FC, the shunt of the vbc line
 #   inputs: sense (vsense, vout once the loop is closed), vin, vg, vbn, vbp
 # each element: kind, parameter, node p, node q, and for a vccs its controlling pair;
 # a vccs drives parameter * (V(c+) - V(c-)) from p to q inside the element
 ELEMENTS = (
     ("vccs", "gm_ea", "sense", "a", ("sense", "vg")),
-    ("vccs", "gm_d", "sense", "0", ("sense", "vg")),
+    ("vccs", "gm_eu", "sense", "0", ("sense", "vg")),
+    ("vccs", "gm_fl", "sense", "a", ("sense", "gate")),
     ("vccs", "gm_cn", "gate", "a", ("bc", "a")),
     ("g", "gds_cn", "gate", "a"),
     ("vccs", "gm_b1", "a", "0", ("vbn", "0")),
     ("g", "g_a", "a", "0"),
     ("c", "c_a", "a", "0"),
     ("c", "c_c", "a", "sense"),
-    ("g", "g_gv", "s2", "vin"),
+    ("g", "g_gv", "gate", "vin"),
     ("c", "c_gv", "gate", "vin"),
     ("c", "c_ff", "s2", "vin"),
     ("c", "c_s2", "s2", "0"),
-    ("vccs", "gm_ff", "s2", "gate", ("s2", "cs")),
-    ("g", "gds_ff", "s2", "gate"),
-    ("g", "g_rf", "cs", "vin"),
-    ("c", "c_fg", "cs", "0"),
+    ("vccs", "gm_ff", "gate", "s2", ("bc", "s2")),
+    ("g", "gds_ff", "gate", "s2"),
+    ("vccs", "gm_fs", "s2", "0", ("vbn", "0")),
     ("c", "c_g0", "gate", "0"),
     ("c", "c_gd", "gate", "out"),
     ("r", "r_m", "gate", "cm"),
     ("c", "c_m", "cm", "sense"),
-    ("vccs", "gm_b2", "vin", "s2", ("vin", "vbp")),
+    ("vccs", "gm_b2", "vin", "gate", ("vin", "vbp")),
     ("g", "g_bc", "bc", "0"),
     ("c", "c_bc", "bc", "0"),
     ("r", "r_fc", "bc", "fc"),
@@ -51,7 +50,7 @@ ELEMENTS = (
     ("c", "c_ov", "out", "vin"),
     ("c", "cload", "out", "0"),
 )
-UNKNOWN = ("a", "gate", "cm", "bc", "out", "s2", "cs", "fc")
+UNKNOWN = ("a", "gate", "cm", "bc", "out", "s2", "fc")
 
 # starting point of the fit, from the design's currents and capacitors
 START = {
@@ -59,8 +58,8 @@ START = {
     "c_c": 11e-12, "g_gv": 1e-7, "c_gv": 3e-12, "c_g0": 0.5e-12, "c_gd": 0.8e-12, "r_m": 800.0,
     "c_m": 9e-12, "gm_b2": 1e-4, "g_bc": 3e-5, "c_bc": 0.3e-12, "c_ca": 50e-15, "c_cg": 20e-15,
     "g_ci": 1e-6, "gm_p": 0.05, "gds_p": 3e-3, "gm_b3": 1e-4, "g_o": 2e-4, "c_o": 3e-12,
-    "c_ov": 2e-12, "c_ff": 10.9e-12, "c_s2": 1e-12, "gm_ff": 3e-4, "gds_ff": 3e-6, "g_rf": 1.9e-6,
-    "c_fg": 1.8e-12, "gm_d": 5e-5, "r_fc": 89e3, "c_fc": 0.9e-12,
+    "c_ov": 2e-12, "c_ff": 10.9e-12, "c_s2": 1e-12, "gm_ff": 1e-4, "gds_ff": 1e-6, "gm_fs": 5e-5,
+    "gm_eu": 5e-5, "gm_fl": 1e-5, "r_fc": 89e3, "c_fc": 0.9e-12,
 }
 FITTED = tuple(START)
 

@@ -8,7 +8,7 @@
 module donreg(vin, vref, vout, gnd);
     inout vin, vref, vout, gnd;
     electrical vin, vref, vout, gnd;
-    electrical a, gate, cm, bc, fc, s2, cs, en, enr;
+    electrical a, gate, cm, bc, fc, s2, en, enr;
     electrical ref1, ref2, ref3, vg1, vg2, vg3, bn1, bn2, bn3, bp1, bp2, bp3;
 
     // operating point, from the op of the blocks bench
@@ -34,15 +34,14 @@ module donreg(vin, vref, vout, gnd);
     parameter real r_m = 800 from (0:inf);           // R_M
     parameter real c_m = 9e-12 from (0:inf);         // C_M to the sense line
 
-    // supply feed-forward: node s2 between M_B2 and the cascode M_FF, node cs its gate;
-    // seen through the gate in every run
-    parameter real g_gv = 1e-7 from (0:inf);         // M_B2 and M_FB drain conductance, to vin
+    // supply feed-forward: node s2 below the cascode M_FF, whose gate is vbc, C_FF to vin
+    // and M_FS to gnd; seen through the gate in every run
+    parameter real g_gv = 1e-7 from (0:inf);         // M_B2 drain conductance, gate to vin
     parameter real c_ff = 10.9e-12 from (0:inf);     // C_FF from vin
     parameter real c_s2 = 1e-12 from (0:inf);
-    parameter real gm_ff = 3e-4 from (0:inf);
-    parameter real gds_ff = 3e-6 from (0:inf);
-    parameter real g_rf = 1.9e-6 from (0:inf);       // R_FF from the diode, which follows vin
-    parameter real c_fg = 1.8e-12 from (0:inf);      // C_FG
+    parameter real gm_ff = 1e-4 from (0:inf);
+    parameter real gds_ff = 1e-6 from (0:inf);
+    parameter real gm_fs = 5e-5 from (0:inf);        // vbn into s2
 
     // gate of M_CN, coupled by its own capacitances; all runs: vbc
     parameter real g_bc = 2e-6 from (0:inf);
@@ -54,13 +53,14 @@ module donreg(vin, vref, vout, gnd);
     parameter real gm_p = 0.07 from (0:inf);
     parameter real gds_p = 6e-3 from (0:inf);
     parameter real g_o = 7e-5 from (0:inf);          // M_B3 and M_EA at vout
-    parameter real gm_d = 5e-5 from (0:inf);         // the gate drive's detectors M_DA and M_DB
+    parameter real gm_eu = 5e-5 from (0:inf);        // the pull-up's sense unit M_EU, at rest
+    parameter real gm_fl = 1e-5 from (0:inf);        // the dropout floor M_FL, sense into a
     parameter real c_o = 0.1e-12 from (0:inf);
     parameter real c_ov = 1.3e-12 from (0:inf);      // pass drain to its n-well on vin
 
     // supply path; supply run: gate, a, vbc and out, with vbn, vbp and vg as measured
     parameter real gm_b1 = 3.6e-4 from (0:inf);      // vbn into node a
-    parameter real gm_b2 = 2.2e-4 from (0:inf);      // vin less vbp into s2, M_B2 and M_FB
+    parameter real gm_b2 = 2.2e-4 from (0:inf);      // vin less vbp into the gate, M_B2
     parameter real gm_b3 = 1e-4 from (0:inf);        // vbn into vout
     parameter real g_ci = 8e-8;                      // vin into the vbc chain
     parameter real r_fc = 89e3 from (0:inf);         // R_FC and C_FC, the shunt of the vbc line
@@ -116,28 +116,29 @@ module donreg(vin, vref, vout, gnd);
         I(en, gnd) <+ white_noise(s_input, "input");
         I(vout, gnd) <+ white_noise(s_out, "output");
 
-        // node a: M_EA in, M_CN and M_B1 out, C_C to the sense line
+        // node a: M_EA and the floor M_FL in, M_CN and M_B1 out, C_C to the sense line
         I(vout, a) <+ gm_ea * (dvout - vg - V(en, gnd));
-        I(vout, gnd) <+ gm_d * (dvout - vg);
+        I(vout, a) <+ gm_fl * (dvout - V(gate, gnd));
+        I(vout, gnd) <+ gm_eu * (dvout - vg);
         I(gate, a) <+ gm_cn * (V(bc, gnd) - V(a, gnd)) + gds_cn * (V(gate, gnd) - V(a, gnd));
         I(a, gnd) <+ gm_b1 * vbn + g_a * V(a, gnd) + c_a * ddt(V(a, gnd));
         I(a, vout) <+ c_c * ddt(V(a, gnd) - V(vout, gnd));
 
-        // gate: the cascode from s2, R_M and C_M to the sense line, the pass device's capacitances
+        // gate: M_B2 from vin, the cascodes to a and s2, R_M and C_M to the sense line,
+        // the pass device's capacitances
+        I(vin, gate) <+ gm_b2 * (dvin - vbp) + g_gv * (dvin - V(gate, gnd));
         I(gate, vin) <+ c_gv * ddt(V(gate, gnd) - V(vin, gnd));
         I(gate, gnd) <+ c_g0 * ddt(V(gate, gnd));
         I(gate, vout) <+ c_gd * ddt(V(gate, gnd) - V(vout, gnd));
         I(gate, cm) <+ (V(gate, gnd) - V(cm, gnd)) / r_m;
         I(cm, vout) <+ c_m * ddt(V(cm, gnd) - V(vout, gnd));
 
-        // s2: M_B2 and C_FF from vin, M_FF into the gate; cs follows vin below R_FF C_FG
-        I(vin, s2) <+ gm_b2 * (dvin - vbp);
-        I(s2, vin) <+ g_gv * (V(s2, gnd) - dvin) + c_ff * ddt(V(s2, gnd) - V(vin, gnd));
-        I(s2, gnd) <+ c_s2 * ddt(V(s2, gnd));
-        I(s2, gate) <+ gm_ff * (V(s2, gnd) - V(cs, gnd)) + gds_ff * (V(s2, gnd) - V(gate, gnd));
-        I(cs, gnd) <+ g_rf * (V(cs, gnd) - dvin) + c_fg * ddt(V(cs, gnd));
+        // s2: C_FF from vin, M_FF from the gate, M_FS to gnd
+        I(s2, vin) <+ c_ff * ddt(V(s2, gnd) - V(vin, gnd));
+        I(s2, gnd) <+ gm_fs * vbn + c_s2 * ddt(V(s2, gnd));
+        I(gate, s2) <+ gm_ff * (V(bc, gnd) - V(s2, gnd)) + gds_ff * (V(gate, gnd) - V(s2, gnd));
 
-        // gate of M_CN
+        // vbc, the gate of M_CN and M_FF
         I(vin, bc) <+ g_ci * dvin;
         I(bc, gnd) <+ g_bc * V(bc, gnd) + c_bc * ddt(V(bc, gnd));
         I(bc, fc) <+ (V(bc, gnd) - V(fc, gnd)) / r_fc;

@@ -45,3 +45,13 @@ def test_compensation_returns_to_sense_line():
         assert "vout" not in plates, f"{fields[0]} returns to vout"
         if plates & LOOP_NETS:
             assert plates & OUTPUT_NETS, f"{fields[0]} is not on the sense line"
+
+
+def test_only_the_pass_device_and_the_bleed_touch_vout():
+    # the stab bench drives vout from the probe's driving side, so a sense tap there
+    # closes a loop that the margin never opens
+    allowed = {("pass_array", "XM_P"), ("cafvf_loop", "XM_B3")}
+    for cell in ("level_shift", "cafvf_loop", "pass_array"):
+        for fields in elements(cell):
+            if any("fet_" in field for field in fields) and "vout" in fields[1:5]:
+                assert (cell, fields[0]) in allowed, f"{cell}: {fields[0]} is a drive device on vout"
