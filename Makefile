@@ -21,7 +21,7 @@ PYTHON_EXE ?= python3
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch headroom datasheet check test pending clean
+.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch headroom budget datasheet check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -104,6 +104,10 @@ headroom: deps netlist
 	  --out build/headroom > build/headroom.log || status=$$?; \
 	grep -v '^headroom ' build/headroom.log || true; \
 	$(PYTHON) -m measure.headroom build/headroom/spec/headroom benches/headroom.toml; exit $$status
+
+# outside CI: the settle budget at the pass gate over the sign-off corners, on the schematic
+budget: deps netlist
+	signoff sim benches/budget.toml budget --schematic --samples 0 -j 2 --out build/budget | tee build/budget.log
 
 # from the last signoff run in build/signoff; fails if a source file changed since that run
 datasheet: deps netlist

@@ -4,8 +4,8 @@ donreg headroom: V_DS above V_DSAT of the loop's devices at the operating point
 .control
 * probed devices as label, instance in cafvf_loop and kit device, set by setcs so that the labels keep their case
 setcs devices = ( M_B2 xm_b2 pfet_01v8 )
-setcs devices = ( $devices M_FB xm_fb pfet_01v8 )
-setcs devices = ( $devices M_FF xm_ff pfet_01v8_lvt )
+setcs devices = ( $devices M_FF xm_ff nfet_01v8 )
+setcs devices = ( $devices M_FS xm_fs nfet_01v8 )
 setcs devices = ( $devices M_CN xm_cn nfet_01v8 )
 setcs devices = ( $devices M_B1 xm_b1 nfet_01v8 )
 setcs devices = ( $devices M_EA1 xm_ea1 pfet_01v8 )

@@ -1,0 +1,72 @@
+"""Settle budget of one budget run: python3 -m measure.budget, in $SIGNOFF_DIR."""
+
+import sys
+
+import numpy as np
+
+from measure import transient
+from measure.bench import deck_params, run_folder
+from measure.errors import MeasureError
+from measure.spicedata import read_wrdata
+
+SETTLE_START = 2e-6
+SETTLE_STOP = 10e-6
+SETTLED_SPAN = 1e-6
+CURRENTS = ("feed_forward", "pull_up", "floor", "source")
+LINES = ("vbn", "vbp", "vbc", "vg")
+
+
+def events(times):
+    """Each event's time and the time of the next one, whose preceding span is the final level."""
+    dip_return = times["tdip"] + times["tdip_edge"] + times["tdip_hold"]
+    return {"up": (times["tup"], times["tdown"]), "dn": (times["tdown"], times["tmove"]),
+            "dip": (dip_return, times["tbrown"])}
+
+
+def distances(time, columns, edge, following):
+    """Largest distance of each column from its final level, from 2 us to 10 us after the edge."""
+    stop = min(edge + SETTLE_STOP, following - SETTLED_SPAN)
+    if stop <= edge + SETTLE_START:
+        raise MeasureError(f"no settle window between {edge * 1e6:g} us and {following * 1e6:g} us")
+    found = {}
+    for name, value in columns.items():
+        final = transient.settled_before(time, value, following, SETTLED_SPAN)
+        found[name] = transient.settle_distance(time, value, edge + SETTLE_START, stop, final)
+    return found
+
+
+def budget(path, deck):
+    times = deck_params(deck, ["tup", "tdown", "tmove", "tdip", "tdip_edge", "tdip_hold", "tbrown"])
+    data = read_wrdata(path)
+    missing = [name for name in ("v(vout)",) + CURRENTS + LINES if name not in data]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    time = data["time"]
+    columns = {name: np.real(data[name]) for name in ("v(vout)",) + CURRENTS + LINES}
+    figures = {}
+    for event, (edge, following) in events(times).items():
+        found = distances(time, columns, edge, following)
+        figures[f"vout_{event}_mv"] = found["v(vout)"] * 1e3
+        figures |= {f"{name}_{event}_ua": found[name] * 1e6 for name in CURRENTS}
+        figures |= {f"{name}_{event}_mv": found[name] * 1e3 for name in LINES}
+    return figures
+
+
+def main(argv):
+    if argv:
+        print("usage: python3 -m measure.budget, in the run folder given by SIGNOFF_DIR",
+              file=sys.stderr)
+        return 2
+    try:
+        folder = run_folder()
+        figures = budget(folder / "budget.dat", "benches/budget.sp")
+    except (MeasureError, OSError) as error:
+        print(f"error: budget: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.budget import CURRENTS, LINES, budget, main
+
+DECK = "benches/budget.sp"
+TAU = 1e-6
+
+
+def write_table(path, tail):
+    """A budget table whose columns settle after each event (the dip's return starts at 132.2 us)
+    with the time constant TAU,
+    tail(event) giving each column's distance from its final level at the event."""
+    time = np.arange(0, 160e-6, 10e-9)
+    names = ["v(vout)", *CURRENTS, *LINES]
+    columns = {name: np.full_like(time, 1.0) for name in names}
+    for edge in (60e-6, 80e-6, 132.2e-6):
+        after = time > edge
+        for name in names:
+            columns[name][after] = 1.0 + tail(edge, name) * np.exp(-(time[after] - edge) / TAU)
+            # back to the plain level well before the next event
+            columns[name][time >= edge + 15e-6] = 1.0
+    header = "time " + " ".join(names)
+    rows = np.column_stack([time] + [columns[name] for name in names])
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def test_a_tail_is_read_at_two_microseconds(tmp_path):
+    path = tmp_path / "budget.dat"
+    write_table(path, lambda edge, name: 1e-3 if edge > 100e-6 else 1e-4)
+    figures = budget(path, DECK)
+    reach = np.exp(-2.0)
+    assert figures["vout_dip_mv"] == pytest.approx(reach, rel=1e-2)
+    assert figures["feed_forward_dip_ua"] == pytest.approx(1e3 * reach, rel=1e-2)
+    assert figures["vbc_up_mv"] == pytest.approx(0.1 * reach, rel=1e-2)
+
+
+def test_a_column_that_does_not_settle_reads_large(tmp_path):
+    path = tmp_path / "budget.dat"
+    write_table(path, lambda edge, name: 0.0)
+    text = path.read_text().splitlines()
+    names = text[0].split()
+    column = names.index("floor")
+    rows = []
+    for line in text[1:]:
+        values = line.split()
+        time = float(values[0])
+        if time > 132.2e-6:
+            values[column] = f"{1.0 + 1e-6 * np.sin(2 * np.pi * 5e6 * time):.12e}"
+        rows.append(" ".join(values))
+    path.write_text("\n".join([text[0]] + rows) + "\n")
+    figures = budget(path, DECK)
+    assert figures["floor_dip_ua"] == pytest.approx(1.0, rel=1e-2)
+    assert figures["floor_up_ua"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_missing_column_fails(tmp_path):
+    path = tmp_path / "budget.dat"
+    write_table(path, lambda edge, name: 0.0)
+    text = path.read_text().replace("pull_up", "pull_down", 1)
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="lacks pull_up"):
+        budget(path, DECK)
+
+
+def test_main_needs_the_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
