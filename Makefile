@@ -21,7 +21,7 @@ PYTHON_EXE ?= python3
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch headroom budget datasheet check test pending clean
+.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch headroom budget hold datasheet check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -108,6 +108,10 @@ headroom: deps netlist
 # outside CI: the settle budget at the pass gate over the sign-off corners, on the schematic
 budget: deps netlist
 	signoff sim benches/budget.toml budget --schematic --samples 0 -j 2 --out build/budget | tee build/budget.log
+
+# outside CI: the core's drive nodes with holdb low and the bias lines forced off, on the schematic
+hold: deps netlist
+	signoff sim benches/hold.toml hold --schematic --samples 0 -j 2 --out build/hold | tee build/hold.log
 
 # from the last signoff run in build/signoff; fails if a source file changed since that run
 datasheet: deps netlist
