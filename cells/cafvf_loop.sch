@@ -61,7 +61,7 @@ N 720 230 720 210 {lab=gate}
 C {lab_pin.sym} 720 210 0 1 {name=l18 sig_type=std_logic lab=gate}
 N 720 260 760 260 {lab=gnd}
 N 760 260 760 600 {lab=gnd}
-T {17 uA near weak inversion, so node a is fast} 770 215 0 0 0.25 0.25 {}
+T {20 uA near weak inversion, so node a is fast} 770 215 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 260 0 0 {name=M_FF W=16 L=0.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 model=nfet_01v8 spiceprefix=X}
 N 1080 260 1060 260 {lab=vbc}
 C {lab_pin.sym} 1060 260 0 0 {name=l19 sig_type=std_logic lab=vbc}
@@ -273,7 +273,7 @@ N 2820 1350 2820 1330 {lab=ub}
 C {lab_pin.sym} 2820 1330 0 1 {name=l81 sig_type=std_logic lab=ub}
 N 2820 1380 2860 1380 {lab=gnd}
 N 2860 1380 2860 1500 {lab=gnd}
-T {sets M_DU to 0.1 uA} 2870 1335 0 0 0.25 0.25 {}
+T {sets M_DU to 0.05 uA} 2870 1335 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3150 1380 0 0 {name=M_DU W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
 N 3130 1380 3110 1380 {lab=up}
 C {lab_pin.sym} 3110 1380 0 0 {name=l82 sig_type=std_logic lab=up}

@@ -12,7 +12,7 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
                                                   ▼    ▼              │
                                               cafvf_loop ── gate ─────┤
                                (M_EA, M_CN, M_B1, M_B2, M_B3) ── a ───┤
-                     (gate drive M_UP, M_DN; feed-forward C_FF, M_FF)  │
+             (pull-ups M_UO, M_VO; floor M_FL; feed-forward C_FF, M_FF) │
                                                   ▲                   │
                                          vsense ──┴──────── vout ─────┴── vout
  bias (beta multiplier, start-up, filtered vbn and vbp, vbc) ── vbn, vbp, vbc
@@ -60,7 +60,7 @@ Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest 
 
 <!-- end of results -->
 
-signoff labels every row "on the schematic" because bias and ref_filter have no layout, and the Netlist column says what was simulated. The project's own rows are startup_monotonic (the largest fall of vout after it first passes 0.3 V at power-up), noise_peak (the highest density from 100 kHz to 10 MHz), overshoot (after the load release), dropout_overshoot and restart_overshoot (after a 2 us dip to 1.2 V and a 20 us brown-out to 0.5 V), model_psrr_100k and model_lines, with the stretch rows line_step and psrr_10m. The rejection at 1 MHz meets its stretch limit since the supply feed-forward (the notes Rejection at 1 MHz, attempts 1 to 6). dropout_overshoot is missed at ff on the extracted core and stands in signoff/pending with its attempts, as do the stretch rows line_step, missed at light load, and psrr_10m. The crossings of the ranges and 200 mismatch samples at two corners were run outside CI, and are given in the notes Crossings of the ranges and Mismatch of the operating point. The open items, with their reasons, are listed in signoff/pending, which `make check` prints.
+signoff labels every row "on the schematic" because bias and ref_filter have no layout, and the Netlist column says what was simulated. The project's own rows are startup_monotonic (the largest fall of vout after it first passes 0.3 V at power-up), noise_peak (the highest density from 100 kHz to 10 MHz), overshoot (after the load release), dropout_overshoot and restart_overshoot (after a 2 us dip to 1.2 V and a 20 us brown-out to 0.5 V), settle (the largest distance of vout from its final level from 2 us to 10 us after each supply edge and after the dip's return), model_psrr_100k and model_lines, with the stretch rows line_step and psrr_10m. The supply bench also prints the count of reversals larger than 5 mV after each edge. The rejection at 1 MHz meets its stretch limit since the supply feed-forward (the notes Rejection at 1 MHz, attempts 1 to 6). dropout_overshoot is missed at ff on the extracted core and stands in signoff/pending with its attempts, as do the stretch rows line_step, missed at light load, and psrr_10m. The crossings of the ranges and 200 mismatch samples at two corners were run outside CI, and are given in the notes Crossings of the ranges and Mismatch of the operating point. The open items, with their reasons, are listed in signoff/pending, which `make check` prints.
 
 ## Use
 
@@ -70,7 +70,7 @@ make check
 make model datasheet
 ```
 
-`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise with the band's peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md), `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md), `make wires` runs the stab bench on the core extracted with its wire resistance (doc/notes/layout-wire-resistance.md), and `make headroom` prints a table of V_DS above V_DSAT for the loop's listed devices at the operating point, at 0 and 5 mA, for tt, ss and ff at -20 C and 85 C and at both supply ends (benches/headroom.toml, on the schematic). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
+`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise with the band's peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md), `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md), `make wires` runs the stab bench on the core extracted with its wire resistance (doc/notes/layout-wire-resistance.md), `make headroom` prints a table of V_DS above V_DSAT for the loop's listed devices at the operating point, at 0 and 5 mA, for tt, ss and ff at -20 C and 85 C and at both supply ends (benches/headroom.toml, on the schematic, doc/notes/headroom.md), `make budget` gives how far each slow source at the pass gate and each bias line is from its final value from 2 us to 10 us after the supply events (benches/budget.toml, doc/notes/settle-budget.md), and `make hold` checks the core's drive nodes with holdb low and the bias lines forced off (benches/hold.toml). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
 
 ## Cells
 
@@ -80,15 +80,15 @@ The leaf cells are drawn xschem schematics in cells/, each beside its symbol, an
 |---|---|---|
 | bias | vin vbn vbp vbc holdb boost gnd | beta multiplier (I_U = 2.5 uA) with start-up, vbn from a two-unit and vbp from an eight-unit diode, each through an RC filter (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain with an 89 kOhm and 0.9 pF shunt on the line, line preset, boost, and a hold whose timer waits for vbn to settle (holdb low while held, boost high while the lines are boosted) |
 | ref_filter | vsh vg boost gnd | R_F = 150 kOhm res_high_po in series, C_F = 40 pF cap_mim_m3_1 to gnd, and M_FB across R_F while boost is high |
-| level_shift | vref vsh vbn gnd | M_R (one 20/1 um unit, well on vref) and its 2.5 uA sink |
-| cafvf_loop | vin vsense vout vg gate a vbn vbp vbc holdb gnd | M_EA (four 20/1 um units, 10 uA, well on vsense), M_CN, M_B1 (30 uA), M_B2 (20 uA in 32 units) into s2, M_B3 (20 uA bleed on vout), M_GH, which holds the pass gate at vin while holdb is low, the supply feed-forward (C_FF = 10.9 pF from vin to s2, the low-threshold cascode M_FF from s2 to the gate, its gate bias M_FD, M_FS, R_FF and C_FG, and M_FB with M_FK for its extra branch current), and the class AB gate drive (pull-up M_UP with the detectors M_DA, M_TA and the floor M_DX, M_TX, pull-down M_DN with the detector M_DB, M_TB), off at rest |
+| level_shift | vref vsh vbn gnd | M_R (one 20/1 um unit, well on vref) and its 2.75 uA sink |
+| cafvf_loop | vin vsense vout vg gate a vbn vbp vbc holdb gnd | M_EA (four 20/1 um units, 12 uA, well on vsense), M_CN, M_B1 (32 uA), M_B2 (27 uA in 44 units) into the gate, M_B3 (12 uA bleed on vout), the supply feed-forward (C_FF = 10.9 pF from vin to s2, the NMOS cascode M_FF from the gate to s2 with its gate on vbc, M_FS under s2), the output pull-up (M_EU against M_XS, mirrored by M_XD, M_XM, M_UM and M_UO, and limited by M_UL, ten pass units), the supply-edge pull-up (C_DV, R_DU, M_DP, M_DR, M_DU, M_VM, M_VO), the dropout floor M_FL, and the hold (M_GH holds the pass gate at vin, and M_HIP, M_HIN, M_HA, M_HS, M_HX, M_HU, M_HM, M_HV and M_HL every drive node, while holdb is low) |
 | pass_array | vin gate a vout vsense | M_P (100 units of 4 x 5/0.15 um), C_M = 9.1 pF from gate to vsense through R_M = 0.73 kOhm res_high_po, C_C = 10.9 pF from node a to vsense |
 | core | vin vref vsh vg vsense vout vbn vbp vbc holdb gnd | level_shift, cafvf_loop and pass_array, drawn as one layout cell |
 | donreg | vin vref vout gnd | bias, ref_filter and core, with vsense on vout |
 
-Two choices differ from the usual CAFVF arrangement. Both compensation capacitors return to the sense line, so that the stability bench's probe at vsense breaks every feedback path. M_EA runs at 10 uA and a 20 uA bleed (M_B3) keeps the pass device at 30 uA at zero load, because the damping at 0 mA and 50 pF grows with gm_pass over gm_EA. R_M in series with C_M adds a zero near 24 MHz, which raises the lowest margin and lets the gate return quickly after a load release. doc/notes/compensation.md gives the runs and the pole-zero tables behind these choices.
+Two choices differ from the usual CAFVF arrangement. Both compensation capacitors return to the sense line, so that the stability bench's probe at vsense breaks every feedback path. M_EA runs at 12 uA and a 12 uA bleed (M_B3) keeps the pass device at about 28 uA at zero load with the pull-up's sense unit, because the damping at 0 mA and 50 pF grows with gm_pass over gm_EA. R_M in series with C_M adds a zero near 24 MHz, which raises the lowest margin and lets the gate return quickly after a load release. doc/notes/compensation.md gives the runs and the pole-zero tables behind these choices.
 
-Above the loop's bandwidth C_M ties the pass gate to the output, so the rejection at 1 MHz followed C_M alone, and a fast supply edge or a load release moved the gate only at M_B2's 20 uA. Two additions act there. The supply feed-forward takes M_B2's current through the cascode M_FF, whose source s2 is coupled to vin by C_FF, so that the current s·C_FF·v_in flows into the gate and the gate follows the supply without more gate capacitance (doc/notes/psrr-1m-attempt-6.md). The gate drive has a pull-up and a pull-down that are off at rest and trip a few tens of millivolts from regulation, each detector a fraction of an M_EA unit against a unit of M_B1 so that its trip point follows the bias at every corner, and a floor that keeps the gate from winding down in dropout (doc/notes/gate-drive.md).
+Above the loop's bandwidth C_M ties the pass gate to the output, so the rejection at 1 MHz followed C_M alone, and a fast supply edge or a load release moved the gate only at the bias currents. Two additions act there. The supply feed-forward couples s2 to vin through C_FF and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, so that the gate follows the supply without more gate capacitance (doc/notes/psrr-1m-attempt-6.md). M_FF's gate is the bias line vbc, so it conducts through both supply edges and has no filter of its own to recover. The gate drive beside it has no trip point. An output pull-up mirrors the excess of one M_EA unit over 1.25 units of M_B1 onto the gate, limited to a tenth of the pass current by ten pass units in series. A supply-edge pull-up follows dvin/dt through a 45 ns high-pass. The floor M_FL, one pass finger from the sense line to node a, conducts only once the pass device leaves saturation (doc/notes/continuous-gate-drive.md).
 
 The MIM capacitors come to 227 units of 30 by 30 um, one of 30 by 15 um (C_FC on vbc) and one of 15 by 15 um (C_S), about 0.21 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 18 large units, 16,200 um2 of MIM, and covers 63,266 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
 
@@ -127,7 +127,7 @@ The project needs `signoff`, the sign-off command of this machine, which runs th
 | cells | leaf schematics and their symbols |
 | spice | core and donreg |
 | layout | the Magic script of the drawn core and of its blocks |
-| benches | one ngspice deck for each bench: top, dc, iq, stab, psrr, noise, bias_start, core_dc |
+| benches | one ngspice deck for each bench: top, dc, iq, stab, psrr, noise, supply, bias_start, model_blocks, core_dc, and the decks run outside CI (headroom, budget, hold, ripple, model_check), with the configurations of those runs |
 | measure | Tian loop gain, PSRR, noise, transient figures, pole-zero fit and the benches' post scripts |
 | signoff | the configuration, the copied limits and the pending list |
 | tests | pytest suite, its inputs (tests/cases) and the planted faults (tests/faults) |

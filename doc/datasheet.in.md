@@ -13,7 +13,7 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 
 ## Operating conditions
 
-The specification table is judged at three corners of process, supply and temperature. Passives follow the corner (high R and C at ss, low at ff). Mismatch is run with fixed seeds at the typical corner.
+The specification table is judged at four corners of process, supply and temperature. Passives follow the corner (high R and C at ss, low at ff). Mismatch is run with fixed seeds at the typical corner.
 
 {{corners}}
 
@@ -51,7 +51,7 @@ The supply bench powers up, steps the supply from 1.62 V to 1.98 V and back with
 
 ![supply events](plots/supply_events.png)
 
-After the falling supply edge the output chatters by up to 65 mV for about 2 us at tt and ss before it settles, as the two halves of the gate drive trip in turn (the design note Transients of the merged core). The line_step row counts only the largest move.
+The row settle holds the output within 5 mV of its final level from 2 us to 10 us after each supply edge and after the dip's return, and the supply bench prints the count of reversals larger than 5 mV after each edge, so that a limit cycle shows by name. The line_step row counts only the largest move.
 
 ## Model
 
@@ -61,10 +61,10 @@ model/donreg.va is a small-signal Verilog-A model of the whole regulator about o
 |---|---|---|
 | error amplifier | gm_ea (M_EA into node a), gm_cn and gds_cn (M_CN from the gate), g_a, c_a, C_C (c_c, node a to the sense line) | sense run: node a, gate, vbc, vout and the sense current |
 | gate node | c_gv to vin (pass gate to source), c_g0, c_gd (pass gate to drain), R_M and C_M (r_m, c_m) to the sense line | sense and load runs: gate |
-| supply feed-forward | node s2 with g_gv (M_B2 and M_FB drains), c_ff (C_FF) and c_s2, the cascode M_FF into the gate (gm_ff, gds_ff), its gate cs behind g_rf and c_fg (R_FF and C_FG) | every run, through the gate |
-| gate of M_CN | g_bc, c_bc, c_ca and c_cg (its coupling to node a and the gate), r_fc and c_fc (the R_FC and C_FC shunt), g_ci from the vbc chain | every run: vbc |
-| pass device and output | gm_p, gds_p, g_o (M_B3 and M_EA at vout), c_o, c_ov (drain to the n-well on vin), gm_d (the gate drive's detectors M_DA and M_DB from the sense line) | load and sense runs: vout and the sense current |
-| supply path | gm_b1 (vbn into node a), gm_b2 (vin less vbp into s2), gm_b3 (vbn into vout), and the lines vg, vbn and vbp over vin | supply run, and the closed loop for the gains of vg and vbn |
+| supply feed-forward | node s2 with c_ff (C_FF from vin), c_s2 and gm_fs (M_FS on vbn), the cascode M_FF from the gate (gm_ff, gds_ff) with its gate on vbc | every run, through the gate |
+| vbc, the gate of M_CN and M_FF | g_bc, c_bc, c_ca and c_cg (its coupling to node a and the gate), r_fc and c_fc (the R_FC and C_FC shunt), g_ci from the vbc chain | every run: vbc |
+| pass device and output | gm_p, gds_p, g_o (M_B3 and M_EA at vout), c_o, c_ov (drain to the n-well on vin), gm_eu (the pull-up's sense unit M_EU on the sense line), gm_fl (the floor M_FL, from the sense line into node a) | load and sense runs: vout and the sense current |
+| supply path | gm_b1 (vbn into node a), gm_b2 (vin less vbp into the gate) and g_gv (M_B2's drain conductance), gm_b3 (vbn into vout), and the lines vg, vbn and vbp over vin | supply run, and the closed loop for the gains of vg and vbn |
 | reference path | the ref line, vg over vref (the R_F and C_F pole) | reference run |
 | noise | s_ref and k_ref at vref, s_input at the gate of M_EA, s_out at vout | noise run |
 
@@ -124,7 +124,7 @@ With a supply ramp and no logic, the output must rise once. The bias block holds
 
 ### Supply side
 
-The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward moves M_B2's drain to a node s2, couples s2 to vin through C_FF (10.9 pF), and passes M_B2's current with 3.75 uA more from M_FB through the low-threshold cascode M_FF into the gate, so that s·C_FF·v_in flows into the gate and it follows the supply without more gate capacitance. Its cascode gate is held by its own diode through R_FF and C_FG, and M_FK takes M_FB's extra current back out of node a. A class AB gate drive adds a pull-up M_UP and a pull-down M_DN that are off at rest. Each trips on a detector built from a fraction of an M_EA unit (M_DA, M_DB) against units of M_B1 (M_TA, M_TB), so its trip point sits a few tens of millivolts from regulation at every corner, and a replica of one pass finger (M_DX against M_TX) keeps the gate from winding down in dropout. The design notes Rejection at 1 MHz, attempts 4 to 6, Gate drive and Transients of the merged core give the runs.
+The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward couples a node s2 to vin through C_FF (10.9 pF) and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, whose gate is the bias line vbc, so that the gate follows the supply without more gate capacitance and M_FF conducts through both supply edges. A gate drive with no trip point acts beside it. An output pull-up mirrors the excess of one M_EA unit (M_EU) over 1.25 units of M_B1 onto the gate, in series with ten pass units (M_UL) that limit it to a tenth of the pass current, a supply-edge pull-up follows dvin/dt through a 45 ns high-pass (C_DV, R_DU), and a floor M_FL, one pass finger from the sense line to node a, conducts only once the pass device leaves saturation. An earlier drive of two current comparators with inverters limit-cycled after every falling supply edge. The design notes Rejection at 1 MHz, attempts 4 to 6, Continuous gate drive, Settle budget and Dropout overshoot at light load, attempts 1 to 4 give the runs.
 
 ### Layout
 
