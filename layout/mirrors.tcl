@@ -1,70 +1,71 @@
-# type, W, L and fingers as in the schematic, then the rows the device is split into
+# type, W, L and fingers as in the schematics, then the rows the device is split into
 array set size {
-    M_B1 {nfet_01v8 48 4 12}
-    M_B3 {nfet_01v8 32 4 8}
-    M_S  {nfet_01v8 4 4 1}
-    M_CN {nfet_01v8 40 0.5 8}
-    M_B2 {pfet_01v8 128 4 32 4}
-    M_GH {pfet_01v8_lvt 4 1 1}
-    M_FB {pfet_01v8 24 4 6}
-    M_FK {nfet_01v8 6 4 1}
-    M_FF {pfet_01v8_lvt 48 0.5 8}
-    M_FD {pfet_01v8_lvt 2 4 1}
-    M_FS {nfet_01v8 1 4 1}
-    M_DA {pfet_01v8 10 1 1}
-    M_TA {nfet_01v8 3 4 1}
-    M_DX {pfet_01v8 1 0.15 1}
-    M_TX {nfet_01v8 16 4 1}
-    M_NA {nfet_01v8 1 0.5 1}
-    M_NX {nfet_01v8 1 0.5 1}
-    M_LL {pfet_01v8 4 4 1}
-    M_UP {pfet_01v8 2 0.7 1}
-    M_DB {pfet_01v8 20 1 1}
-    M_TB {nfet_01v8 4 8 1}
-    M_IB {pfet_01v8 1 1 1}
-    M_LB {nfet_01v8 4 4 1}
-    M_XB {nfet_01v8 2 0.5 1}
-    M_DN {nfet_01v8 1 1 1}
+    M_B2  {pfet_01v8 176 4 44 4}
+    M_GH  {pfet_01v8_lvt 4 1 1}
+    M_FL  {pfet_01v8 1 0.15 1}
+    M_UO  {pfet_01v8_lvt 10 0.5 1}
+    M_UB  {pfet_01v8 4 8 1}
+    M_UM  {pfet_01v8_lvt 1 0.5 1}
+    M_VO  {pfet_01v8_lvt 6 0.5 1}
+    M_VM  {pfet_01v8_lvt 1 0.5 1}
+    M_DP  {pfet_01v8 4 8 1}
+    M_HIP {pfet_01v8 1 0.5 1}
+    M_HM  {pfet_01v8 1 0.5 1}
+    M_HV  {pfet_01v8 1 0.5 1}
+    M_HL  {pfet_01v8 1 0.5 1}
+    M_B1  {nfet_01v8 52 4 13}
+    M_B3  {nfet_01v8 20 4 5}
+    M_S   {nfet_01v8 4.4 4 1}
+    M_CN  {nfet_01v8 40 0.5 8}
+    M_FF  {nfet_01v8 16 0.5 4}
+    M_FS  {nfet_01v8 12 4 3}
+    M_XS  {nfet_01v8 5 4 1}
+    M_XD  {nfet_01v8 2 1 1}
+    M_XM  {nfet_01v8 2 1 1}
+    M_DR  {nfet_01v8 6 2 1}
+    M_DU  {nfet_01v8 1 2 1}
+    M_HIN {nfet_01v8 1 0.5 1}
+    M_HA  {nfet_01v8 1 0.5 1}
+    M_HS  {nfet_01v8 1 0.5 1}
+    M_HX  {nfet_01v8 1 0.5 1}
+    M_HU  {nfet_01v8 1 0.5 1}
 }
 
 # gate, source, drain and body
 array set nets {
-    M_B1 {vbn gnd a gnd}
-    M_B3 {vbn gnd vout gnd}
-    M_S  {vbn gnd vsh gnd}
-    M_CN {vbc a gate gnd}
-    M_B2 {vbp vin s2 vin}
-    M_GH {holdb vin gate vin}
-    M_FB {vbp vin s2 vin}
-    M_FK {vbn gnd a gnd}
-    M_FF {cascode s2 gate s2}
-    M_FD {diode vin diode vin}
-    M_FS {vbn gnd diode gnd}
-    M_DA {vg vsense above vsense}
-    M_TA {vbn gnd above gnd}
-    M_DX {gate vin excess vin}
-    M_TX {vbn gnd excess gnd}
-    M_NA {above gnd liftb gnd}
-    M_NX {excess gnd liftb gnd}
-    M_LL {vbp vin liftb vin}
-    M_UP {liftb vin gate vin}
-    M_DB {vg vsense belowb vsense}
-    M_TB {vbn gnd belowb gnd}
-    M_IB {belowb vsense lower vsense}
-    M_LB {vbn gnd lower gnd}
-    M_XB {excess gnd lower gnd}
-    M_DN {lower gnd gate gnd}
+    M_B2  {vbp vin gate vin}
+    M_GH  {holdb vin gate vin}
+    M_FL  {gate vsense a vsense}
+    M_UO  {um ul gate vin}
+    M_UB  {vbp vin um vin}
+    M_UM  {um vin um vin}
+    M_VO  {vm vin gate vin}
+    M_VM  {vm vin vm vin}
+    M_DP  {vbp vin ub vin}
+    M_HIP {holdb vin hold vin}
+    M_HM  {holdb vin um vin}
+    M_HV  {holdb vin vm vin}
+    M_HL  {holdb vin ul vin}
+    M_B1  {vbn gnd a gnd}
+    M_B3  {vbn gnd vout gnd}
+    M_S   {vbn gnd vsh gnd}
+    M_CN  {vbc a gate gnd}
+    M_FF  {vbc s2 gate gnd}
+    M_FS  {vbn gnd s2 gnd}
+    M_XS  {vbn gnd x gnd}
+    M_XD  {x gnd x gnd}
+    M_XM  {x gnd um gnd}
+    M_DR  {ub gnd ub gnd}
+    M_DU  {up gnd vm gnd}
+    M_HIN {holdb gnd hold gnd}
+    M_HA  {hold gnd a gnd}
+    M_HS  {hold gnd s2 gnd}
+    M_HX  {hold gnd x gnd}
+    M_HU  {hold gnd up gnd}
 }
 
-# rows bottom up: the vin mirrors, then M_FF, M_GH and M_CN, which feed the gate line from below.
-# The vbn mirrors follow with the pull-down half of the gate drive under them and the pull-up half
-# over them, each half next to its own sinks, so that the gate drive nodes stay small. Every ten
-# femtofarads on above holds the pull-up on for tens of nanoseconds past the load release
-set stack_rows {M_B2_1 M_B2_2 M_B2_3 M_B2_4 M_FB M_FD R_FF M_FF M_GH M_CN M_DB M_IB M_DN M_XB
-    M_TB M_LB M_TX M_B1 M_FK M_FS M_B3 M_S M_TA M_DA M_NA M_NX M_UP M_LL M_DX}
-
-# gate drive nodes, whose drain bands stay short
-set quiet_nets {above excess liftb belowb lower}
+# small nodes of the gate drive, whose drain bands stay short
+set quiet_nets {um vm ul x up}
 
 # size and nets of a row, which is a whole device or one row of a split one
 proc row_device {row} {
@@ -80,14 +81,19 @@ proc row_device {row} {
     return [list $type [expr {$w / double($nf)}] $l [expr {$nf / $rows}] {*}$nets($name)]
 }
 
+# finger pitch as the generator draws it, which is contact-limited below L 0.19 um
+proc finger_pitch {l} {
+    return [expr {max($l + 0.29, 0.48)}]
+}
+
 # device centred on x y, with its body, source, drain and gate tracks
 proc fingers {name x y} {
-    global mirror_band quiet_nets
+    global quiet_nets
     lassign [row_device $name] type w l nf gate source drain body
     set pfet [string match pfet* $type]
 
-    # finger pitch, guard ring and gate pads as the generator draws them
-    set pitch [expr {$l + 0.29}]
+    # guard ring and gate pads as the generator draws them
+    set pitch [finger_pitch $l]
     set half [expr {$w / 2.0}]
     set ring [expr {$half + ($pfet ? 0.83 : 0.785)}]
     set pad [expr {$half + ($pfet ? 0.205 : 0.16)}]
@@ -106,8 +112,7 @@ proc fingers {name x y} {
         rect metal1 [expr {$strip - 0.65}] [expr {$y - 0.2}] [expr {$strip + 0.115}] [expr {$y + 0.2}]
         rect metal1 [expr {$x - 0.3}] [expr {$y - $pad - 0.3}] [expr {$x + 0.3}] [expr {$y - $pad}]
         via1 [expr {$strip + $pitch}] [expr {$y - $half + 0.15}] [expr {$y + $half - 0.15}]
-        set mirror_band($name,drain) [list [expr {$y - $half + 0.1}] [expr {$y + $half - 0.1}]]
-        track $drain $left $right {*}$mirror_band($name,drain)
+        track $drain $left $right [expr {$y - $half + 0.1}] [expr {$y + $half - 0.1}]
     } else {
         device $name $type $x $y w $w l $l nf $nf guard 1 viagb 100
         set reach [expr {$half - 0.1}]
@@ -122,10 +127,8 @@ proc fingers {name x y} {
                 via1 $strip [expr {$y + 0.2}] [expr {$y + $reach - 0.05}]
             }
         }
-        set mirror_band($name,source) [list [expr {$y - $half + 0.1}] [expr {$y - 0.15}]]
-        set mirror_band($name,drain) [list [expr {$y + 0.15}] [expr {$y + $reach}]]
-        track $source $left $right {*}$mirror_band($name,source)
-        track $drain $left $right {*}$mirror_band($name,drain)
+        track $source $left $right [expr {$y - $half + 0.1}] [expr {$y - 0.15}]
+        track $drain $left $right [expr {$y + 0.15}] [expr {$y + $reach}]
     }
 
     # gate pads joined on met1
@@ -141,26 +144,44 @@ proc fingers {name x y} {
     track $body $left $right [expr {$y - $half - 1.75}] [expr {$y - $half - 1.05}]
 }
 
-# rows upwards from the centre y of the first, centred on x; returns the top of the last gate track
-proc stack {rows x y} {
-    global mirror_y
-    set below 0
-    foreach name $rows {
-        if {$name eq "R_FF"} {
-            set half [expr {[finger_length] / 2.0 + 1.1}]
-        } else {
-            set half [expr {[lindex [row_device $name] 1] / 2.0}]
-        }
-        if {$below > 0} {
-            set y [expr {$y + $below + $half + 4.0}]
-        }
-        if {$name eq "R_FF"} {
-            snake R_FF $x $y cascode diode gnd
-        } else {
-            fingers $name $x $y
-        }
-        set mirror_y($name) $y
-        set below $half
+# half width of a row and its reach below and above its centre
+proc row_extent {row} {
+    switch $row {
+        pair  {return [pair_extent]}
+        R_M   {return {1.6 4.9 4.9}}
+        R_DU  {return [list 1.3 [expr {$::rdu_l / 2.0 + 4.3}] [expr {$::rdu_l / 2.0 + 3.2}]]}
     }
-    return [expr {$y + $below + 1.75}]
+    lassign [row_device $row] type w l nf
+    set half [expr {$w / 2.0 + 1.75}]
+    return [list [expr {$nf * [finger_pitch $l] / 2.0 + 1.2}] $half $half]
+}
+
+proc stack_height {rows} {
+    set height 0.0
+    foreach row $rows {
+        lassign [row_extent $row] width below above
+        set height [expr {$height + 0.5 + $below + $above}]
+    }
+    return $height
+}
+
+# rows upwards from y, their edges on x: the right edges for side L, the left ones for side R,
+# so that each row lies against the spine; returns the top of the last row
+proc stack {rows x y} {
+    global side row_y
+    set top $y
+    foreach row $rows {
+        lassign [row_extent $row] width below above
+        set y [expr {$top + 0.5 + $below}]
+        set centre [expr {$side eq "L" ? $x - $width : $x + $width}]
+        switch $row {
+            pair    {pair_row $centre $y}
+            R_M     {feed_resistor R_M $centre $y cm_top gate vin}
+            R_DU    {upright_resistor R_DU $centre $y up ub gnd}
+            default {fingers $row $centre $y}
+        }
+        set row_y($row) $y
+        set top [expr {$y + $above}]
+    }
+    return $top
 }

@@ -2,18 +2,26 @@ set pair_w 20
 set pair_l 1
 set pair_pitch 4.4
 
-# common centroid, dummies at both ends
-set pair_order {dummy ea ea r ea ea dummy}
-set pair_names {dummy_left M_EA1 M_EA2 M_R M_EA3 M_EA4 dummy_right}
+# common centroid, dummies at both ends; M_EA's centroid lies between M_R and M_EU
+set pair_order {dummy ea ea r eu ea ea dummy}
+set pair_names {dummy_left M_EA1 M_EA2 M_R M_EU M_EA3 M_EA4 dummy_right}
 
 # met2 tracks, y range from the row centre
 array set pair_track {
-    vin    {-9.9 -8.3}
-    vref   {-7.7 -6.1}
-    vsh    {-5.5 -3.9}
-    a      {-3.0 1.0}
-    vsense {2.0 8.0}
+    vin    {-9.9 -8.5}
+    vref   {-8.0 -6.6}
+    vsh    {-6.1 -4.7}
+    x      {-4.2 -2.8}
+    a      {-2.3 1.0}
+    vsense {1.6 8.0}
     vg     {11.0 12.2}
+}
+
+# half width, and the reach below and above the centre: the gnd track under the ring, the ring's top
+proc pair_extent {} {
+    global pair_order pair_pitch pair_w
+    set half [expr {([llength $pair_order] - 1) * $pair_pitch / 2.0 + 2.4}]
+    return [list $half [expr {$pair_w / 2.0 + 3.35}] [expr {$pair_w / 2.0 + 2.7}]]
 }
 
 # unit in its own n-well; the gate is contacted at the top only, so that the
@@ -27,6 +35,7 @@ proc pair_unit {name role x y} {
 
     switch $role {
         ea    {set source vsense; set drain a}
+        eu    {set source vsense; set drain x}
         r     {set source vref;   set drain vsh}
         dummy {set source vin;    set drain vin}
     }
@@ -37,7 +46,7 @@ proc pair_unit {name role x y} {
 
     # gate
     switch $role {
-        ea {
+        ea - eu {
             lassign $pair_track(vg) y1 y2
             rect metal1 [expr {$x - 0.2}] [expr {$top + 0.3}] [expr {$x + 0.2}] [expr {$y + $y2}]
             rect via1 [expr {$x - 0.15}] [expr {$y + $y1 + 0.1}] [expr {$x + 0.15}] [expr {$y + $y2 - 0.1}]
@@ -69,8 +78,14 @@ proc pair_row {x y} {
     rect via1 [expr {$x - 0.2}] [expr {$bottom - 1.45}] [expr {$x + 0.2}] [expr {$bottom - 0.75}]
     track gnd $left $right [expr {$bottom - 1.55}] [expr {$bottom - 0.65}]
 
+    # the x track starts at M_EU, the only unit on it
     foreach net [array names pair_track] {
         lassign $pair_track($net) y1 y2
-        track $net $left $right [expr {$y + $y1}] [expr {$y + $y2}]
+        if {$net eq "x"} {
+            set unit [expr {$first + [lsearch $pair_order eu] * $pair_pitch + 0.645}]
+            track x $unit [expr {$unit + 0.3}] [expr {$y + $y1}] [expr {$y + $y2}]
+        } else {
+            track $net $left $right [expr {$y + $y1}] [expr {$y + $y2}]
+        }
     }
 }

@@ -119,27 +119,27 @@ import pathlib, re, sys
 root = pathlib.Path(sys.argv[1])
 schematic = root / "cells/cafvf_loop.sch"
 text = schematic.read_text()
-place = re.search(r"C \{sky130_fd_pr/pfet_01v8.sym\} (\S+) (\S+) .*name=M_UP ", text)
-x, y = float(place[1]) + 20, float(place[2]) + 30
-riser = re.search(rf"N {x:g} {y:g} {x:g} (\S+) \{{lab=gate\}}\n", text)
-assert riser, "drain wire of M_UP not found"
-bend = float(riser[1])
-run = re.search(rf"N {x:g} {bend:g} (\S+) {bend:g} \{{lab=gate\}}\n", text)
-assert run, "drain run of M_UP not found"
-end = float(run[1])
-label = re.compile(rf"(C \{{lab_pin.sym\}} {end:g} {bend:g} .*)lab=gate\}}")
-text, count = label.subn(r"\1lab=vin}", text)
-assert count == 1, "gate label of M_UP not found"
-text = text.replace(riser[0], riser[0].replace("lab=gate", "lab=vin"))
-text = text.replace(run[0], run[0].replace("lab=gate", "lab=vin"))
+for name in ("M_UO", "M_VO"):
+    place = re.search(rf"C \{{sky130_fd_pr/pfet_01v8_lvt.sym\}} (\S+) (\S+) .*name={name} ", text)
+    assert place, f"{name} not found"
+    x, y = float(place[1]) + 20, float(place[2]) + 30
+    riser = re.search(rf"N {x:g} {y:g} {x:g} (\S+) \{{lab=gate\}}\n", text)
+    assert riser, f"drain wire of {name} not found"
+    end = float(riser[1])
+    label = re.compile(rf"(C \{{lab_pin.sym\}} {x:g} {end:g} .*)lab=gate\}}")
+    text, count = label.subn(r"\1lab=vin}", text)
+    assert count == 1, f"gate label of {name} not found"
+    text = text.replace(riser[0], riser[0].replace("lab=gate", "lab=vin"))
 schematic.write_text(text)
 script = root / "layout/mirrors.tcl"
 text = script.read_text()
-row = "    M_UP {liftb vin gate vin}\n"
-assert text.count(row) == 1, "nets of M_UP not found"
-script.write_text(text.replace(row, "    M_UP {liftb vin vin vin}\n"))
+for row, faulty in (("    M_UO  {um ul gate vin}\n", "    M_UO  {um ul vin vin}\n"),
+                    ("    M_VO  {vm vin gate vin}\n", "    M_VO  {vm vin vin vin}\n")):
+    assert text.count(row) == 1, f"nets of {row.split()[0]} not found"
+    text = text.replace(row, faulty)
+script.write_text(text)
 ' cells/cafvf_loop.sch layout/mirrors.tcl <<'TEXT'
-Deliberate test bug: the drain of the transient pull-up M_UP goes to vin instead of the pass gate,
-in the schematic and in the layout script. After the load release the gate is then lifted only by
-M_B2's current through the cascode, so the output overshoots further.
+Deliberate test bug: the drains of the pull-ups M_UO and M_VO go to vin instead of the pass gate,
+in the schematic and in the layout script. After a load release or a rising supply edge the gate
+is then lifted only by M_B2's current through the cascode, so the output overshoots further.
 TEXT
