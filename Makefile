@@ -21,7 +21,7 @@ PYTHON_EXE ?= python3
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch headroom budget hold datasheet check test pending clean
+.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch headroom budget branches hold datasheet check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -108,6 +108,10 @@ headroom: deps netlist
 # outside CI: the settle budget at the pass gate over the sign-off corners, on the schematic
 budget: deps netlist
 	signoff sim benches/budget.toml budget --schematic --samples 0 -j 2 --out build/budget | tee build/budget.log
+
+# outside CI: the quiescent current by branch at tt and zero load, on the schematic
+branches: deps netlist
+	signoff sim benches/budget.toml branches --schematic --corner tt --samples 0 --out build/branches | tee build/branches.log
 
 # outside CI: the core's drive nodes with holdb low and the bias lines forced off, on the schematic
 hold: deps netlist

@@ -1,5 +1,7 @@
 # Gate drive
 
+This drive has been replaced by the continuous drive of the note Continuous gate drive, because its comparators made the output limit-cycle after every falling supply edge. The text below describes the replaced circuit and its sizing attempts.
+
 The pass gate has a transient drive beside M_B2 and M_CN, drawn in cafvf_loop. Each half is a current comparator followed by an inverter, and both are off at rest. Every trip point is a ratio of unit devices that carry the loop's own currents. The detectors are built from the M_EA unit (20/1 at 2.5 uA) and the sinks from the M_B1 unit (4/4 on vbn, 2.5 uA), so that the ratio at rest, and with it the offset at which a half trips, moves little with the corner.
 
 The pull-up half lifts the gate through M_UP when either of two detectors trips:
