@@ -119,7 +119,7 @@ hold: deps netlist
 
 # from the last signoff run in build/signoff; fails if a source file changed since that run
 datasheet: deps netlist
-	$(PYTHON) -m measure.plots build/signoff/donreg --output doc/plots/supply_events.png
+	$(PYTHON) -m measure.plots build/signoff/donreg --output doc/plots/supply_events.png --settle-output doc/plots/settle_worst.png
 	$(PYTHON) -m measure.datasheet
 
 test: deps

@@ -175,6 +175,18 @@ def settled(time, vout, event):
     return level
 
 
+def settle_edges(times):
+    """{name: (edge, next event)} of the supply bench; each edge settles to the mean before the next event."""
+    dip_return = times["tdip"] + times["tdip_edge"] + times["tdip_hold"]
+    edges = {"up": (times["tup"], times["tdown"]), "dn": (times["tdown"], times["tmove"]),
+             "dip": (dip_return, times["tbrown"])}
+    for edge, following in edges.values():
+        if edge + LINE_WINDOW > following - SETTLED_SPAN:
+            raise MeasureError(f"the window after the edge at {edge * 1e6:g} us runs into the final "
+                               f"level before {following * 1e6:g} us")
+    return edges
+
+
 def supply(folder):
     times = deck_params("benches/supply.sp", ["tup", "tdown", "tmove", "tline", "tdip", "tdip_edge",
                                                "tdip_hold", "tbrown", "tbrown_edge", "tbrown_hold",
@@ -200,14 +212,8 @@ def supply(folder):
                                                       brown_level) * 1e3,
                "vout_settled_v": brown_level}
 
-    # each edge settles to the mean before the next event
-    edges = {"up": (times["tup"], times["tdown"]), "dn": (times["tdown"], times["tmove"]),
-             "dip": (dip_return, times["tbrown"])}
     settles, turns = {}, {}
-    for name, (edge, following) in edges.items():
-        if edge + LINE_WINDOW > following - SETTLED_SPAN:
-            raise MeasureError(f"the window after the edge at {edge * 1e6:g} us runs into the final "
-                               f"level before {following * 1e6:g} us")
+    for name, (edge, following) in settle_edges(times).items():
         final = settled(time, vout, following)
         settles[name] = transient.settle_distance(time, vout, edge + SETTLE_START, edge + LINE_WINDOW,
                                                   final) * 1e3

@@ -40,3 +40,34 @@ def test_missing_load_fails(tmp_path):
     assert plots.main([str(run), "--output", str(tmp_path / "events.png")]) == 1
     with pytest.raises(MeasureError, match="no supply.dat"):
         plots.supply_folder(run, "tt", "0.1m", "50p")
+
+
+def write_values(run, rows):
+    path = run / "spec" / "values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},mV,schematic" for row, where, value in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_worst_settle_point(tmp_path):
+    write_values(tmp_path, [("settle", "tt cload=0 iload=0", 3.1), ("settle", "ss cload=50p iload=5m", 7.5),
+                            ("line_step", "ff cload=0 iload=0", 90.0)])
+    assert plots.worst_settle(tmp_path) == ("ss", "5m", "50p", 7.5)
+
+
+def test_no_settle_row_fails(tmp_path):
+    write_values(tmp_path, [("line_step", "ff cload=0 iload=0", 90.0)])
+    with pytest.raises(MeasureError, match="no settle row"):
+        plots.worst_settle(tmp_path)
+
+
+def test_draws_the_worst_settle_edge(tmp_path):
+    run = tmp_path / "run"
+    write_supply(run / "spec" / "supply" / "tt_cload_50p_iload_5m")
+    write_supply(run / "spec" / "supply" / "tt_cload_50p_iload_0.1m")
+    write_supply(run / "spec" / "supply" / "ss_cload_0_iload_0", vin_level=1.62)
+    write_values(run, [("settle", "ss cload=0 iload=0", 4.0), ("settle", "tt cload=50p iload=5m", 1.0)])
+    output = tmp_path / "settle.png"
+    arguments = [str(run), "--output", str(tmp_path / "events.png"), "--settle-output", str(output)]
+    assert plots.main(arguments) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

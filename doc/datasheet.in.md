@@ -51,7 +51,9 @@ The supply bench powers up, steps the supply from 1.62 V to 1.98 V and back with
 
 ![supply events](plots/supply_events.png)
 
-The row settle holds the output within 5 mV of its final level from 2 us to 10 us after each supply edge and after the dip's return, and the supply bench prints the count of reversals larger than 5 mV after each edge, so that a limit cycle shows by name. The line_step row counts only the largest move.
+The row settle holds the output within 5 mV of its final level from 2 us to 10 us after each supply edge and after the dip's return, and the supply bench prints the count of reversals larger than 5 mV after each edge, so that a limit cycle shows by name. The line_step row counts only the largest move. The plot below is drawn from the same run at the point and edge of the largest settle figure, with the output shown about its final level and the judged window shaded.
+
+![settle at the worst point](plots/settle_worst.png)
 
 ## Model
 
