@@ -35,9 +35,11 @@ C {lab_pin.sym} 0 240 0 0 {name=l5 sig_type=std_logic lab=ndiode}
 T {weak, tens of na,
 0.42 um has a
 broken ss bin} 110 165 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 80 360 0 0 {name=M_SN W=4 L=4 body=gnd nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 80 360 0 0 {name=M_SN W=2 L=4 body=gnd nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=nfet_01v8 spiceprefix=X}
 N 100 390 100 640 {lab=gnd}
-T {mirror unit} 110 395 0 0 0.25 0.25 {}
+T {half a unit, so start still
+kicks a loop that a brown-out
+left half on at ff} 110 395 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 130 0 0 {name=C_S model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 N 320 0 320 100 {lab=vin}
 N 320 160 320 240 {lab=start}
@@ -82,8 +84,8 @@ C {lab_pin.sym} 960 240 0 1 {name=l9 sig_type=std_logic lab=startb}
 T {inverter} 910 165 0 0 0.25 0.25 {}
 T {inverter} 910 395 0 0 0.25 0.25 {}
 T {beta multiplier} 1140 -70 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1300 130 0 1 {name=M_P1 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1440 130 0 0 {name=M_P2 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1300 130 0 1 {name=M_P1 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1440 130 0 0 {name=M_P2 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
 N 1280 0 1280 100 {lab=vin}
 N 1460 0 1460 100 {lab=vin}
 N 1320 130 1370 130 {lab=pdiode}
@@ -93,8 +95,10 @@ N 1370 200 1460 200 {lab=pdiode}
 N 1460 160 1460 200 {lab=pdiode}
 N 1460 200 1460 230 {lab=pdiode}
 N 1460 230 1460 330 {lab=pdiode}
-T {mirror unit} 1260 170 0 1 0.25 0.25 {}
-T {mirror unit} 1470 170 0 0 0.25 0.25 {}
+T {low-vt mirror unit,
+runs at 1.2 v} 1260 170 0 1 0.25 0.25 {}
+T {low-vt mirror unit,
+runs at 1.2 v} 1470 170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1300 360 0 1 {name=M_N1 W=4 L=4 body=gnd nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1440 360 0 0 {name=M_N2 W=4 L=4 body=gnd nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
 N 1320 360 1370 360 {lab=ndiode}
@@ -135,12 +139,12 @@ T {vbn output} 1880 -70 0 0 0.4 0.4 {}
 N 1640 230 1900 230 {lab=pdiode}
 N 1900 230 1900 130 {lab=pdiode}
 N 1900 130 1940 130 {lab=pdiode}
-C {sky130_fd_pr/pfet3_01v8.sym} 1960 130 0 0 {name=M_P4 W=4 L=4 body=vin nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1960 130 0 0 {name=M_P4 W=4 L=4 body=vin nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
 N 1980 0 1980 100 {lab=vin}
 N 1980 160 1980 260 {lab=nmirror}
 N 1980 260 1980 340 {lab=nmirror}
 N 1980 340 1980 370 {lab=nmirror}
-T {mirror units} 1990 165 0 0 0.25 0.25 {}
+T {low-vt mirror units} 1990 165 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1960 400 0 0 {name=M_N4 W=4 L=4 body=gnd nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
 N 1940 400 1920 400 {lab=nmirror}
 N 1920 400 1920 340 {lab=nmirror}
@@ -152,17 +156,45 @@ C {lab_wire.sym} 2090 260 0 0 {name=l14 sig_type=std_logic lab=nmirror}
 N 2100 260 2100 290 {lab=nmirror}
 C {sky130_fd_pr/res_high_po.sym} 2100 320 0 0 {name=R_FN W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 320 0 0 {name=l15 sig_type=std_logic lab=gnd}
-T {filter, 31 kohm, its noise
-stays below what it removes} 2115 355 0 0 0.25 0.25 {}
-N 2100 350 2100 420 {lab=vbn}
-N 2100 420 2160 420 {lab=vbn}
-N 2160 420 2160 450 {lab=vbn}
-N 2160 420 2240 420 {lab=vbn}
-C {lab_pin.sym} 2240 420 0 1 {name=l16 sig_type=std_logic lab=vbn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 480 0 0 {name=C_FN model=cap_mim_m3_1 W=30 L=30 MF=120 spiceprefix=X}
-N 2160 510 2160 640 {lab=gnd}
-T {filter} 2175 515 0 0 0.25 0.25 {}
+T {filter, 31 kohm,
+its noise stays below
+what it removes} 2115 345 0 0 0.25 0.25 {}
+N 2100 350 2100 420 {lab=nfilter}
+N 2100 420 2300 420 {lab=nfilter}
+C {lab_wire.sym} 2200 420 0 0 {name=l69 sig_type=std_logic lab=nfilter}
+C {sky130_fd_pr/nfet3_01v8.sym} 2330 400 1 0 {name=M_IN W=4 L=0.5 body=gnd nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+N 2330 360 2330 380 {lab=vin}
+N 2330 360 2350 360 {lab=vin}
+C {lab_pin.sym} 2350 360 0 1 {name=l70 sig_type=std_logic lab=vin}
+T {gate on vin, 1 to 4 kohm
+at rest, over 0.5 mohm at
+1.2 v, so c_fn holds
+through a dip} 2120 440 0 0 0.25 0.25 {}
+N 2360 420 2420 420 {lab=vbn}
+N 2420 420 2420 450 {lab=vbn}
+N 2420 420 2480 420 {lab=vbn}
+C {lab_pin.sym} 2480 420 0 1 {name=l16 sig_type=std_logic lab=vbn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 480 0 0 {name=C_FN model=cap_mim_m3_1 W=30 L=30 MF=120 spiceprefix=X}
+N 2420 510 2420 640 {lab=gnd}
+T {filter} 2435 515 0 0 0.25 0.25 {}
 T {vbp output} 0 690 0 0 0.4 0.4 {}
+T {headroom} 2600 -70 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2680 130 0 0 {name=M_RH W=0.5 L=8 body=vin nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 model=pfet_01v8 spiceprefix=X}
+N 2700 0 2700 100 {lab=vin}
+N 2660 130 2640 130 {lab=gnd}
+C {lab_pin.sym} 2640 130 0 0 {name=l84 sig_type=std_logic lab=gnd}
+N 2700 160 2700 240 {lab=headroom}
+N 2700 240 2700 330 {lab=headroom}
+N 2700 240 2760 240 {lab=headroom}
+C {lab_pin.sym} 2760 240 0 1 {name=l85 sig_type=std_logic lab=headroom}
+T {0.5/8 with its gate on gnd
+outruns the sink above about
+1.4 v of vin at every corner} 2710 35 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2680 360 0 0 {name=M_RS W=1 L=4 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 2660 360 2640 360 {lab=ndiode}
+C {lab_pin.sym} 2640 360 0 0 {name=l86 sig_type=std_logic lab=ndiode}
+N 2700 390 2700 640 {lab=gnd}
+T {quarter unit, 0.6 ua} 2710 395 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 100 930 0 0 {name=M_P5 W=4 L=4 body=vin nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
 N 120 800 120 900 {lab=vin}
 N 80 930 80 1000 {lab=pmirror}
@@ -184,9 +216,18 @@ C {sky130_fd_pr/res_high_po.sym} 240 1120 0 0 {name=R_FP W=0.35 L=20 model=res_h
 C {lab_pin.sym} 220 1120 0 0 {name=l19 sig_type=std_logic lab=gnd}
 T {filter, 21 kohm,
 its noise stays below
-what it removes} 375 1095 0 0 0.25 0.25 {}
-N 240 1150 240 1170 {lab=vbp}
-N 240 1170 600 1170 {lab=vbp}
+what it removes} 255 995 0 0 0.25 0.25 {}
+N 240 1150 240 1170 {lab=pfilter}
+N 240 1170 450 1170 {lab=pfilter}
+C {lab_wire.sym} 330 1170 0 0 {name=l71 sig_type=std_logic lab=pfilter}
+C {sky130_fd_pr/nfet3_01v8.sym} 480 1150 1 0 {name=M_IP W=4 L=0.5 body=gnd nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=nfet_01v8 spiceprefix=X}
+N 510 1170 600 1170 {lab=vbp}
+N 480 1110 480 1130 {lab=headroom}
+N 480 1110 500 1110 {lab=headroom}
+C {lab_pin.sym} 500 1110 0 1 {name=l72 sig_type=std_logic lab=headroom}
+T {gate on headroom,
+1.3 kohm at rest,
+open in a dip} 345 1195 0 0 0.25 0.25 {}
 N 600 1170 680 1170 {lab=vbp}
 C {lab_pin.sym} 680 1170 0 1 {name=l20 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 960 0 0 {name=C_FP model=cap_mim_m3_1 W=30 L=30 MF=60 spiceprefix=X}
@@ -236,7 +277,7 @@ N 800 1400 920 1400 {lab=settled}
 C {lab_wire.sym} 860 1400 0 0 {name=l63 sig_type=std_logic lab=settled}
 T {passes only once vbn
 has settled} 1060 1395 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 700 1250 0 0 {name=M_VP W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 1250 0 0 {name=M_VP W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
 N 720 1200 720 1220 {lab=vin}
 C {lab_pin.sym} 720 1200 0 1 {name=l64 sig_type=std_logic lab=vin}
 N 680 1250 660 1250 {lab=pdiode}
@@ -245,8 +286,14 @@ N 720 1280 720 1310 {lab=settled}
 C {sky130_fd_pr/nfet3_01v8.sym} 700 1340 0 0 {name=M_VN W=3 L=4 body=gnd nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 model=nfet_01v8 spiceprefix=X}
 N 680 1340 660 1340 {lab=vbn}
 C {lab_pin.sym} 660 1340 0 0 {name=l66 sig_type=std_logic lab=vbn}
-N 720 1370 720 1440 {lab=gnd}
-T {mirror unit} 560 1215 0 0 0.25 0.25 {}
+N 720 1370 720 1380 {lab=settled_tail}
+C {lab_wire.sym} 720 1375 0 0 {name=l82 sig_type=std_logic lab=settled_tail}
+C {sky130_fd_pr/nfet3_01v8.sym} 700 1410 0 0 {name=M_VS W=2 L=0.5 body=gnd nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 model=nfet_01v8 spiceprefix=X}
+N 680 1410 660 1410 {lab=hold}
+C {lab_pin.sym} 660 1410 0 0 {name=l73 sig_type=std_logic lab=hold}
+T {opens the comparator after the release,
+2/0.5 passes its 1.9 ua with hold at 0.75 v} 730 1445 0 0 0.25 0.25 {}
+T {low-vt mirror unit} 540 1215 0 0 0.25 0.25 {}
 T {0.75 of a unit, so settled
 stays low until vbn is
 within about 20 mv} 480 1375 0 0 0.25 0.25 {}
@@ -289,8 +336,28 @@ N 1580 1180 1580 1440 {lab=gnd}
 T {inverter} 1590 965 0 0 0.25 0.25 {}
 T {inverter} 1590 1185 0 0 0.25 0.25 {}
 T {vbc replica} 1800 690 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1900 930 0 0 {name=M_P6 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1900 1060 0 0 {name=M_P7 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2480 900 0 0 {name=M_CL W=1 L=1 body=vin nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8_lvt spiceprefix=X}
+N 2500 840 2500 870 {lab=vbc}
+N 2500 840 2530 840 {lab=vbc}
+C {lab_pin.sym} 2530 840 0 1 {name=l76 sig_type=std_logic lab=vbc}
+N 2460 900 2440 900 {lab=headroom}
+C {lab_pin.sym} 2440 900 0 0 {name=l77 sig_type=std_logic lab=headroom}
+T {low vt, conducts only
+while headroom is low} 2620 880 0 0 0.25 0.25 {}
+N 2500 930 2500 960 {lab=vbc_steal}
+C {lab_wire.sym} 2500 945 0 0 {name=l83 sig_type=std_logic lab=vbc_steal}
+C {sky130_fd_pr/nfet3_01v8.sym} 2480 990 0 0 {name=M_CS W=1 L=8 body=gnd nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
+N 2460 990 2440 990 {lab=ndiode}
+C {lab_pin.sym} 2440 990 0 0 {name=l78 sig_type=std_logic lab=ndiode}
+N 2500 1020 2500 1040 {lab=gnd}
+C {lab_pin.sym} 2500 1040 0 0 {name=l79 sig_type=std_logic lab=gnd}
+T {an eighth of a unit takes a
+quarter of the replica current,
+so vbc sags to about 0.9 v
+and m_cn lets the pass
+gate rise in dropout} 2620 975 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1900 930 0 0 {name=M_P6 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1900 1060 0 0 {name=M_P7 W=4 L=4 body=vin nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
 N 1920 800 1920 900 {lab=vin}
 N 1920 960 1920 1000 {lab=half}
 N 1920 1000 1920 1030 {lab=half}
@@ -301,9 +368,9 @@ N 1860 1000 1860 1060 {lab=pdiode}
 N 1860 1060 1880 1060 {lab=pdiode}
 N 1820 1000 1860 1000 {lab=pdiode}
 C {lab_pin.sym} 1820 1000 0 0 {name=l32 sig_type=std_logic lab=pdiode}
-T {two units in series,
+T {two low-vt units in series,
 half current} 2030 905 0 0 0.25 0.25 {}
-T {two units in series,
+T {two low-vt units in series,
 half current} 2030 1035 0 0 0.25 0.25 {}
 N 1920 1090 1920 1130 {lab=vbc}
 N 1920 1130 1920 1170 {lab=vbc}
@@ -420,24 +487,25 @@ C {lab_pin.sym} 1060 2060 0 1 {name=l49 sig_type=std_logic lab=start}
 N 980 2090 980 2240 {lab=gnd}
 T {nor} 970 2095 0 1 0.25 0.25 {}
 T {boost currents} 1240 1490 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1400 1700 0 0 {name=M_BNF W=4 L=4 body=vin nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1400 1700 0 0 {name=M_BNF W=4 L=4 body=vin nf=1 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 model=pfet_01v8_lvt spiceprefix=X}
 N 1420 1600 1420 1670 {lab=vin}
 N 1340 1700 1380 1700 {lab=pdiode}
 C {lab_pin.sym} 1340 1700 0 0 {name=l50 sig_type=std_logic lab=pdiode}
 N 1420 1730 1420 1760 {lab=nfeed}
 N 1420 1760 1420 1790 {lab=nfeed}
 C {lab_pin.sym} 1420 1760 0 1 {name=l51 sig_type=std_logic lab=nfeed}
-T {copies of m_p4, twelve
+T {low-vt copies of m_p4, twelve
 keep vbn within a few mv
 of the loop at ss} 1430 1610 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1400 1820 0 0 {name=M_BNE W=20 L=0.18 body=gnd nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1400 1820 0 0 {name=M_BNE W=20 L=0.18 body=gnd nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 model=nfet_01v8_lvt spiceprefix=X}
 N 1340 1820 1380 1820 {lab=boost}
 N 1340 1820 1340 1960 {lab=boost}
 N 1340 1960 1340 1980 {lab=boost}
 N 1340 1980 1380 1980 {lab=boost}
-T {switch, 60 ua at 50 mv
-at ss, 0.2 na of
-leakage at ff} 1570 1790 0 0 0.25 0.25 {}
+T {switch, 60 ua at 50 mv at ss,
+low vt because its source is vbn
+and the boost starts with vin
+still near 1.1 v} 1570 1790 0 0 0.25 0.25 {}
 N 1420 1850 1420 1900 {lab=vbn}
 N 1420 1900 1420 1950 {lab=vbn}
 N 1420 1900 1560 1900 {lab=vbn}

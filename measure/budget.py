@@ -13,7 +13,7 @@ SETTLE_START = 2e-6
 SETTLE_STOP = 10e-6
 SETTLED_SPAN = 1e-6
 CURRENTS = ("feed_forward", "pull_up", "floor", "source")
-LINES = ("vbn", "vbp", "vbc", "vg")
+LINES = ("vbn", "vbp", "vbc", "vsh", "vg")
 
 
 def events(times):
@@ -35,20 +35,49 @@ def distances(time, columns, edge, following):
     return found
 
 
+def in_dip(time, columns, times):
+    """Largest distance of each line from its level before the dip, up to the end of the dip's return.
+
+    vbp is taken as its distance from vin, the gate-source voltage of M_B2, since it follows vin by design.
+    """
+    start = times["tdip"]
+    stop = start + 2 * times["tdip_edge"] + times["tdip_hold"]
+    found = {}
+    for name in LINES:
+        value = columns["v(vin)"] - columns[name] if name == "vbp" else columns[name]
+        before = transient.settled_before(time, value, start, SETTLED_SPAN)
+        found[name] = transient.settle_distance(time, value, start, stop, before)
+    return found
+
+
+def from_lines(time, columns, times):
+    """Largest difference of vout from that of the deck's frozen regulator after the dip's return.
+
+    The frozen regulator's core keeps its lines from SETTLE_START after the return on.
+    """
+    edge = events(times)["dip"][0]
+    start, stop = edge + SETTLE_START, min(edge + SETTLE_STOP, times["tbrown"] - SETTLED_SPAN)
+    difference = columns["v(vout)"] - columns["v(vout_frozen)"]
+    return transient.settle_distance(time, difference, start, stop, 0.0)
+
+
 def budget(path, deck):
     times = deck_params(deck, ["tup", "tdown", "tmove", "tdip", "tdip_edge", "tdip_hold", "tbrown"])
     data = read_wrdata(path)
-    missing = [name for name in ("v(vout)",) + CURRENTS + LINES if name not in data]
+    names = ("v(vout)", "v(vout_frozen)", "v(vin)") + CURRENTS + LINES
+    missing = [name for name in names if name not in data]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
     time = data["time"]
-    columns = {name: np.real(data[name]) for name in ("v(vout)",) + CURRENTS + LINES}
+    columns = {name: np.real(data[name]) for name in names}
     figures = {}
     for event, (edge, following) in events(times).items():
         found = distances(time, columns, edge, following)
         figures[f"vout_{event}_mv"] = found["v(vout)"] * 1e3
         figures |= {f"{name}_{event}_ua": found[name] * 1e6 for name in CURRENTS}
         figures |= {f"{name}_{event}_mv": found[name] * 1e3 for name in LINES}
+    figures |= {f"{name}_in_dip_mv": value * 1e3 for name, value in in_dip(time, columns, times).items()}
+    figures["vout_from_lines_mv"] = from_lines(time, columns, times) * 1e3
     return figures
 
 

@@ -13,7 +13,7 @@ def write_table(path, tail):
     with the time constant TAU,
     tail(event) giving each column's distance from its final level at the event."""
     time = np.arange(0, 160e-6, 10e-9)
-    names = ["v(vout)", *CURRENTS, *LINES]
+    names = ["v(vout)", "v(vout_frozen)", "v(vin)", *CURRENTS, *LINES]
     columns = {name: np.full_like(time, 1.0) for name in names}
     for edge in (60e-6, 80e-6, 132.2e-6):
         after = time > edge
@@ -53,6 +53,49 @@ def test_a_column_that_does_not_settle_reads_large(tmp_path):
     figures = budget(path, DECK)
     assert figures["floor_dip_ua"] == pytest.approx(1.0, rel=1e-2)
     assert figures["floor_up_ua"] == pytest.approx(0.0, abs=1e-9)
+
+
+def rewrite(path, change):
+    """Rewrites the table with change(time, values) applied to each row's dict of columns."""
+    text = path.read_text().splitlines()
+    names = text[0].split()
+    rows = []
+    for line in text[1:]:
+        values = dict(zip(names, (float(value) for value in line.split())))
+        change(values["time"], values)
+        rows.append(" ".join(f"{values[name]:.12e}" for name in names))
+    path.write_text("\n".join([text[0]] + rows) + "\n")
+
+
+def test_a_line_is_read_in_the_dip_and_vbp_against_vin(tmp_path):
+    path = tmp_path / "budget.dat"
+    write_table(path, lambda edge, name: 0.0)
+
+    def dip(time, values):
+        if 130e-6 < time < 132e-6:
+            values["vbn"] -= 5e-3
+            values["v(vin)"] -= 0.4
+            values["vbp"] -= 0.4 - 3e-3
+
+    rewrite(path, dip)
+    figures = budget(path, DECK)
+    assert figures["vbn_in_dip_mv"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["vbp_in_dip_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["vbc_in_dip_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_lines_share_of_vout_is_read_from_two_microseconds(tmp_path):
+    path = tmp_path / "budget.dat"
+    write_table(path, lambda edge, name: 0.0)
+
+    def frozen(time, values):
+        if 132.2e-6 < time < 134.2e-6:
+            values["v(vout_frozen)"] += 9e-3
+        elif 134.2e-6 < time < 136e-6:
+            values["v(vout_frozen)"] += 1.5e-3
+
+    rewrite(path, frozen)
+    assert budget(path, DECK)["vout_from_lines_mv"] == pytest.approx(1.5, rel=1e-6)
 
 
 def test_a_missing_column_fails(tmp_path):

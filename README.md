@@ -70,7 +70,7 @@ make check
 make model datasheet
 ```
 
-`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise with the band's peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md), `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md), `make wires` runs the stab bench on the core extracted with its wire resistance (doc/notes/layout-wire-resistance.md), `make headroom` prints a table of V_DS above V_DSAT for the loop's listed devices at the operating point, at 0 and 5 mA, for tt, ss and ff at -20 C and 85 C and at both supply ends (benches/headroom.toml, on the schematic, doc/notes/headroom.md), `make budget` gives how far each slow source at the pass gate and each bias line is from its final value from 2 us to 10 us after the supply events (benches/budget.toml, doc/notes/settle-budget.md), and `make hold` checks the core's drive nodes with holdb low and the bias lines forced off (benches/hold.toml). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
+`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise with the band's peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md), `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md), `make wires` runs the stab bench on the core extracted with its wire resistance (doc/notes/layout-wire-resistance.md), `make headroom` prints a table of V_DS above V_DSAT for the loop's listed devices at the operating point, at 0 and 5 mA, for tt, ss and ff at -20 C and 85 C and at both supply ends (benches/headroom.toml, on the schematic, doc/notes/headroom.md), `make budget` gives how far each slow source at the pass gate and each bias line is from its final value from 2 us to 10 us after the supply events, how far each line moves in the dip, and how far the lines' recovery moves vout (benches/budget.toml, doc/notes/bias-dip.md), and `make hold` checks the core's drive nodes with holdb low and the bias lines forced off (benches/hold.toml). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
 
 ## Cells
 
@@ -78,7 +78,7 @@ The leaf cells are drawn xschem schematics in cells/, each beside its symbol, an
 
 | Cell | Ports | Contents |
 |---|---|---|
-| bias | vin vbn vbp vbc holdb boost gnd | beta multiplier (I_U = 2.5 uA) with start-up, vbn from a two-unit and vbp from an eight-unit diode, each through an RC filter (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain with an 89 kOhm and 0.9 pF shunt on the line, line preset, boost, and a hold whose timer waits for vbn to settle (holdb low while held, boost high while the lines are boosted) |
+| bias | vin vbn vbp vbc holdb boost gnd | beta multiplier (I_U = 2.5 uA, low-Vt mirrors that keep running with vin at 1.2 V) with start-up, vbn from a two-unit and vbp from an eight-unit diode, each through an RC filter whose capacitor a series switch holds while vin is below about 1.4 V (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain with an 89 kOhm and 0.9 pF shunt on the line, lowered to about 0.9 V while vin is low, line preset, boost, and a hold whose timer waits for vbn to settle (holdb low while held, boost high while the lines are boosted) |
 | ref_filter | vsh vg boost gnd | R_F = 150 kOhm res_high_po in series, C_F = 40 pF cap_mim_m3_1 to gnd, and M_FB across R_F while boost is high |
 | level_shift | vref vsh vbn gnd | M_R (one 20/1 um unit, well on vref) and its 2.75 uA sink |
 | cafvf_loop | vin vsense vout vg gate a vbn vbp vbc holdb gnd | M_EA (four 20/1 um units, 12 uA, well on vsense), M_CN, M_B1 (32 uA), M_B2 (27 uA in 44 units) into the gate, M_B3 (12 uA bleed on vout), the supply feed-forward (C_FF = 10.9 pF from vin to s2, the NMOS cascode M_FF from the gate to s2 with its gate on vbc, M_FS under s2), the output pull-up (M_EU against M_XS, mirrored by M_XD, M_XM, M_UM and M_UO, and limited by M_UL, ten pass units), the supply-edge pull-up (C_DV, R_DU, M_DP, M_DR, M_DU, M_VM, M_VO), the dropout floor M_FL, and the hold (M_GH holds the pass gate at vin, and M_HIP, M_HIN, M_HA, M_HS, M_HX, M_HU, M_HM, M_HV and M_HL every drive node, while holdb is low) |
