@@ -42,6 +42,13 @@ while index < $#devices
   end
   echo "headroom_$label = $&headroom"
 end
+
+* the floor is off at rest, and its margin is how far its V_SG stays below its threshold. The model
+* reports a pmos in its own sense, vgs as V_SG and vth as a magnitude, so no magnitude is taken here.
+let floor_vsg = @m.xdut.xcore.xloop.xm_fl.msky130_fd_pr__pfet_01v8[vgs]
+let floor_vth = @m.xdut.xcore.xloop.xm_fl.msky130_fd_pr__pfet_01v8[vth]
+let headroom = floor_vth - floor_vsg
+echo "headroom_M_FL_off = $&headroom"
 .endc
 
 .param iload=0

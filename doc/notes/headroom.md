@@ -6,33 +6,33 @@ The comparator drive that this core replaced took M_B2's current through a PMOS 
 
 ## Table
 
-V_DS minus V_DSAT in volts at the operating point, from `make headroom` on the schematic (the corners of benches/headroom.toml: the process corners at -20 C and 85 C and both ends of the supply range). V_DSAT is the kit model's own.
+V_DS minus V_DSAT in volts at the operating point, from `make headroom` on the schematic at commit 5783f67 with the floor's column added (the corners of benches/headroom.toml: the process corners at -20 C and 85 C and both ends of the supply range). V_DSAT is the kit model's own. The last column is the threshold of the floor M_FL less its V_SG, its distance from engaging, which the note Settle budget discusses.
 
-| Corner | Load | Supply | M_B2 | M_FF | M_FS | M_CN | M_B1 | M_EA1 |
-|---|---|---|---|---|---|---|---|---|
-| tt_cold_low | 0 mA | 1.62 V | 0.529 | 0.609 | 0.211 | 0.608 | 0.211 | 0.963 |
-| tt_cold_low | 5 mA | 1.62 V | 0.844 | 0.294 | 0.209 | 0.294 | 0.208 | 0.965 |
-| tt_cold_high | 0 mA | 1.98 V | 0.485 | 1.001 | 0.220 | 1.000 | 0.221 | 0.952 |
-| tt_cold_high | 5 mA | 1.98 V | 0.798 | 0.688 | 0.219 | 0.687 | 0.218 | 0.954 |
-| tt_hot_low | 0 mA | 1.62 V | 0.163 | 0.794 | 0.268 | 0.793 | 0.268 | 0.824 |
-| tt_hot_low | 5 mA | 1.62 V | 0.573 | 0.385 | 0.266 | 0.385 | 0.265 | 0.825 |
-| tt_hot_high | 0 mA | 1.98 V | 0.121 | 1.185 | 0.278 | 1.184 | 0.278 | 0.813 |
-| tt_hot_high | 5 mA | 1.98 V | 0.528 | 0.779 | 0.275 | 0.779 | 0.275 | 0.815 |
-| ss_cold_low | 0 mA | 1.62 V | 0.578 | 0.572 | 0.208 | 0.571 | 0.208 | 0.974 |
-| ss_cold_low | 5 mA | 1.62 V | 0.897 | 0.254 | 0.206 | 0.253 | 0.205 | 0.975 |
-| ss_cold_high | 0 mA | 1.98 V | 0.547 | 0.952 | 0.217 | 0.951 | 0.217 | 0.963 |
-| ss_cold_high | 5 mA | 1.98 V | 0.864 | 0.635 | 0.215 | 0.635 | 0.215 | 0.965 |
-| ss_hot_low | 0 mA | 1.62 V | 0.230 | 0.745 | 0.265 | 0.744 | 0.265 | 0.838 |
-| ss_hot_low | 5 mA | 1.62 V | 0.642 | 0.334 | 0.262 | 0.334 | 0.261 | 0.839 |
-| ss_hot_high | 0 mA | 1.98 V | 0.199 | 1.125 | 0.274 | 1.124 | 0.274 | 0.827 |
-| ss_hot_high | 5 mA | 1.98 V | 0.608 | 0.717 | 0.272 | 0.716 | 0.271 | 0.829 |
-| ff_cold_low | 0 mA | 1.62 V | 0.468 | 0.649 | 0.216 | 0.649 | 0.216 | 0.948 |
-| ff_cold_low | 5 mA | 1.62 V | 0.778 | 0.340 | 0.214 | 0.340 | 0.214 | 0.949 |
-| ff_cold_high | 0 mA | 1.98 V | 0.405 | 1.061 | 0.226 | 1.060 | 0.227 | 0.936 |
-| ff_cold_high | 5 mA | 1.98 V | 0.712 | 0.755 | 0.224 | 0.754 | 0.224 | 0.938 |
-| ff_hot_low | 0 mA | 1.62 V | 0.087 | 0.843 | 0.274 | 0.842 | 0.275 | 0.803 |
-| ff_hot_low | 5 mA | 1.62 V | 0.491 | 0.440 | 0.271 | 0.440 | 0.270 | 0.803 |
-| ff_hot_high | 0 mA | 1.98 V | 0.027 | 1.250 | 0.284 | 1.248 | 0.286 | 0.791 |
-| ff_hot_high | 5 mA | 1.98 V | 0.425 | 0.853 | 0.282 | 0.852 | 0.281 | 0.792 |
+| Corner | Load | Supply | M_B2 | M_FF | M_FS | M_CN | M_B1 | M_EA1 | M_FL_off |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_cold_low | 0 mA | 1.62 V | 0.532 | 0.595 | 0.219 | 0.593 | 0.220 | 0.954 | 0.342 |
+| tt_cold_low | 5 mA | 1.62 V | 0.844 | 0.284 | 0.217 | 0.283 | 0.217 | 0.955 | 0.031 |
+| tt_cold_high | 0 mA | 1.98 V | 0.489 | 0.985 | 0.229 | 0.983 | 0.231 | 0.941 | 0.744 |
+| tt_cold_high | 5 mA | 1.98 V | 0.798 | 0.676 | 0.228 | 0.675 | 0.229 | 0.943 | 0.434 |
+| tt_hot_low | 0 mA | 1.62 V | 0.167 | 0.781 | 0.274 | 0.780 | 0.275 | 0.816 | 0.432 |
+| tt_hot_low | 5 mA | 1.62 V | 0.573 | 0.376 | 0.271 | 0.375 | 0.271 | 0.817 | 0.030 |
+| tt_hot_high | 0 mA | 1.98 V | 0.125 | 1.169 | 0.286 | 1.167 | 0.288 | 0.801 | 0.833 |
+| tt_hot_high | 5 mA | 1.98 V | 0.527 | 0.767 | 0.284 | 0.766 | 0.285 | 0.803 | 0.432 |
+| ss_cold_low | 0 mA | 1.62 V | 0.581 | 0.560 | 0.214 | 0.559 | 0.215 | 0.966 | 0.372 |
+| ss_cold_low | 5 mA | 1.62 V | 0.897 | 0.246 | 0.212 | 0.245 | 0.212 | 0.968 | 0.057 |
+| ss_cold_high | 0 mA | 1.98 V | 0.551 | 0.938 | 0.224 | 0.937 | 0.225 | 0.954 | 0.761 |
+| ss_cold_high | 5 mA | 1.98 V | 0.864 | 0.625 | 0.223 | 0.624 | 0.223 | 0.956 | 0.447 |
+| ss_hot_low | 0 mA | 1.62 V | 0.233 | 0.735 | 0.269 | 0.733 | 0.270 | 0.831 | 0.453 |
+| ss_hot_low | 5 mA | 1.62 V | 0.642 | 0.327 | 0.267 | 0.326 | 0.267 | 0.833 | 0.047 |
+| ss_hot_high | 0 mA | 1.98 V | 0.203 | 1.111 | 0.281 | 1.110 | 0.282 | 0.818 | 0.842 |
+| ss_hot_high | 5 mA | 1.98 V | 0.608 | 0.707 | 0.278 | 0.705 | 0.279 | 0.820 | 0.437 |
+| ff_cold_low | 0 mA | 1.62 V | 0.472 | 0.632 | 0.226 | 0.631 | 0.227 | 0.936 | 0.302 |
+| ff_cold_low | 5 mA | 1.62 V | 0.778 | 0.327 | 0.224 | 0.326 | 0.224 | 0.937 | -0.001 |
+| ff_cold_high | 0 mA | 1.98 V | 0.409 | 1.042 | 0.237 | 1.041 | 0.239 | 0.923 | 0.725 |
+| ff_cold_high | 5 mA | 1.98 V | 0.711 | 0.740 | 0.235 | 0.739 | 0.236 | 0.925 | 0.422 |
+| ff_hot_low | 0 mA | 1.62 V | 0.091 | 0.827 | 0.280 | 0.826 | 0.282 | 0.793 | 0.399 |
+| ff_hot_low | 5 mA | 1.62 V | 0.490 | 0.430 | 0.277 | 0.429 | 0.278 | 0.794 | 0.006 |
+| ff_hot_high | 0 mA | 1.98 V | 0.031 | 1.231 | 0.294 | 1.228 | 0.297 | 0.777 | 0.817 |
+| ff_hot_high | 5 mA | 1.98 V | 0.424 | 0.839 | 0.292 | 0.837 | 0.293 | 0.779 | 0.428 |
 
-The smallest margin is M_B2's 27 mV at ff, 85 C, 1.98 V and 0 mA, where the pass device carries only the 12 uA of the bleed M_B3 and the 12 uA of M_EA. It is positive at every point, and 87 mV at the same corner at 1.62 V. M_FF and M_CN keep at least 0.25 V and M_FS and M_B1 at least 0.2 V. M_EA1, whose drain is node a, keeps 0.79 V.
+The smallest margin is M_B2's 31 mV at ff, 85 C, 1.98 V and 0 mA, where the pass device carries only the 13 uA of the bleed M_B3 and the 13 uA of M_EA. It is positive at every point, and 91 mV at the same corner at 1.62 V. M_FF and M_CN keep at least 0.24 V and M_FS and M_B1 at least 0.21 V. M_EA1, whose drain is node a, keeps 0.78 V.
