@@ -54,7 +54,7 @@ rect metal3 0.5 $y1 [expr {$spine_left + 1.0}] $y2
 reach L,vin $y1 $y2
 pin vin metal3 0.5 $y1 2.5 $y2
 
-# vout on met4 across the spine to its line, with the load point there
+# vout on met4 across the spine to its line, with the load point there, 0.31 ohm from the bar
 lassign $vout_bar y1 y2
 claim vout $y1 $y2
 rect via3 [expr {$pass_right - 5.9}] [expr {$y1 + 0.1}] [expr {$pass_right - 0.1}] [expr {$y2 - 0.1}]
@@ -91,7 +91,7 @@ reach R,vsense [expr {$height - $cm_units * $mim_pitch_y + 0.6}] [expr {$height 
 # node a on met5 over C_M into C_C, between its two lowest units
 plate_feed R,a [list [expr {$outer_column - 0.73}]] [expr {$cc_low + $mim_pitch_y / 2.0}]
 
-# C_M's top plate from the cm_top line on met4, level with R_M
+# C_M's top plate from the cm_top line on met4, level with R_M; the two feeds of R_M add 6.5 ohm
 set rm_y [free_near $row_y(R_M) 1.0]
 set x [line_x R,cm_top]
 claim cm_top [expr {$rm_y - 1.0}] [expr {$rm_y + 1.0}]
@@ -99,7 +99,8 @@ rect metal4 [expr {$x - 0.3}] [expr {$rm_y - 1.0}] [expr {$inner_column - 14.5}]
 rect via3 [expr {$x - 0.2}] [expr {$rm_y - 0.8}] [expr {$x + 0.2}] [expr {$rm_y + 0.8}]
 reach R,cm_top [expr {$rm_y - 1.0}] [expr {$rm_y + 1.0}]
 
-# nets on both sides of the spine
+# nets on both sides of the spine; a bridge has one row of via3 on each line, so the gate
+# bridge (two cuts on the right line, three on the left) is 3.4 ohm of the gate bus
 foreach net {vin gate a vsense um vm holdb vbp} {
     bridge $net
 }

@@ -9,7 +9,8 @@ set pass_pitch_x 3.06
 set pass_pitch_y 6.66
 
 # M_UL, a tenth of the pass device, is one more row of the same units over the array,
-# its drains on a track of their own that leaves on met4 for the ul line
+# its drains on a track of their own that leaves on met4 for the ul line. They lie 8.8 ohm
+# from the source of M_UO, 6.7 ohm of it along the 0.6 um ul line
 set replica_units 10
 
 # from a row centre: gate band (met1) over the rings between rows, vin and vout tracks (met2)
@@ -104,8 +105,8 @@ proc pass_array {x y} {
 
     # gate trunks (met1 and met2) at both sides, joined by a bus under the array;
     # the right one is fed from the gate line at every band.
-    # From the M_CN drain: 1.0 ohm to the nearest unit, 2.0 ohm to the farthest (top band,
-    # middle column), at 0.125 ohm/sq on met1 and met2 and 0.047 ohm/sq on met3
+    # From the M_CN drain track: 4.5 ohm to the nearest unit (bottom row, right column) and 5.2 ohm
+    # to the farthest (top row, middle column), 3.4 ohm of it in the gate bridge over the spine
     set foot [expr {$y - 5.5}]
     set head [expr {$replica + $band2}]
     foreach {x1 x2} [list [expr {$left - 4.0}] [expr {$left - 0.5}] [expr {$right + 0.5}] [expr {$right + 4.0}]] {
