@@ -78,17 +78,18 @@ crossings: deps netlist layout
 	signoff sim benches/crossings.toml dc stab bias_start --samples 0 --out build/crossings
 
 # outside CI: the phase margin with the core's wire resistance extracted, beside the sign-off extraction,
-# at the two loads of the lowest margins; the RC netlist has some 32,000 resistors and runs for minutes
+# at the two loads of the lowest margins; the RC netlist has some 37,000 resistors. Every corner runs,
+# and the target fails after the last when any run failed
 WIRES_AT := --at iload=0,5m --at cload=50p --at vdd=1.98
 wires: deps netlist layout
 	@mkdir -p build/wires
-	for corner in tt ss ff; do \
+	status=0; for corner in tt ss ff ff_cold; do \
 	  signoff sim $(CONFIG) stab --corner $$corner --samples 0 $(WIRES_AT) -j 2 --out build/wires/c_$$corner \
-	    > build/wires/c_$$corner.log || exit 1; \
+	    > build/wires/c_$$corner.log || status=1; \
 	  signoff sim benches/wires.toml stab --corner $$corner --samples 0 $(WIRES_AT) -j 2 --out build/wires/rc_$$corner \
-	    > build/wires/rc_$$corner.log || exit 1; \
-	  grep -h '^stab' build/wires/c_$$corner.log build/wires/rc_$$corner.log; \
-	done
+	    > build/wires/rc_$$corner.log || status=1; \
+	  grep -h '^stab' build/wires/c_$$corner.log build/wires/rc_$$corner.log || status=1; \
+	done; exit $$status
 
 # outside CI: 200 fixed-seed mismatch samples of dc at the two corners of doc/notes/mismatch.md
 mismatch: deps netlist layout
