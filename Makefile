@@ -21,7 +21,7 @@ PYTHON_EXE ?= python3
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch headroom budget hold datasheet check test pending clean
+.PHONY: deps netlist schematic-png layout layout-plot resistance pex sim psrr noise pz model ripple crossings wires mismatch headroom budget hold datasheet check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -47,6 +47,12 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/core_layout.py
+
+# outside CI: the resistance of the wires in the loop, solved on the drawn shapes; one thread for SuperLU
+resistance: deps layout
+	@mkdir -p build/resistance
+	$(PYTHON_EXE) -m measure.resistance export build/layout/core.gds build/resistance/nets.json
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m measure.resistance solve build/resistance/nets.json
 
 pex: netlist layout
 	signoff run signoff/core.toml --only drc,lvs,pex -j 2

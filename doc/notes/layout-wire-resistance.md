@@ -1,18 +1,26 @@
-# Wire resistance of the gate bus and the sense trace
+# Wire resistance of the core
 
-The extraction of signoff/core.toml keeps capacitance only, so the resistance of the two wires that sit inside the loop was counted by hand from the drawn core and added to the extracted netlist as lumped resistors. The stab bench then shows that both leave the phase margin unchanged.
+The extraction of signoff/core.toml keeps capacitance only. The resistance of the wires in and beside the loop is therefore solved on the drawn shapes by `make resistance`, and `make wires` runs the stab bench on the core extracted with its wire resistance, beside the same bench on the sign-off extraction. The figures below are for the drawing of the note Core redrawn for the continuous gate drive, from `make resistance` on the drawing of commit f5160b9 (the layout scripts have changed since in their comments only).
 
 ## Resistances
 
 | Wire | From | To | Resistance |
 |---|---|---|---|
-| gate bus, all 100 pass units drawing equal current | gate line at the M_CN drain track | pass gates | 1.02 ohm |
-| gate bus, one unit alone, nearest (bottom row, right column) | gate line at the M_CN drain track | pass gate | 0.99 ohm |
-| gate bus, one unit alone, farthest (top row, fourth column) | gate line at the M_CN drain track | pass gate | 1.61 ohm |
-| R_M feed, in series with R_M | top of the gate line | first C_M top plate | 2.93 ohm |
-| vsense trace | vsense pin | sources of M_EA1 to M_EA4 | 1.09 ohm |
+| gate bus, the 100 pass units drawing equal currents | right gate line at the M_CN drain track | pass gates | 4.57 ohm |
+| gate bus, nearest unit alone (bottom row, right column) | right gate line at the M_CN drain track | pass gate | 4.51 ohm |
+| gate bus, farthest unit alone (top row, fifth column from the left) | right gate line at the M_CN drain track | pass gate | 5.20 ohm |
+| gate bridge over the spine, in the gate bus | right gate line | left gate line | 3.41 ohm |
+| R_M feed, both ends, in series with R_M | right gate line at the M_CN drain track, and R_M's upper terminal | R_M's lower terminal, and the edge of the first C_M top plate | 6.54 ohm (3.51 ohm and 3.03 ohm) |
+| vsense trace | vsense pin | sources of M_EA1 to M_EA4, a quarter each | 0.55 ohm |
+| M_FL source | vsense pin | via1 of M_FL's body tie | 15.66 ohm |
+| M_FL drain | via1 of M_FL's drain | right a line at the M_CN source track | 12.03 ohm |
+| M_UL drains, the ten units drawing equal currents | source via1 of M_UO | drain via1 of M_UL | 8.82 ohm |
+| M_UL drains, one unit alone | source via1 of M_UO | drain via1 of the unit | 9.19 ohm to 9.61 ohm |
+| vout | met3 bar under the pass array | load point (vout pin, met4) | 0.31 ohm |
 
-The gate figures are measured from the point where the M_CN drain track meets the gate line. The track itself is left out, because it lies in series with the drains of M_CN and M_B2, which are current sources. The R_M feed adds 0.4% to the 0.73 kohm of R_M, and most of it (2.18 ohm) is in the via stacks on the two ends of the resistor, whose size is set by the terminals of the kit's cell.
+Most of the gate bus is now the bridge that joins the gate lines of the two sides of the spine. Like every bridge it is 0.8 um tall with one row of via3 on each line, two cuts on the 1.0 um right line and three on the 1.5 um left line, which make 2.84 ohm of its 3.41 ohm. The gate figures start where the M_CN drain track meets the right gate line. The track itself lies in series with the drain of M_CN, a current source, and is left out. The R_M feed adds 0.9% to the 0.73 kOhm of R_M. Its lower end takes 1.8 ohm on the 1.8 um met2 track that crosses the right half of the spine to the gate line. The vsense trace is short because the C_M bottom plates abut the vsense line over its whole height, so the line and the plates form one met3 sheet about 35 um wide from the pin to the track of the common-centroid row.
+
+M_FL carries well under 1 uA at rest and its single finger is some kilohms, so its feeds do not matter, although each has only one or two cuts of every via and runs on the 0.6 um lines of the left side. M_UL carries at most a tenth of the pass current, and 6.7 ohm of its 8.8 ohm is the 84 um of the 0.6 um ul line between its met4 band and the track of M_UO.
 
 ## Method
 
@@ -22,58 +30,51 @@ Sheet and contact resistances are the nominal values of the extraction section o
 |---|---|
 | met1, met2 | 0.125 ohm/sq |
 | met3, met4 | 0.047 ohm/sq |
+| met5 | 0.029 ohm/sq |
 | via1 | 4.5 ohm per cut |
 | via2, via3 | 3.41 ohm per cut |
+| via4 | 0.38 ohm per cut |
 
-Wire widths and lengths were taken from the layout scripts, and the via cuts of each array were counted in build/layout/core.gds with KLayout. The gate bus was solved as a resistor network: the met3 gate line, the met2 feed to the right trunk at each of the 11 bands (21 via2 cuts each), both trunks as met1 and met2 in parallel, the met2 bus under the array that feeds both trunks (35 via2 cuts), and each met1 band cut into column segments. Each pass unit draws half its current from the band under it and half from the band over it. The 1.02 ohm is the mean voltage drop over the 100 units for unit total current, which is the series resistance that a uniformly loaded distributed line presents to its driver. The single-unit figures are the transfer resistances with one unit drawing current alone.
+`make resistance` (measure/resistance.py) reads build/layout/core.gds with KLayout, flattens it, and takes the shapes and via cuts of the nets gate, vsense, a, ul, cm_top and vout from KLayout's net extraction. A via3 on capm is a top-plate contact and is kept apart from the bottom plate's met3. Each net's metal is cut into square cells of 0.05 um, neighbouring cells of one layer are joined by one square of that layer, and each via cut joins the cells above and below it. The network is solved with SciPy's sparse LU on one thread. A terminal is the met3 under a via2 array where a track meets a line, or the met1 under a device's via1 cuts, so the via1 of a terminal is counted and the device's own strips and contacts are not. Each finger of a pass unit takes its gate current from the band under the unit (even fingers) or over it (odd fingers), as the kit's generator contacts the fingers alternately at L 0.15 um. The mean over a group of loads is the mean drop for unit total current with the loads drawing equal currents, which is the series resistance that a uniformly loaded distributed wire presents to its driver. A single-unit figure is the drop with that unit alone drawing current.
 
-The vsense trace is 0.21 ohm of met3 line (4.5 squares, 2.5 um wide), 0.04 ohm of via2 (90 cuts) onto the 6 um met2 track of the pair row, 0.78 ohm along the track to the four M_EA sources (mean drop, each unit drawing a quarter), and 0.06 ohm in the four via1 strips (18 cuts each). The C_M and C_C bottom plates join the line beside the pin, so their current does not pass through the trace.
+The via cuts of each terminal and bridge are counted in the same file, and the solve stops when a count differs from the drawing's (10 via2 on the M_CN drain track, 5 via3 in the gate bridge, 10 via1 at each end of R_M, 19 via1 on each M_EA source, 12 drain via1 on each M_UL unit, 14 source via1 on M_UO). A solve on cells of 0.1 um gave figures up to 1.4% lower.
 
 ## Bench
 
-The extracted core (`signoff extract signoff/core.toml core`, build/extracted/core.spice) was edited into a copy in which the 400 pass fingers take their gate from a node gate_p, R_M takes its gate end from a node rm_feed, and M_EA1 to M_EA4 take their sources and wells from a node vsense_ea:
-
-    Rgate_bus gate gate_p 1.015
-    Rm_feed gate_p rm_feed 2.934
-    Rvsense_trace vsense vsense_ea 1.09
-
-Both netlists were listed as the schematic of the cell core in a configuration under build/f5, beside the schematics of bias and ref_filter, with a copy of benches/stab.sp and the corners of the locked limits. Each case was run as
-
-    signoff sim build/f5/stab_wired.toml stab --corner tt --samples 0 --at iload=5m --at cload=0 --at vdd=1.62,1.98
-    signoff sim build/f5/stab_wired.toml stab --corner tt --samples 0 --at iload=0 --at cload=50p --at vdd=1.62,1.98
-
-and likewise at ss and ff, and with build/f5/stab_extracted.toml for the unedited netlist.
+`make wires` extracts the drawn core with its wire resistance (Magic's RC extraction, parasitics = "rc" in benches/wires.toml, 36,856 resistors in the netlist) and runs the stab bench on it at the two loads of the lowest margins, 0 mA and 5 mA with 50 pF at 1.98 V, at the corners tt, ss, ff and ff_cold. Beside each it runs the same bench on the sign-off extraction, which keeps capacitance only (`signoff sim signoff/donreg.toml stab`). bias and ref_filter are schematics in both.
 
 ## Phase margin
 
-| Corner | Load | Supply | Extracted core | With the resistors |
+The figures are from `make wires` at commit 72ddb14, whose drawing is that of f5160b9. Every point is at 50 pF and 1.98 V.
+
+| Corner | Load | Sign-off extraction | With wire resistance | Change |
 |---|---|---|---|---|
-| tt | 5 mA, 0 pF | 1.62 V | 76.54 deg | 76.58 deg |
-| tt | 5 mA, 0 pF | 1.98 V | 72.71 deg | 72.76 deg |
-| tt | 0 mA, 50 pF | 1.62 V | 52.61 deg | 52.63 deg |
-| tt | 0 mA, 50 pF | 1.98 V | 52.01 deg | 52.02 deg |
-| ss | 5 mA, 0 pF | 1.62 V | 72.34 deg | 72.39 deg |
-| ss | 5 mA, 0 pF | 1.98 V | 68.71 deg | 68.75 deg |
-| ss | 0 mA, 50 pF | 1.62 V | 53.05 deg | 53.06 deg |
-| ss | 0 mA, 50 pF | 1.98 V | 52.42 deg | 52.44 deg |
-| ff | 5 mA, 0 pF | 1.62 V | 83.02 deg | 83.06 deg |
-| ff | 5 mA, 0 pF | 1.98 V | 78.80 deg | 78.84 deg |
-| ff | 0 mA, 50 pF | 1.62 V | 58.72 deg | 58.74 deg |
-| ff | 0 mA, 50 pF | 1.98 V | 62.05 deg | 62.07 deg |
+| tt | 0 mA | 54.57 deg | 54.88 deg | +0.32 deg |
+| tt | 5 mA | 57.12 deg | 57.44 deg | +0.32 deg |
+| ss | 0 mA | 55.60 deg | 55.89 deg | +0.29 deg |
+| ss | 5 mA | 50.81 deg | 51.28 deg, read from the run's data (see below) | +0.47 deg |
+| ff | 0 mA | 57.41 deg | 58.14 deg | +0.73 deg |
+| ff | 5 mA | 65.92 deg | 65.99 deg | +0.07 deg |
+| ff_cold | 0 mA | 53.61 deg | 53.96 deg | +0.36 deg |
+| ff_cold | 5 mA | 63.55 deg | 63.97 deg | +0.42 deg |
 
-The resistors move the margin by less than 0.05 deg, and the worst case stays at tt, 0 mA and 50 pF with 1.98 V.
+The wire resistance raises the margin by 0.07 deg to 0.73 deg at every point, and the lowest margin stays at ss, 5 mA, 50.81 deg on the sign-off extraction against the specification's 45 deg. `make wires` itself fails, because the stab bench's post refuses the run with wire resistance at ss and 5 mA.
 
-## Redrawn core
+## Output at 5 mA and the vin wiring
 
-The core was redrawn with the gate drive and the supply feed-forward, and the gate line from M_CN now runs about 157 um further down the stack. The count above was not repeated by hand. Instead `make wires` extracts the drawn core with its wire resistance (Magic's RC extraction, parasitics = "rc" in benches/wires.toml, some 32,000 resistors) and runs the stab bench at the two loads of the lowest margins beside the same bench on the sign-off extraction, which keeps capacitance only. The gate line between M_CN and the pass array lies in series with the drains of M_CN, M_FF, M_UP, M_DN and M_GH, which are current sources or off at rest, so its length does not enter the loop.
+With wire resistance the output at 5 mA is 3.7 mV to 4.4 mV higher than on the sign-off extraction, while at 0 mA it is within 0.5 mV.
 
-| Corner | Load | Sign-off extraction | With wire resistance |
-|---|---|---|---|
-| tt | 0 mA, 50 pF, 1.98 V | 62.49 deg | 62.95 deg |
-| tt | 5 mA, 50 pF, 1.98 V | 57.40 deg | 57.65 deg |
-| ss | 0 mA, 50 pF, 1.98 V | 62.27 deg | 62.71 deg |
-| ss | 5 mA, 50 pF, 1.98 V | 51.65 deg | 51.99 deg |
-| ff | 0 mA, 50 pF, 1.98 V | 73.13 deg | 73.97 deg |
-| ff | 5 mA, 50 pF, 1.98 V | 65.52 deg | 65.56 deg |
+| Corner | 0 mA, sign-off extraction | 0 mA, wire resistance | 5 mA, sign-off extraction | 5 mA, wire resistance |
+|---|---|---|---|---|
+| tt | 1.3521 V | 1.3517 V | 1.3513 V | 1.3554 V |
+| ss | 1.3507 V | 1.3503 V | 1.3501 V | 1.3545 V |
+| ff | 1.3584 V | 1.3581 V | 1.3528 V | 1.3565 V |
+| ff_cold | 1.3511 V | 1.3506 V | 1.3505 V | 1.3545 V |
 
-The wire resistance raises the margin by 0.04 deg to 0.8 deg at every point, and the worst case stays at ss, 5 mA and 50 pF with 1.98 V.
+The cause is the vin wiring. In copies of the ss, 5 mA deck (operating point only), scaling the resistors of one net by 1e-4 gave vout 1.3494 V for vin, against 1.3545 V with every resistor and 1.3502 V on the sign-off extraction, while gnd, vout, gate and vsense moved it by 0.7 mV at most. In the same run the 44 fingers of M_B2 have their sources 2.85 mV below the vin pin, and the fingers of the pass units and M_UL theirs 2.3 mV to 5.5 mV below it (4.6 mV on average). The load current flows from the pin along the vin bar over the pass array, and the vin line that feeds M_B2 leaves the far end of that bar, while vbp is made in the bias block from vin at the pin, so M_B2's V_SG falls with the load current. Which of the devices on vin sets the rise was not separated. The rise stays well within the 1.32 V to 1.38 V of vout_accuracy, and the sign-off extraction cannot show it, because it keeps capacitance only.
+
+At ss and 5 mA the same effect turns the sign of the loop gain at low frequency. In a copy of the deck swept from 1 Hz the return ratio is 81.4 dB, within 3 deg of -180 deg up to 100 Hz, and its phase rises through -135 deg near 2 kHz toward -90 deg, which is a single pole in the right half-plane. On the sign-off extraction it is 77.8 dB at 0 deg, with its dominant pole near 2.8 kHz. The post of the stab bench stops on any phase beyond 90 deg at its lowest frequency. From 1 MHz to 1 GHz both return ratios agree within 0.8 dB and 2.9 deg. The margin in the table is read from the same run's data with the measure.loopgain crossings, starting the phase at its -154.7 deg at 1 kHz. A single right-half-plane pole with the locus passing once round -1 counter-clockwise leaves the closed loop stable, but that reading rests on the frequency data alone, and no transient run was made on the core with wire resistance.
+
+## Earlier drawings
+
+On the drawing before the supply-side change, with one gate line, the gate bus was 1.02 ohm (0.99 ohm to the nearest unit, 1.61 ohm to the farthest), and lumped resistors for it, the R_M feed and the vsense trace moved the margin by less than 0.05 deg. On the single-stack drawing with the comparator gate drive and the supply feed-forward, `make wires` raised the margin by 0.04 deg to 0.8 deg at tt, ss and ff.
