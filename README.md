@@ -90,35 +90,38 @@ Two choices differ from the usual CAFVF arrangement. Both compensation capacitor
 
 Above the loop's bandwidth C_M ties the pass gate to the output, so the rejection at 1 MHz followed C_M alone, and a fast supply edge or a load release moved the gate only at the bias currents. Two additions act there. The supply feed-forward couples s2 to vin through C_FF and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, so that the gate follows the supply without more gate capacitance (doc/notes/psrr-1m-attempt-6.md). M_FF's gate is the bias line vbc, so it conducts through both supply edges and has no filter of its own to recover. The gate drive beside it has no trip point. An output pull-up mirrors the excess of one M_EA unit over 1.25 units of M_B1 onto the gate, limited to a tenth of the pass current by ten pass units in series. A supply-edge pull-up follows dvin/dt through a 45 ns high-pass. The floor M_FL, one pass finger from the sense line to node a, conducts only once the pass device leaves saturation (doc/notes/continuous-gate-drive.md).
 
-The MIM capacitors come to 227 units of 30 by 30 um, one of 30 by 15 um (C_FC on vbc) and one of 15 by 15 um (C_S), about 0.21 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 18 large units, 16,200 um2 of MIM, and covers 63,266 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
+The MIM capacitors come to 227 units of 30 by 30 um, one of 30 by 15 um (C_FC on vbc) and one of 15 by 15 um (C_S), about 0.21 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 18 large units, 16,200 um2 of MIM, and covers 34,339 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
 
 ## Layout
 
-`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The size, fingers and nets of every transistor are listed once at the top of layout/mirrors.tcl, and those of the pass units, the common-centroid row, the MIM columns, R_M and R_FF at the top of their own scripts. Every transistor outside the pass array and the common-centroid row is a row of one stack, each with its source, drain, gate and body on met2 tracks that run right to a spine of met3 lines, one line to a net. From the bottom up the stack holds M_B2 (four rows of eight fingers, which LVS merges into the schematic's 32-finger device), M_FB and M_FD, R_FF, then M_FF, M_GH and M_CN, which feed the gate line from below, the pull-down half of the gate drive, the vbn mirrors with the drive sinks, and the pull-up half of the gate drive. The common-centroid row of M_EA and M_R lies above the stack (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring) and the pass array above that.
+`core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The size, fingers and nets of every transistor are listed once at the top of layout/mirrors.tcl, and those of the pass units, the common-centroid row, the MIM columns, R_M and R_DU at the top of their own scripts. A spine of met3 lines runs up the middle of the cell, and every transistor outside the pass array and the common-centroid row is a row of one of two stacks against it, with its source, drain, gate and body on met2 tracks that run to the lines of its own side. A net with rows on both sides has a line on each side, and the two are joined by a met4 bridge across the spine. The vin stack on the left holds, from the bottom up, M_B2 (four rows of eleven fingers, which LVS merges into the schematic's 44-finger device), M_GH, the hold devices and the pull-ups of the gate drive, and M_FL at its head, with the pass array over it. The gnd stack on the right holds the hold inverter and the supply-edge detector with R_DU at its foot, then the vbn mirrors, the cascodes M_FF and M_CN, M_B3, R_M and the output pull-up's sinks, with the common-centroid row at its head (dummy, EA, EA, R, EU, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring). M_UL is one more row of ten pass units over the array, with its drains on a met4 band to the ul line.
 
-C_M and C_C stand right of the spine as two columns of MIM units whose bottom plates form the sense line, and C_FG stands under C_C. C_FF stands left of the vin line, which runs along the left edge, with its bottom plates on that line and its top plates led to the s2 line on met5. vout leaves the bar under the pass array on met4 for the load point, and vsense starts at the pin beside it. R_M, the kit's high-resistance poly resistor, is placed above the pass array left of C_M, over its own n-well whose ring is tied to the vin bar. Its lower end is fed from the top of the gate line on met3, and its upper end reaches the first C_M top plate on met4. R_FF is the kit's snake resistor of 32 fingers, which extracts as one device. The nodes of the gate drive have short lines of their own beside the stack, because their capacitance delays the pull-up after a load release (note Supply side and gate drive in the core layout).
+The MIM columns stand over both stacks. C_FF (six units in two columns) and C_DV (one unit) stand over the vin stack under the pass array, with their bottom plates on the vin line and their top plates led on met5 to the s2 and up lines. C_M and C_C stand over the gnd stack, and their bottom plates abut the vsense line and form the sense line with it. Node a reaches the C_C top plates on met5 over C_M, and the C_M top plate is fed from R_M's upper end on met4. vout leaves the bar under the pass array on met4 across the spine to its line, where the load point is, and vsense starts at the pin beside it. The nodes of the gate drive keep short drain bands, because their capacitance delays the pull-up after a load release (note Supply side and gate drive in the core layout). The note Core redrawn for the continuous gate drive gives the floorplan and the defects met while drawing it.
 
 signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, and the row core_vout, which powers up the extracted core with ideal bias currents (benches/core_dc.sp) and holds vout within 1.32 V to 1.38 V at 0 and 5 mA and at 1.62 and 1.98 V. Its planted fault, merged_wells, draws one n-well under M_EA and M_R, and LVS then finds vsense and vref shorted.
 
 | Figure | Value |
 |---|---|
-| area (core.area_um2) | 63,266 um2 |
-| MIM | 18 units of 30 by 30 um (C_M 5, C_C 6, C_FF 6, C_FG 1), 16,200 um2 |
-| gate, from the M_CN drain track to all pass units, the nearest and the farthest | 1.02 ohm, 0.99 ohm, 1.61 ohm |
-| R_M feed, from the top of the gate line to the C_M top plate, in series with R_M | 3.08 ohm |
-| vout, from the pass array's bar to the load point (met4) | 0.25 ohm |
-| vsense, from the load point to the M_EA track (met3) | 0.21 ohm |
-| vsense, from the load point to the four M_EA sources | 1.09 ohm |
-| wiring capacitance (core.wiring_fF) | 4,299 fF |
-| core_vout on the extracted core, tt, ss and ff | 1.3482 V to 1.3592 V |
+| area (core.area_um2) | 34,339 um2 (163.52 by 210.0 um), from 63,266 um2 before the redraw |
+| MIM | 18 units of 30 by 30 um (C_M 5, C_C 6, C_FF 6, C_DV 1), 16,200 um2 |
+| gate, from the M_CN drain track to all pass units, the nearest and the farthest | 4.57 ohm, 4.51 ohm, 5.20 ohm |
+| of which the gate bridge over the spine | 3.41 ohm |
+| R_M feeds, from the M_CN drain track and to the C_M top plate, in series with R_M | 6.54 ohm |
+| vout, from the pass array's bar to the load point | 0.31 ohm |
+| vsense, from the pin to the four M_EA sources | 0.55 ohm |
+| M_UL drains to the source of M_UO | 8.82 ohm |
+| M_FL, source from the vsense pin, drain to node a | 15.66 ohm, 12.03 ohm |
+| wiring capacitance (core.wiring_fF) | 4,507 fF |
+| core_vout on the extracted core, tt, ss, ff and ff_cold | 1.3464 V to 1.3581 V |
+| phase margin with wire resistance, 0 and 5 mA, 50 pF, 1.98 V | 51.28 deg to 65.99 deg, 0.07 deg to 0.73 deg above the sign-off extraction |
 
-The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml` on the drawing described here. The resistances are counted in squares of the drawn wires at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq), with the via cuts counted in the GDS. The gate bus is solved as a network, as described in the note Wire resistance of the gate bus and the sense trace, which also shows that these resistances leave the phase margin within 0.05 deg of the extracted core's. Its figures were solved on an earlier drawing with the same pass array. On the drawing described here, `make wires` runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction), and the margin at the two loads of the lowest margins moved by 0.04 deg to 0.8 deg, upward, at every corner (the same note). M_CN now sits about 157 um further down the 3 um gate line, which adds about 2.5 ohm in series with the drains of M_CN and M_FF, both current sources. The vout and R_M feed figures include the 6.4 um of met4 that the wider spine adds to each. `make layout-plot` draws the plot below from the GDS.
+The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml -j 2` at commit 57363f2 (SIGNOFF PASS), on the drawing of commit f5160b9. The resistances are from `make resistance`, which solves each net on its drawn shapes at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq) with the via cuts counted in the GDS. Most of the gate bus is the bridge between the two gate lines, which has one row of five via3 cuts. The phase margins are from `make wires`, which runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction) beside the sign-off extraction at tt, ss, ff and ff_cold. The wire resistance raised every margin, and the lowest stays at ss and 5 mA (50.81 deg on the sign-off extraction). With wire resistance the output at 5 mA rises by 3.7 mV to 4.4 mV, which comes from the vin wiring (at ss the sources of M_B2 sit 2.85 mV below the vin pin), and at ss the loop gain then changes sign below 2 kHz, so the stab post refuses that run and `make wires` fails. The note Wire resistance of the core gives the method, the tables and that run. `make layout-plot` draws the plot below from the GDS.
 
 ![core layout](doc/plots/core_layout.png)
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which runs the benches at each corner and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are xschem, ngspice, Magic, the sky130A PDK under $PDK_ROOT, and Python 3 with NumPy and pytest (matplotlib for the plots, ImageMagick for the schematic plots, KLayout's Python module for the layout plot).
+The project needs `signoff`, the sign-off command of this machine, which runs the benches at each corner and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The other tools are xschem, ngspice, Magic, the sky130A PDK under $PDK_ROOT, and Python 3 with NumPy and pytest (matplotlib for the plots, ImageMagick for the schematic plots, KLayout's Python module for the layout plot and `make resistance`).
 
 ## Layout of the repository
 
