@@ -81,7 +81,7 @@ ripple: deps netlist layout
 
 # outside CI: the shortest bench of each block at the crossings of the ranges
 crossings: deps netlist layout
-	signoff sim benches/crossings.toml dc stab bias_start --samples 0 --out build/crossings
+	signoff sim benches/crossings.toml dc stab bias_start --samples 0 -j 2 --out build/crossings
 
 # outside CI: the phase margin with the core's wire resistance extracted, beside the sign-off extraction,
 # at the two loads of the lowest margins; the RC netlist has some 37,000 resistors. Every corner runs,
@@ -99,8 +99,8 @@ wires: deps netlist layout
 
 # outside CI: 200 fixed-seed mismatch samples of dc at the two corners of doc/notes/mismatch.md
 mismatch: deps netlist layout
-	signoff sim $(CONFIG) dc --corner tt --samples 200 --at iload=5m --at vdd=1.62 -j 3 --out build/mismatch/tt > build/mismatch-tt.log
-	signoff sim $(CONFIG) dc --corner ff --samples 200 --at iload=0 --at vdd=1.98 -j 3 --out build/mismatch/ff > build/mismatch-ff.log
+	signoff sim $(CONFIG) dc --corner tt --samples 200 --at iload=5m --at vdd=1.62 -j 2 --out build/mismatch/tt > build/mismatch-tt.log
+	signoff sim $(CONFIG) dc --corner ff --samples 200 --at iload=0 --at vdd=1.98 -j 2 --out build/mismatch/ff > build/mismatch-ff.log
 	$(PYTHON) -m measure.mismatch build/mismatch/tt/spec/dc vout_v=1.35 gate_v=0 node_a_v=0
 	$(PYTHON) -m measure.mismatch build/mismatch/ff/spec/dc vout_v=1.35 gate_v=0 node_a_v=0
 
