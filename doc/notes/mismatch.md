@@ -8,22 +8,22 @@ M_B2 now has 32 units at the same 20 uA, and the vbp diode M_P5 and its boost co
 
 ## 200 samples
 
-`make mismatch` runs the dc bench with 200 fixed-seed mismatch samples at two points, outside CI, and prints the spread of vout, of the pass gate and of node a. The figures below are from that run on the redrawn core with the gate drive and the supply feed-forward (the circuit and drawing of the signoff run at e92b18a), with the drawn core extracted and bias and ref_filter as schematics.
+`make mismatch` runs the dc bench with 200 fixed-seed mismatch samples at two points, outside CI, and prints the spread of vout, of the pass gate and of node a. The figures below are from that run at commit 89f3256, on the core redrawn for the continuous gate drive (the drawing of commit f5160b9), with the drawn core extracted and bias and ref_filter as schematics.
 
 tt, 27 C, 5 mA, 1.62 V:
 
 | Figure | Mean | Sigma | Least | Greatest | Worst sample |
 |---|---|---|---|---|---|
-| vout | 1.3492 V | 3.01 mV | 1.3334 V | 1.3560 V | 1.3334 V (sample 146) |
-| pass gate | 0.7676 V | 0.61 mV | 0.7661 V | 0.7707 V | |
-| node a | 0.3637 V | 10.6 mV | 0.3369 V | 0.4018 V | |
+| vout | 1.3485 V | 3.02 mV | 1.3411 V | 1.3563 V | 1.3411 V (sample 182) |
+| pass gate | 0.7678 V | 0.65 mV | 0.7663 V | 0.7698 V | |
+| node a | 0.3692 V | 10.7 mV | 0.3420 V | 0.4095 V | |
 
 ff, 85 C, 0 mA, 1.98 V:
 
 | Figure | Mean | Sigma | Least | Greatest | Worst sample |
 |---|---|---|---|---|---|
-| vout | 1.3595 V | 2.05 mV | 1.3536 V | 1.3643 V | 1.3643 V (sample 90) |
-| pass gate | 1.7751 V | 2.53 mV | 1.7677 V | 1.7822 V | 1.7822 V (sample 59) |
-| node a | 0.4618 V | 11.0 mV | 0.4355 V | 0.5028 V | |
+| vout | 1.3585 V | 2.39 mV | 1.3517 V | 1.3641 V | 1.3641 V (sample 178) |
+| pass gate | 1.7911 V | 2.96 mV | 1.7834 V | 1.7979 V | 1.7979 V (sample 59) |
+| node a | 0.4677 V | 11.2 mV | 0.4410 V | 0.5107 V | |
 
-Every sample keeps vout within the 1.32 V to 1.38 V of the specification, the worst by 13.4 mV at tt and 15.7 mV at ff. Against the run before the supply-side change (commit ef6b8d8: sigma 2.72 mV and 2.26 mV, worst 1.3380 V and 1.3574 V) the mean at ff rose by 8.9 mV and the worst sample at tt fell by 4.6 mV. M_B2's drain is now s2, the source of the cascode M_FF, which the dc bench does not print, so the headroom of M_B2 across the samples was not read in this run.
+Every sample at both points keeps vout within the 1.32 V to 1.38 V of the specification, the worst by 21.1 mV at tt and 15.9 mV at ff. Against the previous run (the comparator gate drive and its drawing, at e92b18a) the sigma is the same at tt (3.01 mV then) and 0.34 mV larger at ff (2.05 mV then), the mean is 0.7 mV lower at tt and 1.0 mV lower at ff, and the worst samples moved inward at tt (1.3334 V then) and by 0.2 mV at ff (1.3643 V then). M_B2 now drives the gate directly, and the pass gate at ff sits 16 mV higher on average than in the previous run (1.7751 V then), which takes as much from M_B2's source-drain voltage. The dc bench does not print M_B2's V_DSAT, so its headroom across the samples was not read in this run.
