@@ -70,7 +70,7 @@ make check
 make model datasheet
 ```
 
-`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise with the band's peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md), `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md), `make wires` runs the stab bench on the core extracted with its wire resistance (doc/notes/layout-wire-resistance.md), `make headroom` prints a table of V_DS above V_DSAT for the loop's listed devices at the operating point, at 0 and 5 mA, for tt, ss and ff at -20 C and 85 C and at both supply ends (benches/headroom.toml, on the schematic, doc/notes/headroom.md), `make budget` gives how far each slow source at the pass gate and each bias line is from its final value from 2 us to 10 us after the supply events (benches/budget.toml, doc/notes/settle-budget.md), and `make hold` checks the core's drive nodes with holdb low and the bias lines forced off (benches/hold.toml). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
+`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise with the band's peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md), `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md), `make wires` runs the stab bench on the core extracted with its wire resistance and `make resistance` solves the resistance of the wires in the loop on the drawn shapes (doc/notes/layout-wire-resistance.md), `make headroom` prints a table of V_DS above V_DSAT for the loop's listed devices at the operating point, at 0 and 5 mA, for tt, ss and ff at -20 C and 85 C and at both supply ends (benches/headroom.toml, on the schematic, doc/notes/headroom.md), `make budget` gives how far each slow source at the pass gate and each bias line is from its final value from 2 us to 10 us after the supply events (benches/budget.toml, doc/notes/settle-budget.md), and `make hold` checks the core's drive nodes with holdb low and the bias lines forced off (benches/hold.toml). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
 
 ## Cells
 
