@@ -21,7 +21,7 @@ PYTHON_EXE ?= python3
 at = $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD)) $(if $(CLOAD),--at cload=$(CLOAD))
 temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: deps netlist schematic-png layout layout-plot pex sim psrr noise pz model ripple crossings wires mismatch headroom budget branches hold datasheet check test pending clean
+.PHONY: deps netlist schematic-png layout layout-plot resistance pex sim psrr noise pz model ripple crossings wires mismatch headroom budget branches hold datasheet check test pending clean
 
 netlist: $(NETLISTS)
 
@@ -47,6 +47,12 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/core_layout.py
+
+# outside CI: the resistance of the wires in the loop, solved on the drawn shapes; one thread for SuperLU
+resistance: deps layout
+	@mkdir -p build/resistance
+	$(PYTHON_EXE) -m measure.resistance export build/layout/core.gds build/resistance/nets.json
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m measure.resistance solve build/resistance/nets.json
 
 pex: netlist layout
 	signoff run signoff/core.toml --only drc,lvs,pex -j 2
@@ -75,25 +81,26 @@ ripple: deps netlist layout
 
 # outside CI: the shortest bench of each block at the crossings of the ranges
 crossings: deps netlist layout
-	signoff sim benches/crossings.toml dc stab bias_start --samples 0 --out build/crossings
+	signoff sim benches/crossings.toml dc stab bias_start --samples 0 -j 2 --out build/crossings
 
 # outside CI: the phase margin with the core's wire resistance extracted, beside the sign-off extraction,
-# at the two loads of the lowest margins; the RC netlist has some 32,000 resistors and runs for minutes
+# at the two loads of the lowest margins; the RC netlist has some 37,000 resistors. Every corner runs,
+# and the target fails after the last when any run failed
 WIRES_AT := --at iload=0,5m --at cload=50p --at vdd=1.98
 wires: deps netlist layout
 	@mkdir -p build/wires
-	for corner in tt ss ff; do \
+	status=0; for corner in tt ss ff ff_cold; do \
 	  signoff sim $(CONFIG) stab --corner $$corner --samples 0 $(WIRES_AT) -j 2 --out build/wires/c_$$corner \
-	    > build/wires/c_$$corner.log || exit 1; \
+	    > build/wires/c_$$corner.log || status=1; \
 	  signoff sim benches/wires.toml stab --corner $$corner --samples 0 $(WIRES_AT) -j 2 --out build/wires/rc_$$corner \
-	    > build/wires/rc_$$corner.log || exit 1; \
-	  grep -h '^stab' build/wires/c_$$corner.log build/wires/rc_$$corner.log; \
-	done
+	    > build/wires/rc_$$corner.log || status=1; \
+	  grep -h '^stab' build/wires/c_$$corner.log build/wires/rc_$$corner.log || status=1; \
+	done; exit $$status
 
 # outside CI: 200 fixed-seed mismatch samples of dc at the two corners of doc/notes/mismatch.md
 mismatch: deps netlist layout
-	signoff sim $(CONFIG) dc --corner tt --samples 200 --at iload=5m --at vdd=1.62 -j 3 --out build/mismatch/tt > build/mismatch-tt.log
-	signoff sim $(CONFIG) dc --corner ff --samples 200 --at iload=0 --at vdd=1.98 -j 3 --out build/mismatch/ff > build/mismatch-ff.log
+	signoff sim $(CONFIG) dc --corner tt --samples 200 --at iload=5m --at vdd=1.62 -j 2 --out build/mismatch/tt > build/mismatch-tt.log
+	signoff sim $(CONFIG) dc --corner ff --samples 200 --at iload=0 --at vdd=1.98 -j 2 --out build/mismatch/ff > build/mismatch-ff.log
 	$(PYTHON) -m measure.mismatch build/mismatch/tt/spec/dc vout_v=1.35 gate_v=0 node_a_v=0
 	$(PYTHON) -m measure.mismatch build/mismatch/ff/spec/dc vout_v=1.35 gate_v=0 node_a_v=0
 
