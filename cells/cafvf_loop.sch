@@ -143,7 +143,7 @@ N 2520 330 2520 350 {lab=a}
 C {lab_pin.sym} 2520 350 0 1 {name=l44 sig_type=std_logic lab=a}
 N 2520 300 2550 300 {lab=vsense}
 C {lab_pin.sym} 2550 300 0 1 {name=l45 sig_type=std_logic lab=vsense}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 500 0 0 {name=M_FL W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 500 0 0 {name=M_FL W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 model=pfet_01v8 spiceprefix=X}
 N 1880 500 1860 500 {lab=gate}
 C {lab_pin.sym} 1860 500 0 0 {name=l46 sig_type=std_logic lab=gate}
 N 1920 470 1920 450 {lab=vsense}
@@ -153,7 +153,10 @@ C {lab_pin.sym} 1920 550 0 1 {name=l48 sig_type=std_logic lab=a}
 N 1920 500 1950 500 {lab=vsense}
 C {lab_pin.sym} 1950 500 0 1 {name=l49 sig_type=std_logic lab=vsense}
 T {dropout floor: a pass finger from the sense line to node a,
-on only once the pass device leaves saturation} 1990 470 0 0 0.25 0.25 {}
+on only once the pass device leaves saturation. 3 um outweighs
+M_B1 less M_EA in deep dropout at ss (about 24 uA), and no wider,
+because at ff and 5 mA it sits at its threshold at rest, where its
+current lowers the supply rejection at 100 kHz} 1990 470 0 0 0.25 0.25 {}
 T {pull-up on the output} 100 840 0 0 0.35 0.35 {}
 N 100 900 1900 900 {lab=vin}
 C {lab_pin.sym} 100 900 0 0 {name=l50 sig_type=std_logic lab=vin}

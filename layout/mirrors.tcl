@@ -2,7 +2,7 @@
 array set size {
     M_B2  {pfet_01v8 176 4 44 4}
     M_GH  {pfet_01v8_lvt 4 1 1}
-    M_FL  {pfet_01v8 1 0.15 1}
+    M_FL  {pfet_01v8 3 0.15 1}
     M_UO  {pfet_01v8_lvt 10 0.5 1}
     M_UB  {pfet_01v8 4 8 1}
     M_UM  {pfet_01v8_lvt 1 0.5 1}
@@ -115,6 +115,10 @@ proc fingers {name x y} {
         track $drain $left $right [expr {$y - $half + 0.1}] [expr {$y + $half - 0.1}]
     } else {
         device $name $type $x $y w $w l $l nf $nf guard 1 viagb 100
+        # below L 0.26 um the bottom gate pad alone is under the met1 minimum area
+        if {$l < 0.26} {
+            rect metal1 [expr {$x - 0.3}] [expr {$y - $pad - 0.3}] [expr {$x + 0.3}] [expr {$y - $pad}]
+        }
         set reach [expr {$half - 0.1}]
         if {$drain in $quiet_nets} {
             set reach [expr {min($reach, 1.15)}]
