@@ -160,3 +160,73 @@ With every binding row met on the extracted core, the regulator was read again f
      - Open. The generator is to become a template filler over signoff's table and values. New plots already go into a script of their own, measure/plots.py.
      - Nothing yet.
      - measure/datasheet.py has 1,100 lines.
+
+Review of the gate drive
+========================
+
+The drawn regulator with the comparator drive was read again from its waveforms and operating points, and findings H1 to H7 came from that reading. The plan of the drive that replaced it was then reviewed, and J1 and J2 are its findings. The figures before are those of the review, on the regulator with the comparator drive (commit dc8fd1f, extracted core), except H3's, which are from ``signoff sim signoff/donreg.toml dc top stab psrr --corner ff_cold`` on the same circuit with the fast-cold corner added (commit b1c86a4, extracted core). The figures after are from ``signoff run signoff/donreg.toml`` on the redrawn core with the continuous drive (commit d2dda92, SIGNOFF OPEN, extracted core), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - H1
+     - After every falling supply edge the output limit-cycles at 5 MHz to 7 MHz, at every corner and load. C_FF cuts the PMOS feed-forward cascode off for about 2 us, and the comparator pull-up becomes the loop's pull-up.
+     - serious
+     - A continuous drive with no trip point, and an NMOS feed-forward cascode on vbc that conducts harder as vin falls (note Continuous gate drive).
+     - The project's row settle (at most 5 mV from 2 us to 10 us after each edge) and the supply bench's count of reversals larger than 5 mV after each edge.
+     - Before: 11 to 57 reversals within 10 us of the falling edge, swings up to 163 mV (ss, 0 mA, 0 pF). After: 2 to 4 reversals larger than 5 mV within 10 us of any edge at every corner and load (2 to 3 after the falling edge). settle 1.31 mV at worst after the falling edge, 2.69 mV at worst over every edge (ss, 0 mA, 50 pF, the dip's return).
+   * - H2
+     - At light load the supply events collapse or overshoot the output. The comparator pull-up lifts the gate past the pass device's turn-off, and the pull-down takes its supply from vsense.
+     - serious
+     - A pull-up in series with ten pass units, so that it cannot carry more than a tenth of the pass current, and a pull-down fed from vbn and the gate. dropout_overshoot widened to 0 mA and 0 pF.
+     - The project's row dropout_overshoot (at most 50 mV, 0 and 5 mA, 0 and 50 pF) and the stretch row line_step.
+     - Before: rising line step at ss, 0 mA, 0 pF +396 mV, then -841 mV. Dip return at 0 mA 332 mV to 400 mV. After: line_step at ss, 0 mA, 0 pF 152.0 mV, 201.7 mV at worst (ss, 0 mA, 50 pF), so the stretch row stands in signoff/pending. Dip return at 0 mA 139.0 mV (ss) to 175.8 mV (ff) and 44.4 mV to 50.1 mV at ff_cold, so dropout_overshoot stands in signoff/pending with its attempts. At 5 mA 45.6 mV at worst, met.
+   * - H3
+     - At fast process, -20 C and 1.62 V the dropout floor M_DX conducts at rest, so the output leaves its window. No corner ran this point.
+     - serious
+     - The locked corner ff_cold in every configuration, the temperature crossings in ``make crossings``, and the floor M_FL at the pass device's own drain voltage.
+     - The locked rows vout_accuracy, function, psrr_100k, model_psrr_100k and model_lines at ff_cold, and the bias_ground_ref faults.
+     - Before: dc 1.3103 V at 5 mA, top vout_heavy_v 1.2993 V, function 50.7 mV, psrr_100k 16.2 dB. model_psrr_100k 16.3 dB and model_lines 15.1 dB in the review's run. After: vout_accuracy 1.3482 V at 5 mA and 1.62 V, top vout_heavy_v 1.3482 V, function 2.93 mV, psrr_100k 21.2 dB, model_psrr_100k 21.6 dB and model_lines 0.62 dB at ff_cold, and both bias_ground_ref faults caught.
+   * - H4
+     - M_FF leaves saturation at ff, 85 C and 0 mA (0.084 V against a V_DSAT of 0.190 V), and M_B2 keeps 18 mV to 29 mV.
+     - moderate
+     - M_B2 feeds the gate alone, and M_FF moved to an NMOS beside M_CN, which needs none of the gate's distance from vin.
+     - ``make headroom``, V_DS minus V_DSAT of M_B2, M_FF, M_FS, M_CN, M_B1 and M_EA1 at every process, -20 C and 85 C, both supply ends, 0 and 5 mA (note Headroom of the loop and the feed-forward).
+     - After: ``make headroom`` at commit d2dda92, on the schematic: M_B2 keeps 31 mV at worst (ff, 85 C, 1.98 V, 0 mA), M_FF and M_CN at least 0.245 V, M_FS and M_B1 at least 0.212 V and M_EA1 0.777 V, every device in saturation at every point.
+   * - H5
+     - With the bias off the drive's nodes are undefined: liftb at 1.97 V against vin at 1.80 V, node a at -0.2 V to -0.38 V.
+     - serious
+     - While holdb is low, devices on holdb hold every node of the drive and the feed-forward.
+     - ``make hold`` (benches/hold.toml), the core with holdb low and the bias lines forced to their preset and off values.
+     - After: ``make hold`` at commit d2dda92, on the schematic: every held node within 36 mV of its rail (ff) and the gate within 1 uV of vin, at tt, ss, ff and ff_cold.
+   * - H6
+     - The quiescent current leaves 1.2 uA of margin (78.8 uA at tt).
+     - moderate
+     - The bleed cut from 20.7 uA to 12.9 uA, and the detectors replaced by one sense unit.
+     - The iq row and ``make branches`` (note Quiescent current by branch).
+     - After: iq 78.2 uA at tt, 1.8 uA of margin. By branch (``make branches`` at commit 5783f67): pass device 29.5 uA (bleed 13.4 uA, M_EA 12.8 uA, M_EU 3.2 uA), M_B2 28.1 uA, bias block 17.4 uA with the hold comparator cut after the release, M_R 2.85 uA.
+   * - H7
+     - In a 2 us dip to 1.2 V, vbc falls from 1.03 V to 0.70 V (ss, 5 mA) and vbn's filter is discharged, so the lines keep the dip for tens of microseconds and vout sits 39 mV low 2 us after the return.
+     - serious
+     - A low-threshold beta multiplier that keeps its current at 1.2 V, series switches that hold the vbn and vbp filter capacitors while vin lacks headroom, and a set sag of vbc in dropout (note Bias lines through a supply dip).
+     - The settle row at the dip's return, and ``make budget``, each line's distance from its final value from 2 us to 10 us after the return (note Settle budget).
+     - After: ``make budget`` at commit d2dda92, on the schematic: from 2 us after the return vbn, vbp and vbc are within 0.16 mV, 0.21 mV and 3.7 mV of their final values, and the lines move vout by 0.34 mV at most. settle at the dip's return 2.69 mV at worst on the extracted core.
+   * - J1
+     - The feed-forward's recovery after the dip draws 0.74 uA to 0.92 uA from the gate path 2 us after the return, 4.2 mV to 4.5 mV at vout, and a cascode gate with a time constant near 2 us makes it worse.
+     - serious
+     - The NMOS cascode takes vbc itself as its gate and has no filter of its own, so C_FF's recovery follows vbc alone.
+     - ``make budget``, the feed-forward term at every corner (note Settle budget), and the settle row.
+     - After: ``make budget`` at commit d2dda92: the feed-forward term is 0.095 uA at most from 2 us after the dip's return and 0.16 uA after the line edges, against 0.65 uA to 1.34 uA after the return at commit f5160b9, before the bias lines rode through the dip.
+   * - J2
+     - A detector on vout is a loop that the stab bench never opens, since the probe breaks only vsense.
+     - moderate
+     - Every tap of the drive, the floor's included, is on vsense.
+     - tests/test_netlist.py fails on any transistor other than the pass device and the bleed that touches vout, and the compensation_on_vout fault.
+     - After: the test passes on the design, and signoff's faults check catches compensation_on_vout (5 of 5 faults caught).

@@ -22,41 +22,42 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 
 <!-- results: written by make datasheet from the last signoff run -->
 
-Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit 6744c04 (SIGNOFF OPEN). The datasheet, doc/datasheet.md, gives every row at every corner.
+Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit d2dda92 (SIGNOFF OPEN). The datasheet, doc/datasheet.md, gives every row at every corner.
 
 | Row | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|
-| iq | at most 80 uA | 78.760 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_accuracy | 1.32 V to 1.38 V | 1.3594 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_mismatch | 1.32 V to 1.38 V | 1.3392 V | tt, 5 mA, 1.62 V, sample 30 | met on the schematic | extracted core, bias and ref_filter schematic |
-| phase_margin | at least 45 deg | 51.646 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| undershoot | at most 150 mV | 132.44 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| psrr_100k | at least 20 dB | 33.950 dB | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| noise_100k | at most 60 nV/rtHz | 52.457 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| startup | at most 50 us | 20.566 us | ss, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function_tt | at most 30 mV | 0.49020 mV | tt, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function | at most 30 mV | 1.7415 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| bias_startup | at most 20 us | 16.899 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
-| model_psrr | at most 3 dB | 0.31750 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
-| noise_integrated (stretch) | at most 70 uVrms | 44.791 uVrms | ff, 1 mA | met on the schematic (stretch) | model |
-| psrr_1m (stretch) | at least 15 dB | 19.512 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| startup_monotonic (own row) | at most 10 mV | 5.8240 mV | tt, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| noise_peak (own row) | at most 60 nV/rtHz | 52.457 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| overshoot (own row) | at most 150 mV | 88.467 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| dropout_overshoot (own row) | at most 50 mV | 63.988 mV | ff, 50 pF, 5 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
-| restart_overshoot (own row) | at most 30 mV | 2.1684 mV | tt, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| line_step (stretch) | at most 100 mV | 840.83 mV | ss, 0 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| psrr_10m (stretch) | at least 10 dB | 4.4158 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| model_psrr_100k (own row) | at least 20 dB | 34.268 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
-| model_lines (own row) | at most 3 dB | 2.2670 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| iq | at most 80 uA | 78.235 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_accuracy | 1.32 V to 1.38 V | 1.3608 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_mismatch | 1.32 V to 1.38 V | 1.3629 V | tt, 0 mA, 1.98 V, sample 13 | met on the schematic | extracted core, bias and ref_filter schematic |
+| phase_margin | at least 45 deg | 50.842 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| undershoot | at most 150 mV | 115.14 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| psrr_100k | at least 20 dB | 21.249 dB | ff_cold, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_100k | at most 60 nV/rtHz | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| startup | at most 50 us | 17.628 us | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function_tt | at most 30 mV | 4.3129 mV | tt, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function | at most 30 mV | 7.7895 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| bias_startup | at most 20 us | 14.155 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
+| model_psrr | at most 3 dB | 0.47100 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| noise_integrated (stretch) | at most 70 uVrms | 46.585 uVrms | tt, 1 mA | met on the schematic (stretch) | model |
+| psrr_1m (stretch) | at least 15 dB | 17.821 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| startup_monotonic (own row) | at most 10 mV | 1.5237 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_peak (own row) | at most 60 nV/rtHz | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| overshoot (own row) | at most 150 mV | 139.40 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| dropout_overshoot (own row) | at most 50 mV | 175.78 mV | ff, 0 pF, 0 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
+| settle (own row) | at most 5 mV | 2.6863 mV | ss, 50 pF, 0 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| restart_overshoot (own row) | at most 30 mV | 4.9509 mV | ff_cold, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| line_step (stretch) | at most 100 mV | 201.66 mV | ss, 50 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| psrr_10m (stretch) | at least 10 dB | 1.7289 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| model_psrr_100k (own row) | at least 20 dB | 21.522 dB | ff, 5 mA, 1.62 V | met on the schematic | model |
+| model_lines (own row) | at most 3 dB | 1.1234 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
 
 ![load step](doc/plots/load_step.png)
 
-Load step of the top bench at ff, 50 pF, the point of the largest undershoot (132.4 mV), at the step (60 us) and at the release (80 us).
+Load step of the top bench at ff, 50 pF, the point of the largest undershoot (115.1 mV), at the step (60 us) and at the release (80 us).
 
 ![loop gain](doc/plots/loop_gain.png)
 
-Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (51.65 deg, crossover at 117 MHz).
+Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (50.84 deg, crossover at 108 MHz).
 
 <!-- end of results -->
 
@@ -110,12 +111,12 @@ signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayou
 | vout, from the pass array's bar to the load point | 0.31 ohm |
 | vsense, from the pin to the four M_EA sources | 0.55 ohm |
 | M_UL drains to the source of M_UO | 8.82 ohm |
-| M_FL, source from the vsense pin, drain to node a | 15.66 ohm, 12.03 ohm |
-| wiring capacitance (core.wiring_fF) | 4,507 fF |
-| core_vout on the extracted core, tt, ss, ff and ff_cold | 1.3464 V to 1.3581 V |
+| M_FL at 1 um, source from the vsense pin, drain to node a | 15.66 ohm, 12.03 ohm |
+| wiring capacitance (core.wiring_fF) | 4,512 fF |
+| core_vout on the extracted core, tt, ss, ff and ff_cold | 1.3416 V to 1.3581 V |
 | phase margin with wire resistance, 0 and 5 mA, 50 pF, 1.98 V | 51.28 deg to 65.99 deg, 0.07 deg to 0.73 deg above the sign-off extraction |
 
-The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml -j 2` at commit 57363f2 (SIGNOFF PASS), on the drawing of commit f5160b9. The resistances are from `make resistance`, which solves each net on its drawn shapes at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq) with the via cuts counted in the GDS. Most of the gate bus is the bridge between the two gate lines, which has one row of five via3 cuts. The phase margins are from `make wires`, which runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction) beside the sign-off extraction at tt, ss, ff and ff_cold. The wire resistance raised every margin, and the lowest stays at ss and 5 mA (50.81 deg on the sign-off extraction). With wire resistance the output at 5 mA rises by 3.7 mV to 4.4 mV, which comes from the vin wiring (at ss the sources of M_B2 sit 2.85 mV below the vin pin), and at ss the loop gain then changes sign below 2 kHz, so the stab post refuses that run and `make wires` fails. The note Wire resistance of the core gives the method, the tables and that run. `make layout-plot` draws the plot below from the GDS.
+The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml -j 2` on the drawing of commit d2dda92 (SIGNOFF PASS). The resistances and the margins with wire resistance were found on the drawing of commit f5160b9, before M_FL was widened from 1 um to 3 um, and have not been run again. The resistances are from `make resistance`, which solves each net on its drawn shapes at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq) with the via cuts counted in the GDS. Most of the gate bus is the bridge between the two gate lines, which has one row of five via3 cuts. The phase margins are from `make wires`, which runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction) beside the sign-off extraction at tt, ss, ff and ff_cold. The wire resistance raised every margin, and the lowest stays at ss and 5 mA (50.81 deg on the sign-off extraction). With wire resistance the output at 5 mA rises by 3.7 mV to 4.4 mV, which comes from the vin wiring (at ss the sources of M_B2 sit 2.85 mV below the vin pin), and at ss the loop gain then changes sign below 2 kHz, so the stab post refuses that run and `make wires` fails. The note Wire resistance of the core gives the method, the tables and that run. `make layout-plot` draws the plot below from the GDS.
 
 ![core layout](doc/plots/core_layout.png)
 

@@ -114,23 +114,23 @@ By equation 3.1 the output sits a V_SG above the reference, and with the figures
 
 ### Compensation and bleed
 
-donreg has no large output capacitor and must be stable from 0 to 50 pF. The first stab runs gave 32 deg at 0 mA and 50 pF, where the pass device carries little more current than M_EA and the two low poles at the gate and the output are poorly damped. Two MIM capacitors compensate the loop, C_M (9.1 pF) from the pass gate and C_C (10.9 pF) from node a, the source of M_CN. Both return to the sense line vsense rather than to vout, so the stability bench's probe at vsense breaks every feedback path. In place of the replica stage of the reviewed regulator, M_EA runs at 10 uA and a 20 uA bleed sink M_B3 on vout keeps the pass device at 30 uA at zero load, because the damping there grows with gm_pass over gm_EA. R_M (0.73 kOhm res_high_po) in series with C_M adds a zero near 24 MHz, which raised the lowest margin and lets the gate return quickly after a load release. The design note Compensation of the CAFVF loop gives the runs and pole-zero tables behind these choices.
+donreg has no large output capacitor and must be stable from 0 to 50 pF. The first stab runs gave 32 deg at 0 mA and 50 pF, where the pass device carries little more current than M_EA and the two low poles at the gate and the output are poorly damped. Two MIM capacitors compensate the loop, C_M (9.1 pF) from the pass gate and C_C (10.9 pF) from node a, the source of M_CN. Both return to the sense line vsense rather than to vout, so the stability bench's probe at vsense breaks every feedback path. In place of the replica stage of the reviewed regulator, M_EA runs at about 13 uA and a 13 uA bleed sink M_B3 on vout keeps the pass device near 30 uA at zero load, because the damping there grows with gm_pass over gm_EA. R_M (0.73 kOhm res_high_po) in series with C_M adds a zero near 24 MHz, which raised the lowest margin and lets the gate return quickly after a load release. The design note Compensation of the CAFVF loop gives the runs and pole-zero tables behind these choices.
 
 ### Filtered bias lines
 
-Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of the bias diodes to the output through 1/gm_EA. The first noise runs gave 99 nV/rtHz at 100 kHz against the limit of 60 nV/rtHz. vbn and vbp therefore leave the bias block through RC filters of small res_high_po resistors (30.8 kOhm and 20.9 kOhm) and large MIM capacitors (218 pF and 109 pF), each line from its own diode, and the vbp capacitor returns to vin so that it carries no supply ripple into M_B2. M_EA was widened to four 20 um units at the same time. vbc comes from a replica of M_CN on a resistor chain of 276 kOhm, and a shunt of 89 kOhm and 0.9 pF from that line to ground takes the chain's noise off it near 3 MHz, where the closed loop used to peak. The resistor leaves vbc floating on the gate of M_CN near the loop's crossover, because a capacitor straight on vbc cost 5 deg of margin. The bias sources stay static, as in the cells of section 3.1. The design note Output noise from the bias lines gives the figures.
+Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of the bias diodes to the output through 1/gm_EA. The first noise runs gave 99 nV/rtHz at 100 kHz against the limit of 60 nV/rtHz. vbn and vbp therefore leave the bias block through RC filters of small res_high_po resistors (30.8 kOhm and 20.9 kOhm) and large MIM capacitors (218 pF and 109 pF), each line from its own diode, and the vbp capacitor returns to vin so that it carries no supply ripple into M_B2. M_EA was widened to four 20 um units at the same time. vbc comes from a replica of M_CN on a resistor chain of 276 kOhm, and a shunt of 89 kOhm and 0.9 pF from that line to ground takes the chain's noise off it near 3 MHz, where the closed loop used to peak. The resistor leaves vbc floating on the gate of M_CN near the loop's crossover, because a capacitor straight on vbc cost 5 deg of margin. The bias sources stay static, as in the cells of section 3.1. The design note Output noise from the bias lines gives the figures. Every PMOS on the beta multiplier's diode is a low-threshold device, so the lines keep their currents with vin at 1.2 V, and while vin is below about 1.4 V a headroom detector opens series switches that hold the vbn and vbp filter capacitors and lets vbc sag by a set amount, so that the lines are back at rest within 2 us of a supply dip's return (design note Bias lines through a supply dip).
 
 ### Power-up
 
-With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
+With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and the comparator's tail is cut once the hold is released, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
 
 ### Supply side
 
-The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward couples a node s2 to vin through C_FF (10.9 pF) and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, whose gate is the bias line vbc, so that the gate follows the supply without more gate capacitance and M_FF conducts through both supply edges. A gate drive with no trip point acts beside it. An output pull-up mirrors the excess of one M_EA unit (M_EU) over 1.25 units of M_B1 onto the gate, in series with ten pass units (M_UL) that limit it to a tenth of the pass current, a supply-edge pull-up follows dvin/dt through a 45 ns high-pass (C_DV, R_DU), and a floor M_FL, one pass finger from the sense line to node a, conducts only once the pass device leaves saturation. An earlier drive of two current comparators with inverters limit-cycled after every falling supply edge. The design notes Rejection at 1 MHz, attempts 4 to 6, Continuous gate drive, Settle budget and Dropout overshoot at light load, attempts 1 to 4 give the runs.
+The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward couples a node s2 to vin through C_FF (10.9 pF) and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, whose gate is the bias line vbc, so that the gate follows the supply without more gate capacitance and M_FF conducts through both supply edges. A gate drive with no trip point acts beside it. An output pull-up mirrors the excess of one M_EA unit (M_EU) over 1.25 units of M_B1 onto the gate, in series with ten pass units (M_UL) that limit it to a tenth of the pass current, a supply-edge pull-up follows dvin/dt through a 45 ns high-pass (C_DV, R_DU), and a floor M_FL, a 3 um pass finger from the sense line to node a, conducts only once the pass device leaves saturation. An earlier drive of two current comparators with inverters limit-cycled after every falling supply edge. The design notes Rejection at 1 MHz, attempts 4 to 6, Continuous gate drive, Settle budget and Dropout overshoot at light load, attempts 1 to 4 give the runs.
 
 ### Layout
 
-The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. M_EA and M_R form one common-centroid row (dummy, EA, EA, R, EA, EA, dummy), each unit in its own n-well inside one p-tap ring. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short met3 trace from that point, so the sense line does not carry the load current. The gate bus is fed from both sides. The transistors of cafvf_loop stand in one stack below the common-centroid row, with each half of the gate drive beside its own sinks to keep the capacitance of its slow nodes small, C_FF in a MIM column left of the vin line and R_FF as one snake of 32 fingers. C_M and C_C stand in two MIM columns whose bottom plates form the sense line, set 32.3 um apart for the met4 spacing, and node a reaches the C_C top plates on met5 between two units. M_B2, widened to 32 units for saturation at ff, is drawn as four rows of eight fingers. The design notes on the layout give each rule that shaped the drawing.
+The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. A spine of met3 lines runs up the middle of the cell. Left of it stands the vin stack (M_B2 in four rows and the PMOS of the gate drive) with the pass array over it, and right of it the gnd stack (the NMOS mirrors, M_CN, M_FF, R_M and R_DU) with the common-centroid row of M_EA and M_R at its head (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well inside one p-tap ring). M_UL is a row of ten pass units over the array. Each row's tracks run to the lines of its own side, and a net with rows on both sides has a line on each, joined by a met4 bridge across the spine. C_FF and C_DV stand in MIM columns over the vin stack, and C_M and C_C in two columns over the gnd stack whose bottom plates form the sense line. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short trace from that point, so the sense line does not carry the load current. The design notes Core redrawn for the continuous gate drive and Wire resistance of the core give the floorplan and the resistances.
 
 ## Open items
 

@@ -14,43 +14,45 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 
 ## Operating conditions
 
-The specification table is judged at three corners of process, supply and temperature. Passives follow the corner (high R and C at ss, low at ff). Mismatch is run with fixed seeds at the typical corner.
+The specification table is judged at four corners of process, supply and temperature. Passives follow the corner (high R and C at ss, low at ff). Mismatch is run with fixed seeds at the typical corner.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
 | tt | tt | 1.8 V | 27 C | typical R, typical C |
 | ss | ss | 1.62 V | -20 C | high R, high C |
 | ff | ff | 1.98 V | 85 C | low R, low C |
+| ff_cold | ff | 1.62 V | -20 C | low R, low C |
 
 ## Specification table
 
-Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 6744c04, whose source files match the inputs recorded by both runs.
+Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit d2dda92, whose source files match the inputs recorded by both runs.
 
-| Row | Limit | tt | ss | ff | Worst | Where | Status | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| iq | at most 80 uA | 78.760 | tt only | tt only | 78.760 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_accuracy | 1.32 V to 1.38 V | 1.3491 to 1.3506 | 1.3505 to 1.3520 | 1.3483 to 1.3594 | 1.3594 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_mismatch | 1.32 V to 1.38 V | 1.3392 to 1.3539 | tt only | tt only | 1.3392 V | tt, 5 mA, 1.62 V, sample 30 | met on the schematic | extracted core, bias and ref_filter schematic |
-| phase_margin | at least 45 deg | 57.403 | 51.646 | 65.522 | 51.646 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| undershoot | at most 150 mV | 109.87 | 99.322 | 132.44 | 132.44 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| psrr_100k | at least 20 dB | 48.904 | 33.950 | 38.175 | 33.950 dB | ss, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| noise_100k | at most 60 nV/rtHz | 49.284 | 45.539 | 52.457 | 52.457 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| startup | at most 50 us | 16.259 | 20.566 | 12.412 | 20.566 us | ss, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function_tt | at most 30 mV | 0.49020 | tt only | tt only | 0.49020 mV | tt, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function | at most 30 mV | 0.49020 | 1.1323 | 1.7415 | 1.7415 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| bias_startup | at most 20 us | 14.237 | 16.899 | 11.831 | 16.899 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
-| model_psrr | at most 3 dB | 0.15420 | 0.31750 | 0.00080000 | 0.31750 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
-| noise_integrated (stretch) | at most 70 uVrms | 43.323 | 40.131 | 44.791 | 44.791 uVrms | ff, 1 mA | met on the schematic (stretch) | model |
-| psrr_1m (stretch) | at least 15 dB | 22.641 | 19.512 | 23.922 | 19.512 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| startup_monotonic (own row) | at most 10 mV | 5.8240 | 5.8005 | 0.00040815 | 5.8240 mV | tt, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| noise_peak (own row) | at most 60 nV/rtHz | 49.284 | 45.539 | 52.457 | 52.457 nV/rtHz | ff, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| overshoot (own row) | at most 150 mV | 66.931 | 88.467 | 77.456 | 88.467 mV | ss, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| dropout_overshoot (own row) | at most 50 mV | 22.792 | 0.0000 | 63.988 | 63.988 mV | ff, 50 pF, 5 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
-| restart_overshoot (own row) | at most 30 mV | 2.1684 | 1.5500 | 0.33252 | 2.1684 mV | tt, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| line_step (stretch) | at most 100 mV | 356.67 | 840.83 | 98.714 | 840.83 mV | ss, 0 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| psrr_10m (stretch) | at least 10 dB | 4.9103 | 4.4158 | 5.4392 | 4.4158 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| model_psrr_100k (own row) | at least 20 dB | 49.058 | 34.268 | 38.174 | 34.268 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
-| model_lines (own row) | at most 3 dB | 1.7466 | 2.2670 | 1.1583 | 2.2670 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| Row | Limit | tt | ss | ff | ff_cold | Worst | Where | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| iq | at most 80 uA | 78.235 | tt only | tt only | tt only | 78.235 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_accuracy | 1.32 V to 1.38 V | 1.3496 to 1.3549 | 1.3501 to 1.3533 | 1.3487 to 1.3608 | 1.3482 to 1.3541 | 1.3608 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_mismatch | 1.32 V to 1.38 V | 1.3432 to 1.3629 | tt only | tt only | tt only | 1.3629 V | tt, 0 mA, 1.98 V, sample 13 | met on the schematic | extracted core, bias and ref_filter schematic |
+| phase_margin | at least 45 deg | 52.908 | 50.842 | 51.143 | 51.889 | 50.842 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| undershoot | at most 150 mV | 107.72 | 98.967 | 115.14 | 86.510 | 115.14 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| psrr_100k | at least 20 dB | 24.485 | 29.894 | 21.277 | 21.249 | 21.249 dB | ff_cold, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_100k | at most 60 nV/rtHz | 48.758 | 47.520 | 47.465 | 44.807 | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| startup | at most 50 us | 13.334 | 16.886 | 17.628 | 12.290 | 17.628 us | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function_tt | at most 30 mV | 4.3129 | tt only | tt only | tt only | 4.3129 mV | tt, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function | at most 30 mV | 4.3129 | 2.1377 | 7.7895 | 2.9265 | 7.7895 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| bias_startup | at most 20 us | 11.608 | 14.155 | 8.6552 | 10.347 | 14.155 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
+| model_psrr | at most 3 dB | 0.39300 | 0.47100 | 0.24560 | 0.32140 | 0.47100 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| noise_integrated (stretch) | at most 70 uVrms | 46.585 | 45.673 | 44.131 | 40.446 | 46.585 uVrms | tt, 1 mA | met on the schematic (stretch) | model |
+| psrr_1m (stretch) | at least 15 dB | 23.211 | 17.821 | 27.112 | 28.276 | 17.821 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| startup_monotonic (own row) | at most 10 mV | 0.0000 | 0.85582 | 1.5237 | 0.0000 | 1.5237 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_peak (own row) | at most 60 nV/rtHz | 48.758 | 47.520 | 47.465 | 44.807 | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| overshoot (own row) | at most 150 mV | 127.72 | 125.93 | 139.40 | 103.95 | 139.40 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| dropout_overshoot (own row) | at most 50 mV | 165.10 | 139.03 | 175.78 | 50.124 | 175.78 mV | ff, 0 pF, 0 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
+| settle (own row) | at most 5 mV | 1.3098 | 2.6863 | 1.5069 | 1.1130 | 2.6863 mV | ss, 50 pF, 0 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| restart_overshoot (own row) | at most 30 mV | 0.82654 | 0.64062 | 1.9464 | 4.9509 | 4.9509 mV | ff_cold, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| line_step (stretch) | at most 100 mV | 130.63 | 201.66 | 87.825 | 137.26 | 201.66 mV | ss, 50 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| psrr_10m (stretch) | at least 10 dB | 2.0438 | 1.7289 | 2.5318 | 2.4673 | 1.7289 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| model_psrr_100k (own row) | at least 20 dB | 24.878 | 30.365 | 21.522 | 21.570 | 21.522 dB | ff, 5 mA, 1.62 V | met on the schematic | model |
+| model_lines (own row) | at most 3 dB | 0.69730 | 1.1234 | 0.66010 | 0.61780 | 1.1234 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
 
 Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. signoff labels a row "on the schematic" whenever any cell is simulated from its schematic. In this run core is simulated from its drawn layout, extracted, and bias and ref_filter from their schematics, which the Netlist column says. The rows model_psrr, noise_integrated, model_psrr_100k and model_lines come from the model bench. Stretch rows are printed and gate nothing. The project adds its own rows to the specification's. startup_monotonic holds the largest fall of vout after it first passes 0.3 V at power-up. noise_peak holds the highest output density from 100 kHz to 10 MHz, where the spot row does not look. overshoot holds the rise after the load release, dropout_overshoot the rise after 2 us of supply at 1.2 V, and restart_overshoot the rise after a 20 us brown-out to 0.5 V, each above the output settled over the 1 us before the event, with vref held at 1.35 V behind 1 kOhm because the reference comes from another domain. line_step (the largest move within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges) and psrr_10m are stretch rows. model_psrr_100k and model_lines are described under Model.
 
@@ -59,28 +61,29 @@ The rows, their benches and the conditions swept at each corner are listed below
 | Row | Description | Bench figure | Conditions | Corners |
 |---|---|---|---|---|
 | iq | quiescent current at zero load, supply plus reference input | `iq.iq_ua` | as the corner sets | tt |
-| vout_accuracy | output voltage, untrimmed | `dc.vout_v` | 1.62 V and 1.98 V, 0 mA and 5 mA | tt, ss and ff |
+| vout_accuracy | output voltage, untrimmed | `dc.vout_v` | 1.62 V and 1.98 V, 0 mA and 5 mA | tt, ss, ff and ff_cold |
 | vout_mismatch | output voltage over fixed-seed mismatch, untrimmed | `dc.vout_v` | 1.62 V and 1.98 V, 0 mA and 5 mA, 30 mismatch samples | tt |
-| phase_margin | loop phase margin | `stab.pm_deg` | 1.62 V and 1.98 V, 0 mA and 5 mA, 0 pF and 50 pF | tt, ss and ff |
-| undershoot | undershoot for a 0.1 to 5 mA load step with 100 ns edges | `top.undershoot_mv` | 0 pF and 50 pF | tt, ss and ff |
-| psrr_100k | supply rejection at 100 kHz and 5 mA | `psrr.psrr_100k_db` | 1.62 V, 5 mA | tt, ss and ff |
-| noise_100k | output noise density at 100 kHz and 1 mA, from .noise | `noise.vn_100k_nv` | 1 mA | tt, ss and ff |
-| startup | output at 95% after the start of a 10 us supply ramp | `top.t95_us` | 0 pF and 50 pF | tt, ss and ff |
+| phase_margin | loop phase margin | `stab.pm_deg` | 1.62 V and 1.98 V, 0 mA and 5 mA, 0 pF and 50 pF | tt, ss, ff and ff_cold |
+| undershoot | undershoot for a 0.1 to 5 mA load step with 100 ns edges | `top.undershoot_mv` | 0 pF and 50 pF | tt, ss, ff and ff_cold |
+| psrr_100k | supply rejection at 100 kHz and 5 mA | `psrr.psrr_100k_db` | 1.62 V, 5 mA | tt, ss, ff and ff_cold |
+| noise_100k | output noise density at 100 kHz and 1 mA, from .noise | `noise.vn_100k_nv` | 1 mA | tt, ss, ff and ff_cold |
+| startup | output at 95% after the start of a 10 us supply ramp | `top.t95_us` | 0 pF and 50 pF | tt, ss, ff and ff_cold |
 | function_tt | whole regulator through power-up and load step, settled error | `top.vout_error_mv` | 0 pF and 50 pF | tt |
-| function | whole regulator through power-up and load step, settled error | `top.vout_error_mv` | 0 pF and 50 pF | tt, ss and ff |
-| bias_startup | bias reference within 10% of its final current after the start of a 10 us supply ramp | `bias_start.t_on_us` | as the corner sets | tt, ss and ff |
-| model_psrr | model against transistors, supply rejection at 100 kHz, 5 mA | `model.psrr_error_db` | 1.62 V, 5 mA | tt, ss and ff |
-| noise_integrated (stretch) | integrated output noise from 10 kHz to 1 MHz, from the model's .noise | `model.noise_int_uv` | 1 mA | tt, ss and ff |
-| psrr_1m (stretch) | supply rejection at 1 MHz and 5 mA | `psrr.psrr_1m_db` | 1.62 V, 5 mA | tt, ss and ff |
-| startup_monotonic (own row) | largest fall of vout after it first passes 0.3 V at power-up | `top.startup_fall_mv` | 0 pF and 50 pF | tt, ss and ff |
-| noise_peak (own row) | highest output noise density from 100 kHz to 10 MHz | `noise.vn_peak_nv` | 1 mA | tt, ss and ff |
-| overshoot (own row) | largest rise of vout above its settled level after the 5 mA to 0.1 mA release | `top.overshoot_mv` | 0 pF and 50 pF | tt, ss and ff |
-| dropout_overshoot (own row) | largest rise of vout above its settled level after 2 us of supply at 1.2 V | `supply.dropout_over_mv` | 5 mA, 50 pF | tt, ss and ff |
-| restart_overshoot (own row) | largest rise of vout above its settled level after 20 us of supply at 0.5 V | `supply.restart_over_mv` | 0.1 mA, 50 pF | tt, ss and ff |
-| line_step (stretch) | largest move of vout within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges | `supply.line_step_mv` | 0 mA and 5 mA, 0 pF and 50 pF | tt, ss and ff |
-| psrr_10m (stretch) | supply rejection at 10 MHz and 5 mA | `psrr.psrr_10m_db` | 1.62 V, 5 mA | tt, ss and ff |
-| model_psrr_100k (own row) | supply rejection at 100 kHz and 5 mA, from the fitted model | `model.psrr_100k_db` | 1.62 V, 5 mA | tt, ss and ff |
-| model_lines (own row) | largest gap between the model's and the transistors' supply rejection from 1 kHz to 10 MHz, 5 mA | `model.psrr_residual_db` | 1.62 V, 5 mA | tt, ss and ff |
+| function | whole regulator through power-up and load step, settled error | `top.vout_error_mv` | 0 pF and 50 pF | tt, ss, ff and ff_cold |
+| bias_startup | bias reference within 10% of its final current after the start of a 10 us supply ramp | `bias_start.t_on_us` | as the corner sets | tt, ss, ff and ff_cold |
+| model_psrr | model against transistors, supply rejection at 100 kHz, 5 mA | `model.psrr_error_db` | 1.62 V, 5 mA | tt, ss, ff and ff_cold |
+| noise_integrated (stretch) | integrated output noise from 10 kHz to 1 MHz, from the model's .noise | `model.noise_int_uv` | 1 mA | tt, ss, ff and ff_cold |
+| psrr_1m (stretch) | supply rejection at 1 MHz and 5 mA | `psrr.psrr_1m_db` | 1.62 V, 5 mA | tt, ss, ff and ff_cold |
+| startup_monotonic (own row) | largest fall of vout after it first passes 0.3 V at power-up | `top.startup_fall_mv` | 0 pF and 50 pF | tt, ss, ff and ff_cold |
+| noise_peak (own row) | highest output noise density from 100 kHz to 10 MHz | `noise.vn_peak_nv` | 1 mA | tt, ss, ff and ff_cold |
+| overshoot (own row) | largest rise of vout above its settled level after the 5 mA to 0.1 mA release | `top.overshoot_mv` | 0 pF and 50 pF | tt, ss, ff and ff_cold |
+| dropout_overshoot (own row) | largest rise of vout above its settled level after 2 us of supply at 1.2 V | `supply.dropout_over_mv` | 0 mA and 5 mA, 0 pF and 50 pF | tt, ss, ff and ff_cold |
+| settle (own row) | largest distance of vout from its final level from 2 us to 10 us after each supply edge and after the dip's return | `supply.settle_mv` | 0 mA and 5 mA, 0 pF and 50 pF | tt, ss, ff and ff_cold |
+| restart_overshoot (own row) | largest rise of vout above its settled level after 20 us of supply at 0.5 V | `supply.restart_over_mv` | 0.1 mA, 50 pF | tt, ss, ff and ff_cold |
+| line_step (stretch) | largest move of vout within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges | `supply.line_step_mv` | 0 mA and 5 mA, 0 pF and 50 pF | tt, ss, ff and ff_cold |
+| psrr_10m (stretch) | supply rejection at 10 MHz and 5 mA | `psrr.psrr_10m_db` | 1.62 V, 5 mA | tt, ss, ff and ff_cold |
+| model_psrr_100k (own row) | supply rejection at 100 kHz and 5 mA, from the fitted model | `model.psrr_100k_db` | 1.62 V, 5 mA | tt, ss, ff and ff_cold |
+| model_lines (own row) | largest gap between the model's and the transistors' supply rejection from 1 kHz to 10 MHz, 5 mA | `model.psrr_residual_db` | 1.62 V, 5 mA | tt, ss, ff and ff_cold |
 
 ## Curves
 
@@ -88,21 +91,21 @@ The loop gain is measured with a Tian probe between vout and vsense, so the retu
 
 ![loop gain](plots/loop_gain.png)
 
-Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (51.65 deg, crossover at 117 MHz).
+Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (50.84 deg, crossover at 108 MHz).
 
 ![supply rejection](plots/psrr.png)
 
-Supply rejection, 20 log10 |v(vin)/v(vout)|, of the psrr bench at tt (5 mA, 1.62 V), ss (5 mA, 1.62 V), ff (5 mA, 1.62 V). The triangles are the limits of psrr_100k, psrr_1m (stretch) and psrr_10m (stretch).
+Supply rejection, 20 log10 |v(vin)/v(vout)|, of the psrr bench at tt (5 mA, 1.62 V), ss (5 mA, 1.62 V), ff (5 mA, 1.62 V), ff_cold (5 mA, 1.62 V). The triangles are the limits of psrr_100k, psrr_1m (stretch) and psrr_10m (stretch).
 
 ![output noise](plots/noise.png)
 
-Output noise density from .noise in the noise bench at tt (1 mA), ss (1 mA), ff (1 mA). The triangle is the limit at 100 kHz.
+Output noise density from .noise in the noise bench at tt (1 mA), ss (1 mA), ff (1 mA), ff_cold (1 mA). The triangle is the limit at 100 kHz.
 
 The load steps from 0.1 mA to 5 mA and back with 100 ns edges. The undershoot row takes the lowest vout after the step and after the release alike. With 50 pF the release, when the pass gate must return from near vin, can give the lower dip, as it does at the point below.
 
 ![load step](plots/load_step.png)
 
-Load step of the top bench at ff, 50 pF, the point of the largest undershoot (132.4 mV), at the step (60 us) and at the release (80 us).
+Load step of the top bench at ff, 50 pF, the point of the largest undershoot (115.1 mV), at the step (60 us) and at the release (80 us).
 
 The supply and the reference ramp together from 0 V. The output rises once after the bias block releases vbc, which startup_monotonic holds from the first time vout passes 0.3 V. Below that level, early in the ramp and before the pass gate is held, vout can follow the supply part of the way and fall back, as it does in the run below.
 
@@ -114,7 +117,9 @@ The supply bench powers up, steps the supply from 1.62 V to 1.98 V and back with
 
 ![supply events](plots/supply_events.png)
 
-After the falling supply edge the output chatters by up to 65 mV for about 2 us at tt and ss before it settles, as the two halves of the gate drive trip in turn (the design note Transients of the merged core). The line_step row counts only the largest move.
+The row settle holds the output within 5 mV of its final level from 2 us to 10 us after each supply edge and after the dip's return, and the supply bench prints the count of reversals larger than 5 mV after each edge, so that a limit cycle shows by name. The line_step row counts only the largest move. The plot below is drawn from the same run at the point and edge of the largest settle figure, with the output shown about its final level and the judged window shaded.
+
+![settle at the worst point](plots/settle_worst.png)
 
 ## Model
 
@@ -124,10 +129,10 @@ model/donreg.va is a small-signal Verilog-A model of the whole regulator about o
 |---|---|---|
 | error amplifier | gm_ea (M_EA into node a), gm_cn and gds_cn (M_CN from the gate), g_a, c_a, C_C (c_c, node a to the sense line) | sense run: node a, gate, vbc, vout and the sense current |
 | gate node | c_gv to vin (pass gate to source), c_g0, c_gd (pass gate to drain), R_M and C_M (r_m, c_m) to the sense line | sense and load runs: gate |
-| supply feed-forward | node s2 with g_gv (M_B2 and M_FB drains), c_ff (C_FF) and c_s2, the cascode M_FF into the gate (gm_ff, gds_ff), its gate cs behind g_rf and c_fg (R_FF and C_FG) | every run, through the gate |
-| gate of M_CN | g_bc, c_bc, c_ca and c_cg (its coupling to node a and the gate), r_fc and c_fc (the R_FC and C_FC shunt), g_ci from the vbc chain | every run: vbc |
-| pass device and output | gm_p, gds_p, g_o (M_B3 and M_EA at vout), c_o, c_ov (drain to the n-well on vin), gm_d (the gate drive's detectors M_DA and M_DB from the sense line) | load and sense runs: vout and the sense current |
-| supply path | gm_b1 (vbn into node a), gm_b2 (vin less vbp into s2), gm_b3 (vbn into vout), and the lines vg, vbn and vbp over vin | supply run, and the closed loop for the gains of vg and vbn |
+| supply feed-forward | node s2 with c_ff (C_FF from vin), c_s2 and gm_fs (M_FS on vbn), the cascode M_FF from the gate (gm_ff, gds_ff) with its gate on vbc | every run, through the gate |
+| vbc, the gate of M_CN and M_FF | g_bc, c_bc, c_ca and c_cg (its coupling to node a and the gate), r_fc and c_fc (the R_FC and C_FC shunt), g_ci from the vbc chain | every run: vbc |
+| pass device and output | gm_p, gds_p, g_o (M_B3 and M_EA at vout), c_o, c_ov (drain to the n-well on vin), gm_eu (the pull-up's sense unit M_EU on the sense line), gm_fl (the floor M_FL, from the sense line into node a) | load and sense runs: vout and the sense current |
+| supply path | gm_b1 (vbn into node a), gm_b2 (vin less vbp into the gate) and g_gv (M_B2's drain conductance), gm_b3 (vbn into vout), and the lines vg, vbn and vbp over vin | supply run, and the closed loop for the gains of vg and vbn |
 | reference path | the ref line, vg over vref (the R_F and C_F pole) | reference run |
 | noise | s_ref and k_ref at vref, s_input at the gate of M_EA, s_out at vout | noise run |
 
@@ -151,10 +156,10 @@ The record is simulated on the model by `make ripple CORNER=ss`, which writes bu
 
 | Figure | Value |
 |---|---|
-| output ripple, rms | 562.1 uV |
-| largest output spur | 688.1 uV |
+| output ripple, rms | 617 uV |
+| largest output spur | 753.9 uV |
 | frequency of that spur | 100 MHz |
-| supply ripple, rms | 0.8785 mV |
+| supply ripple, rms | 0.8502 mV |
 
 ![supply ripple](plots/ripple.png)
 
@@ -164,10 +169,10 @@ Supply-ripple record of the model from `make ripple CORNER=ss`, the first period
 
 | Figure | Value |
 |---|---|
-| area of the drawn core (core.area_um2, `signoff run signoff/core.toml`) | 63,266 um2 |
+| area of the drawn core (core.area_um2, `signoff run signoff/core.toml`) | 34,339 um2 |
 | MIM in the core | 18 of 30 by 30 um, 16,200 um2 |
 | MIM in the whole regulator | 227 of 30 by 30 um, 1 of 30 by 15 um and 1 of 15 by 15 um, 204,975 um2 (0.205 mm2) |
-| wiring capacitance of the drawn core (core.wiring_fF) | 4,299 fF |
+| wiring capacitance of the drawn core (core.wiring_fF) | 4,512 fF |
 
 The MIM capacitors are counted from the netlists in build/netlist (bias.spice, ref_filter.spice, level_shift.spice, cafvf_loop.spice, pass_array.spice), W times L times MF for each sky130_fd_pr__cap_mim_m3_1.
 
@@ -213,23 +218,23 @@ By equation 3.1 the output sits a V_SG above the reference, and with the figures
 
 ### Compensation and bleed
 
-donreg has no large output capacitor and must be stable from 0 to 50 pF. The first stab runs gave 32 deg at 0 mA and 50 pF, where the pass device carries little more current than M_EA and the two low poles at the gate and the output are poorly damped. Two MIM capacitors compensate the loop, C_M (9.1 pF) from the pass gate and C_C (10.9 pF) from node a, the source of M_CN. Both return to the sense line vsense rather than to vout, so the stability bench's probe at vsense breaks every feedback path. In place of the replica stage of the reviewed regulator, M_EA runs at 10 uA and a 20 uA bleed sink M_B3 on vout keeps the pass device at 30 uA at zero load, because the damping there grows with gm_pass over gm_EA. R_M (0.73 kOhm res_high_po) in series with C_M adds a zero near 24 MHz, which raised the lowest margin and lets the gate return quickly after a load release. The design note Compensation of the CAFVF loop gives the runs and pole-zero tables behind these choices.
+donreg has no large output capacitor and must be stable from 0 to 50 pF. The first stab runs gave 32 deg at 0 mA and 50 pF, where the pass device carries little more current than M_EA and the two low poles at the gate and the output are poorly damped. Two MIM capacitors compensate the loop, C_M (9.1 pF) from the pass gate and C_C (10.9 pF) from node a, the source of M_CN. Both return to the sense line vsense rather than to vout, so the stability bench's probe at vsense breaks every feedback path. In place of the replica stage of the reviewed regulator, M_EA runs at about 13 uA and a 13 uA bleed sink M_B3 on vout keeps the pass device near 30 uA at zero load, because the damping there grows with gm_pass over gm_EA. R_M (0.73 kOhm res_high_po) in series with C_M adds a zero near 24 MHz, which raised the lowest margin and lets the gate return quickly after a load release. The design note Compensation of the CAFVF loop gives the runs and pole-zero tables behind these choices.
 
 ### Filtered bias lines
 
-Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of the bias diodes to the output through 1/gm_EA. The first noise runs gave 99 nV/rtHz at 100 kHz against the limit of 60 nV/rtHz. vbn and vbp therefore leave the bias block through RC filters of small res_high_po resistors (30.8 kOhm and 20.9 kOhm) and large MIM capacitors (218 pF and 109 pF), each line from its own diode, and the vbp capacitor returns to vin so that it carries no supply ripple into M_B2. M_EA was widened to four 20 um units at the same time. vbc comes from a replica of M_CN on a resistor chain of 276 kOhm, and a shunt of 89 kOhm and 0.9 pF from that line to ground takes the chain's noise off it near 3 MHz, where the closed loop used to peak. The resistor leaves vbc floating on the gate of M_CN near the loop's crossover, because a capacitor straight on vbc cost 5 deg of margin. The bias sources stay static, as in the cells of section 3.1. The design note Output noise from the bias lines gives the figures.
+Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of the bias diodes to the output through 1/gm_EA. The first noise runs gave 99 nV/rtHz at 100 kHz against the limit of 60 nV/rtHz. vbn and vbp therefore leave the bias block through RC filters of small res_high_po resistors (30.8 kOhm and 20.9 kOhm) and large MIM capacitors (218 pF and 109 pF), each line from its own diode, and the vbp capacitor returns to vin so that it carries no supply ripple into M_B2. M_EA was widened to four 20 um units at the same time. vbc comes from a replica of M_CN on a resistor chain of 276 kOhm, and a shunt of 89 kOhm and 0.9 pF from that line to ground takes the chain's noise off it near 3 MHz, where the closed loop used to peak. The resistor leaves vbc floating on the gate of M_CN near the loop's crossover, because a capacitor straight on vbc cost 5 deg of margin. The bias sources stay static, as in the cells of section 3.1. The design note Output noise from the bias lines gives the figures. Every PMOS on the beta multiplier's diode is a low-threshold device, so the lines keep their currents with vin at 1.2 V, and while vin is below about 1.4 V a headroom detector opens series switches that hold the vbn and vbp filter capacitors and lets vbc sag by a set amount, so that the lines are back at rest within 2 us of a supply dip's return (design note Bias lines through a supply dip).
 
 ### Power-up
 
-With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
+With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and the comparator's tail is cut once the hold is released, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
 
 ### Supply side
 
-The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward moves M_B2's drain to a node s2, couples s2 to vin through C_FF (10.9 pF), and passes M_B2's current with 3.75 uA more from M_FB through the low-threshold cascode M_FF into the gate, so that s·C_FF·v_in flows into the gate and it follows the supply without more gate capacitance. Its cascode gate is held by its own diode through R_FF and C_FG, and M_FK takes M_FB's extra current back out of node a. A class AB gate drive adds a pull-up M_UP and a pull-down M_DN that are off at rest. Each trips on a detector built from a fraction of an M_EA unit (M_DA, M_DB) against units of M_B1 (M_TA, M_TB), so its trip point sits a few tens of millivolts from regulation at every corner, and a replica of one pass finger (M_DX against M_TX) keeps the gate from winding down in dropout. The design notes Rejection at 1 MHz, attempts 4 to 6, Gate drive and Transients of the merged core give the runs.
+The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward couples a node s2 to vin through C_FF (10.9 pF) and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, whose gate is the bias line vbc, so that the gate follows the supply without more gate capacitance and M_FF conducts through both supply edges. A gate drive with no trip point acts beside it. An output pull-up mirrors the excess of one M_EA unit (M_EU) over 1.25 units of M_B1 onto the gate, in series with ten pass units (M_UL) that limit it to a tenth of the pass current, a supply-edge pull-up follows dvin/dt through a 45 ns high-pass (C_DV, R_DU), and a floor M_FL, a 3 um pass finger from the sense line to node a, conducts only once the pass device leaves saturation. An earlier drive of two current comparators with inverters limit-cycled after every falling supply edge. The design notes Rejection at 1 MHz, attempts 4 to 6, Continuous gate drive, Settle budget and Dropout overshoot at light load, attempts 1 to 4 give the runs.
 
 ### Layout
 
-The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. M_EA and M_R form one common-centroid row (dummy, EA, EA, R, EA, EA, dummy), each unit in its own n-well inside one p-tap ring. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short met3 trace from that point, so the sense line does not carry the load current. The gate bus is fed from both sides. The transistors of cafvf_loop stand in one stack below the common-centroid row, with each half of the gate drive beside its own sinks to keep the capacitance of its slow nodes small, C_FF in a MIM column left of the vin line and R_FF as one snake of 32 fingers. C_M and C_C stand in two MIM columns whose bottom plates form the sense line, set 32.3 um apart for the met4 spacing, and node a reaches the C_C top plates on met5 between two units. M_B2, widened to 32 units for saturation at ff, is drawn as four rows of eight fingers. The design notes on the layout give each rule that shaped the drawing.
+The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. A spine of met3 lines runs up the middle of the cell. Left of it stands the vin stack (M_B2 in four rows and the PMOS of the gate drive) with the pass array over it, and right of it the gnd stack (the NMOS mirrors, M_CN, M_FF, R_M and R_DU) with the common-centroid row of M_EA and M_R at its head (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well inside one p-tap ring). M_UL is a row of ten pass units over the array. Each row's tracks run to the lines of its own side, and a net with rows on both sides has a line on each, joined by a met4 bridge across the spine. C_FF and C_DV stand in MIM columns over the vin stack, and C_M and C_C in two columns over the gnd stack whose bottom plates form the sense line. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short trace from that point, so the sense line does not carry the load current. The design notes Core redrawn for the continuous gate drive and Wire resistance of the core give the floorplan and the resistances.
 
 ## Open items
 
@@ -237,6 +242,6 @@ The items below stand in signoff/pending with their reasons. No release is cut w
 
 | Item | Reason |
 |---|---|
-| donreg:spec:dropout_overshoot | own row, missed on the extracted core: 64.0 mV at ff, 5 mA, 50 pF against at most 50 mV (39.0 mV on the schematic; 9.4 mV at tt, 0 mV at ss), after the recorded sizings of the floor and the pull-up in doc/notes/gate-drive.md and doc/notes/merged-core-transients.md; the drawn drive's node capacitance (doc/notes/layout-supply-side.md) delays the pull-up after the floor lets go |
-| line_step | own stretch row, missed: 841 mV at ss and 0 mA, 0 pF (extracted core), below 100 mV at 5 mA at every corner; at light load the feed-forward and the pull-up lift the gate to vin after the rising edge and the pass device turns off, and the clamp tried in doc/notes/merged-core-transients.md lost the ff line step and the dropout row |
-| psrr_10m | own stretch row, missed: 4.4 dB at ss, 5 mA, 1.62 V (extracted core) against at least 10 dB; the cascode's transconductance would need about three times its branch current, which the iq row does not leave (doc/notes/psrr-1m-attempt-6.md) |
+| donreg:spec:dropout_overshoot | own row, missed at 0 mA on the extracted core (signoff run at d2dda92): 175.8 mV at ff, 0 mA, 0 pF, 165.1 mV at tt, 139.0 mV at ss and 50.1 mV at ff_cold with 50 pF, against at most 50 mV; met at 5 mA at every corner (45.6 mV at worst, ff, 50 pF). The floor holds the gate a threshold below vout whatever the load, lower than the pass device needs at 0 mA, and the recorded attempts (doc/notes/dropout-light-load-attempt-1.md to doc/notes/dropout-light-load-attempt-4.md, and the floor widths of doc/notes/dropout-floor-width.md) found no floor that follows the load without a replica at the wrong drain voltage |
+| line_step | own stretch row, missed at light load on the extracted core (signoff run at d2dda92): 201.7 mV at ss, 0 mA, 50 pF, 120.4 mV to 152.0 mV at 0 mA at tt and ss, 137.3 mV at ff_cold, 0 mA, 50 pF; below 100 mV at 5 mA at every corner (77.4 mV at worst, ss) and at every load at ff. At 0 mA the 100 ns edge moves the gate faster than M_B2 and the supply-edge pull-up follow it; no attempt has been made on it with the continuous drive |
+| psrr_10m | own stretch row, missed on the extracted core (signoff run at d2dda92): 1.73 dB at ss, 5 mA, 1.62 V (2.0 dB to 2.5 dB at tt, ff and ff_cold) against at least 10 dB; the cascode's transconductance would need about three times its branch current, which the iq row does not leave (doc/notes/psrr-1m-attempt-6.md) |
