@@ -116,7 +116,7 @@ signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayou
 | core_vout on the extracted core, tt, ss, ff and ff_cold | 1.3416 V to 1.3581 V |
 | phase margin with wire resistance, 0 and 5 mA, 50 pF, 1.98 V | 51.28 deg to 65.99 deg, 0.07 deg to 0.73 deg above the sign-off extraction |
 
-The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml -j 2` on the drawing of commit d2dda92 (SIGNOFF PASS). The resistances and the margins with wire resistance were found on the drawing of commit f5160b9, before M_FL was widened from 1 um to 3 um, and have not been run again. The resistances are from `make resistance`, which solves each net on its drawn shapes at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq) with the via cuts counted in the GDS. Most of the gate bus is the bridge between the two gate lines, which has one row of five via3 cuts. The phase margins are from `make wires`, which runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction) beside the sign-off extraction at tt, ss, ff and ff_cold. The wire resistance raised every margin, and the lowest stays at ss and 5 mA (50.81 deg on the sign-off extraction). With wire resistance the output at 5 mA rises by 3.7 mV to 4.4 mV, which comes from the vin wiring (at ss the sources of M_B2 sit 2.85 mV below the vin pin), and at ss the loop gain then changes sign below 2 kHz, so the stab post refuses that run and `make wires` fails. The note Wire resistance of the core gives the method, the tables and that run. `make layout-plot` draws the plot below from the GDS.
+The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml -j 2` on the drawing of commit d2dda92 (SIGNOFF PASS). The resistances and the margins with wire resistance were found on the drawing of commit f5160b9, before M_FL was widened from 1 um to 3 um, and have not been run again. The resistances are from `make resistance`, which solves each net on its drawn shapes at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq) with the via cuts counted in the GDS. Most of the gate bus is the bridge between the two gate lines, which has one row of five via3 cuts. The phase margins are from `make wires`, which runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction) beside the sign-off extraction at tt, ss, ff and ff_cold. The wire resistance raised every margin, and the lowest stays at ss and 5 mA (50.81 deg on the sign-off extraction). With wire resistance the output at 5 mA rises by 3.7 mV to 4.4 mV, which comes from the vin wiring (at ss the sources of M_B2 sit 2.85 mV below the vin pin), and at ss the loop gain then changes sign below 2 kHz, so the stab post refuses that run and `make wires` fails. The top bench on the same netlist at ss, 50 pF and 1.98 V holds vout steady at 5 mA (`signoff sim benches/wires.toml top`), so the closed loop is stable there. The note Wire resistance of the core gives the method, the tables and that run. `make layout-plot` draws the plot below from the GDS.
 
 ![core layout](doc/plots/core_layout.png)
 

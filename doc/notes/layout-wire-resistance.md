@@ -45,24 +45,24 @@ The via cuts of each terminal and bridge are counted in the same file, and the s
 
 ## Phase margin
 
-The figures are from `make wires` at commit 72ddb14, whose drawing is that of f5160b9. Every point is at 50 pF and 1.98 V.
+The figures are from `make wires` at commit a75818b, with the floor M_FL at 3 um and the bias lines that ride through a supply dip. Every point is at 50 pF and 1.98 V.
 
 | Corner | Load | Sign-off extraction | With wire resistance | Change |
 |---|---|---|---|---|
-| tt | 0 mA | 54.57 deg | 54.88 deg | +0.32 deg |
-| tt | 5 mA | 57.12 deg | 57.44 deg | +0.32 deg |
-| ss | 0 mA | 55.60 deg | 55.89 deg | +0.29 deg |
-| ss | 5 mA | 50.81 deg | 51.28 deg, read from the run's data (see below) | +0.47 deg |
-| ff | 0 mA | 57.41 deg | 58.14 deg | +0.73 deg |
-| ff | 5 mA | 65.92 deg | 65.99 deg | +0.07 deg |
-| ff_cold | 0 mA | 53.61 deg | 53.96 deg | +0.36 deg |
-| ff_cold | 5 mA | 63.55 deg | 63.97 deg | +0.42 deg |
+| tt | 0 mA | 52.91 deg | 53.39 deg | +0.48 deg |
+| tt | 5 mA | 57.15 deg | 57.47 deg | +0.32 deg |
+| ss | 0 mA | 54.53 deg | 54.85 deg | +0.33 deg |
+| ss | 5 mA | 50.84 deg | refused by the stab post (see below) | |
+| ff | 0 mA | 51.14 deg | 52.00 deg | +0.85 deg |
+| ff | 5 mA | 65.93 deg | 66.00 deg | +0.07 deg |
+| ff_cold | 0 mA | 51.89 deg | 52.43 deg | +0.54 deg |
+| ff_cold | 5 mA | 63.58 deg | 64.00 deg | +0.42 deg |
 
-The wire resistance raises the margin by 0.07 deg to 0.73 deg at every point, and the lowest margin stays at ss, 5 mA, 50.81 deg on the sign-off extraction against the specification's 45 deg. `make wires` itself fails, because the stab bench's post refuses the run with wire resistance at ss and 5 mA.
+The wire resistance raises the margin by 0.07 deg to 0.85 deg wherever the post reads it, and the lowest margin on the sign-off extraction is 50.84 deg at ss, 5 mA, against the specification's 45 deg. `make wires` itself fails, because the stab bench's post refuses the run with wire resistance at ss and 5 mA, as it did on the drawing of f5160b9, where the same run at commit 72ddb14 (floor at 1 um, earlier bias block) gave 50.81 deg on the sign-off extraction and 51.28 deg read from the wire-resistance run's data.
 
 ## Output at 5 mA and the vin wiring
 
-With wire resistance the output at 5 mA is 3.7 mV to 4.4 mV higher than on the sign-off extraction, while at 0 mA it is within 0.5 mV.
+The figures of this section are from the run at commit 72ddb14. With wire resistance the output at 5 mA is 3.7 mV to 4.4 mV higher than on the sign-off extraction, while at 0 mA it is within 0.5 mV. The run at a75818b gives the same pattern (3.9 mV higher at tt, 3.2 mV at ff and 3.8 mV at ff_cold, from the op_vout_v figures of make wires).
 
 | Corner | 0 mA, sign-off extraction | 0 mA, wire resistance | 5 mA, sign-off extraction | 5 mA, wire resistance |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ With wire resistance the output at 5 mA is 3.7 mV to 4.4 mV higher than on the s
 
 The cause is the vin wiring. In copies of the ss, 5 mA deck (operating point only), scaling the resistors of one net by 1e-4 gave vout 1.3494 V for vin, against 1.3545 V with every resistor and 1.3502 V on the sign-off extraction, while gnd, vout, gate and vsense moved it by 0.7 mV at most. In the same run the 44 fingers of M_B2 have their sources 2.85 mV below the vin pin, and the fingers of the pass units and M_UL theirs 2.3 mV to 5.5 mV below it (4.6 mV on average). The load current flows from the pin along the vin bar over the pass array, and the vin line that feeds M_B2 leaves the far end of that bar, while vbp is made in the bias block from vin at the pin, so M_B2's V_SG falls with the load current. Which of the devices on vin sets the rise was not separated. The rise stays well within the 1.32 V to 1.38 V of vout_accuracy, and the sign-off extraction cannot show it, because it keeps capacitance only.
 
-At ss and 5 mA the same effect turns the sign of the loop gain at low frequency. In a copy of the deck swept from 1 Hz the return ratio is 81.4 dB, within 3 deg of -180 deg up to 100 Hz, and its phase rises through -135 deg near 2 kHz toward -90 deg, which is a single pole in the right half-plane. On the sign-off extraction it is 77.8 dB at 0 deg, with its dominant pole near 2.8 kHz. The post of the stab bench stops on any phase beyond 90 deg at its lowest frequency. From 1 MHz to 1 GHz both return ratios agree within 0.8 dB and 2.9 deg. The margin in the table is read from the same run's data with the measure.loopgain crossings, starting the phase at its -154.7 deg at 1 kHz. A single right-half-plane pole with the locus passing once round -1 counter-clockwise leaves the closed loop stable, but that reading rests on the frequency data alone, and no transient run was made on the core with wire resistance.
+At ss and 5 mA the same effect turns the sign of the loop gain at low frequency. In a copy of the deck swept from 1 Hz the return ratio is 81.4 dB, within 3 deg of -180 deg up to 100 Hz, and its phase rises through -135 deg near 2 kHz toward -90 deg, which is a single pole in the right half-plane. On the sign-off extraction it is 77.8 dB at 0 deg, with its dominant pole near 2.8 kHz. The post of the stab bench stops on any phase beyond 90 deg at its lowest frequency. From 1 MHz to 1 GHz both return ratios agree within 0.8 dB and 2.9 deg. The margin in the table is read from the same run's data with the measure.loopgain crossings, starting the phase at its -154.7 deg at 1 kHz. A single right-half-plane pole with the locus passing once round -1 counter-clockwise leaves the closed loop stable. The top bench on the same netlist confirms it in time: `signoff sim benches/wires.toml top --corner ss --samples 0 --at cload=50p --at vdd=1.98` at commit a75818b powers up, steps the load from 0.1 mA to 5 mA and back, and holds vout at 1.35692 V to 1.35693 V over the last 10 us at 5 mA, with an undershoot of 98.2 mV and an overshoot of 92.0 mV. At 1.62 V the same run gives 100.6 mV and 88.8 mV. A separate vin line from the pin to the sources of M_B2, which carries no load current, would remove the sign change, and it has not been drawn.
 
 ## Earlier drawings
 
