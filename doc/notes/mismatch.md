@@ -8,22 +8,22 @@ M_B2 now has 32 units at the same 20 uA, and the vbp diode M_P5 and its boost co
 
 ## 200 samples
 
-`make mismatch` runs the dc bench with 200 fixed-seed mismatch samples at two points, outside CI, and prints the spread of vout, of the pass gate and of node a. The figures below are from that run at commit 89f3256, on the core redrawn for the continuous gate drive (the drawing of commit f5160b9), with the drawn core extracted and bias and ref_filter as schematics.
+`make mismatch` runs the dc bench with 200 fixed-seed mismatch samples at two points, outside CI, and prints the spread of vout, of the pass gate and of node a. The figures below are from that run on the circuit of the signoff run at d2dda92 (the floor M_FL at 3 um and the bias lines that ride through a supply dip), started at commit a75818b, with the drawn core extracted and bias and ref_filter as schematics.
 
 tt, 27 C, 5 mA, 1.62 V:
 
 | Figure | Mean | Sigma | Least | Greatest | Worst sample |
 |---|---|---|---|---|---|
-| vout | 1.3485 V | 3.02 mV | 1.3411 V | 1.3563 V | 1.3411 V (sample 182) |
-| pass gate | 0.7678 V | 0.65 mV | 0.7663 V | 0.7698 V | |
-| node a | 0.3692 V | 10.7 mV | 0.3420 V | 0.4095 V | |
+| vout | 1.3497 V | 3.08 mV | 1.3423 V | 1.3595 V | 1.3595 V (sample 197) |
+| pass gate | 0.7676 V | 0.63 mV | 0.7661 V | 0.7695 V | |
+| node a | 0.3799 V | 11.7 mV | 0.3484 V | 0.4111 V | |
 
 ff, 85 C, 0 mA, 1.98 V:
 
 | Figure | Mean | Sigma | Least | Greatest | Worst sample |
 |---|---|---|---|---|---|
-| vout | 1.3585 V | 2.39 mV | 1.3517 V | 1.3641 V | 1.3641 V (sample 178) |
-| pass gate | 1.7911 V | 2.96 mV | 1.7834 V | 1.7979 V | 1.7979 V (sample 59) |
-| node a | 0.4677 V | 11.2 mV | 0.4410 V | 0.5107 V | |
+| vout | 1.3609 V | 2.08 mV | 1.3555 V | 1.3669 V | 1.3669 V (sample 13) |
+| pass gate | 1.7861 V | 3.12 mV | 1.7773 V | 1.7956 V | 1.7956 V (sample 82) |
+| node a | 0.4819 V | 11.2 mV | 0.4515 V | 0.5114 V | |
 
-Every sample at both points keeps vout within the 1.32 V to 1.38 V of the specification, the worst by 21.1 mV at tt and 15.9 mV at ff. Against the previous run (the comparator gate drive and its drawing, at e92b18a) the sigma is the same at tt (3.01 mV then) and 0.34 mV larger at ff (2.05 mV then), the mean is 0.7 mV lower at tt and 1.0 mV lower at ff, and the worst samples moved inward at tt (1.3334 V then) and by 0.2 mV at ff (1.3643 V then). M_B2 now drives the gate directly, and the pass gate at ff sits 16 mV higher on average than in the previous run (1.7751 V then), which takes as much from M_B2's source-drain voltage. The dc bench does not print M_B2's V_DSAT, so its headroom across the samples was not read in this run.
+Every sample at both points keeps vout within the 1.32 V to 1.38 V of the specification, the worst by 20.5 mV at tt and 13.1 mV at ff. Against the run at commit 89f3256 (the same drawing with the floor at 1 um and the earlier bias block) the mean is 1.2 mV higher at tt and 2.4 mV higher at ff, the sigma is about the same (3.02 mV and 2.39 mV then), and the highest sample at ff moved up from 1.3641 V. The low-threshold bias block sets slightly different line currents, which moves M_EA's V_SG. The dc bench does not print M_B2's V_DSAT, so its headroom across the samples was not read in this run.
