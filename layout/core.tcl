@@ -48,11 +48,17 @@ lassign [pass_array $pass_x $pass_y] pass_left pass_right vin_bar vout_bar
 set height [expr {max([lindex $vin_bar 1], $right_top) + 0.5}]
 puts "floorplan: left stack $start to $left_top, right stack to $right_top, height $height, spine $spine_left to $spine_right"
 
-# vin from its bar, left to the pin and right to its line
+# vin bar out to the pin
 lassign $vin_bar y1 y2
-rect metal3 0.5 $y1 [expr {$spine_left + 1.0}] $y2
-reach L,vin $y1 $y2
+rect metal3 0.5 $y1 [expr {$pass_right - 0.3}] $y2
 pin vin metal3 0.5 $y1 2.5 $y2
+
+# The vin lines are fed from the pin on met4 over the bar, which stops short of them. The bar
+# carries the pass current, and its drop would come off the V_SG of M_B2, M_UB and M_DP, whose
+# gates sit on vbp, which is made from vin at the pin.
+claim vin_kelvin $y1 $y2
+rect via3 0.6 [expr {$y1 + 0.1}] 2.4 [expr {$y2 - 0.1}]
+drop L,vin 0.5 $y1 $y2
 
 # vout on met4 across the spine to its line, with the load point there, 0.31 ohm from the bar
 lassign $vout_bar y1 y2

@@ -24,6 +24,7 @@ PROBES = {
     "ul": (67.83, 150.0),
     "cm_top": (93.43, 133.0),
     "vout": (96.03, 125.0),
+    "vin": (64.73, 150.0),
 }
 
 # pass units: first centre, pitch, and the gate fingers at L 0.15 um, which the kit's generator
@@ -259,7 +260,7 @@ def sense(shapes):
     pin = net.area("met3", 96.93, 128.2, 99.43, 134.2)
     sources = [net.at("met1", net.cuts("via1", x - 0.3, 177.0, x + 0.3, 185.0, expected=19))
                for x in (105.985, 110.385, 123.585, 127.985)]
-    floor = net.at("met1", net.cuts("via1", 60.0, 124.0, 65.0, 127.0, expected=1))
+    floor = net.at("met1", net.cuts("via1", 61.9, 125.5, 62.4, 127.0, expected=3))
     drops = net.solve(pin, [uniform(sources), uniform([floor])])
     return {
         "vsense trace, pin to the four M_EA sources": mean_drop(drops, 0, sources),
@@ -272,7 +273,7 @@ def floor_drain(shapes):
     net = Net(shapes, (55.0, 100.0, 110.0, 132.0))
     track = net.cuts("via2", 77.7, 106.0, 78.8, 108.6, expected=10)
     ground = np.concatenate([net.area("met3", x - 0.1, y - 0.1, x + 0.1, y + 0.1) for x, y in track])
-    drain = net.at("met1", net.cuts("via1", 60.0, 127.0, 65.0, 129.5, expected=2))
+    drain = net.at("met1", net.cuts("via1", 60.0, 127.0, 65.0, 129.5, expected=3))
     drops = net.solve(ground, [uniform([drain])])
     return {"M_FL drain, to the M_CN source track on node a": float(drops[drain, 0].mean())}
 
@@ -280,7 +281,7 @@ def floor_drain(shapes):
 def limiter(shapes):
     """From the source of M_UO to the drains of the ten M_UL units."""
     net = Net(shapes, (24.0, 105.0, 70.0, 206.0))
-    source = net.at("met1", net.cuts("via1", 60.0, 113.0, 64.0, 119.0, expected=14))
+    source = net.at("met1", net.cuts("via1", 60.0, 111.0, 64.0, 117.0, expected=14))
     units = [net.at("met1", net.cuts("via1", x - 1.0, 200.0, x + 1.0, 204.0, expected=12))
              for x in (PASS_X + column * PITCH_X for column in range(10))]
     drops = net.solve(source, [uniform(units)] + [uniform([unit]) for unit in units])
@@ -303,6 +304,18 @@ def output(shapes):
     return {"vout, bar to the load point": float(drops[bar, 0].mean())}
 
 
+def vin_kelvin(shapes):
+    """From the vin pin to the sources of M_B2, over the met4 line that bypasses the vin bar."""
+    net = Net(shapes, (0.0, 24.0, 70.0, 210.0))
+    pin = net.area("met3", 0.5, 206.2, 2.5, 209.5)
+    net.cuts("via3", 0.5, 206.2, 2.5, 209.5, expected=28)
+    net.cuts("via3", 64.23, 206.2, 65.23, 209.5, expected=14)
+    strips = [net.at("met1", net.cuts("via1", x - 0.3, y - 1.9, x + 0.3, y - 0.1, expected=5))
+              for y in (30.65, 38.65, 46.65, 54.65) for x in (15.44, 24.02, 32.6, 41.18, 49.76, 58.34)]
+    drops = net.solve(pin, [uniform(strips)])
+    return {"vin, pin to the M_B2 sources, 24 strips drawing equal currents": mean_drop(drops, 0, strips)}
+
+
 def solve(path):
     with open(path) as stream:
         nets = json.load(stream)
@@ -313,6 +326,7 @@ def solve(path):
     figures.update(floor_drain(nets["a"]))
     figures.update(limiter(nets["ul"]))
     figures.update(output(nets["vout"]))
+    figures.update(vin_kelvin(nets["vin"]))
     return figures
 
 
