@@ -97,7 +97,7 @@ The MIM capacitors come to 227 units of 30 by 30 um, one of 30 by 15 um (C_FC on
 
 `core` is drawn by layout/core.tcl, a Magic script that places the kit's own device generators and joins them with explicit boxes and vias (`make layout` writes build/layout/core.gds). The size, fingers and nets of every transistor are listed once at the top of layout/mirrors.tcl, and those of the pass units, the common-centroid row, the MIM columns, R_M and R_DU at the top of their own scripts. A spine of met3 lines runs up the middle of the cell, and every transistor outside the pass array and the common-centroid row is a row of one of two stacks against it, with its source, drain, gate and body on met2 tracks that run to the lines of its own side. A net with rows on both sides has a line on each side, and the two are joined by a met4 bridge across the spine. The vin stack on the left holds, from the bottom up, M_B2 (four rows of eleven fingers, which LVS merges into the schematic's 44-finger device), M_GH, the hold devices and the pull-ups of the gate drive, and M_FL at its head, with the pass array over it. The gnd stack on the right holds the hold inverter and the supply-edge detector with R_DU at its foot, then the vbn mirrors, the cascodes M_FF and M_CN, M_B3, R_M and the output pull-up's sinks, with the common-centroid row at its head (dummy, EA, EA, R, EU, EA, EA, dummy, each unit in its own n-well tied to its source, inside one p-tap ring). M_UL is one more row of ten pass units over the array, with its drains on a met4 band to the ul line.
 
-The MIM columns stand over both stacks. C_FF (six units in two columns) and C_DV (one unit) stand over the vin stack under the pass array, with their bottom plates on the vin line and their top plates led on met5 to the s2 and up lines. C_M and C_C stand over the gnd stack, and their bottom plates abut the vsense line and form the sense line with it. Node a reaches the C_C top plates on met5 over C_M, and the C_M top plate is fed from R_M's upper end on met4. vout leaves the bar under the pass array on met4 across the spine to its line, where the load point is, and vsense starts at the pin beside it. The nodes of the gate drive keep short drain bands, because their capacitance delays the pull-up after a load release (note Supply side and gate drive in the core layout). The note Core redrawn for the continuous gate drive gives the floorplan and the defects met while drawing it.
+The MIM columns stand over both stacks. C_FF (six units in two columns) and C_DV (one unit) stand over the vin stack under the pass array, with their bottom plates on the vin line and their top plates led on met5 to the s2 and up lines. C_M and C_C stand over the gnd stack, and their bottom plates abut the vsense line and form the sense line with it. Node a reaches the C_C top plates on met5 over C_M, and the C_M top plate is fed from R_M's upper end on met4. vout leaves the bar under the pass array on met4 across the spine to its line, where the load point is, and vsense starts at the pin beside it. The vin lines of the spine are fed from the vin pin on a met4 line over the vin bar, which stops short of them, so that the load current's drop along the bar stays off the devices of the two stacks. The nodes of the gate drive keep short drain bands, because their capacitance delays the pull-up after a load release (note Supply side and gate drive in the core layout). The note Core redrawn for the continuous gate drive gives the floorplan and the defects met while drawing it.
 
 signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, and the row core_vout, which powers up the extracted core with ideal bias currents (benches/core_dc.sp) and holds vout within 1.32 V to 1.38 V at 0 and 5 mA and at 1.62 and 1.98 V. Its planted fault, merged_wells, draws one n-well under M_EA and M_R, and LVS then finds vsense and vref shorted.
 
@@ -110,13 +110,14 @@ signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayou
 | R_M feeds, from the M_CN drain track and to the C_M top plate, in series with R_M | 6.54 ohm |
 | vout, from the pass array's bar to the load point | 0.31 ohm |
 | vsense, from the pin to the four M_EA sources | 0.55 ohm |
-| M_UL drains to the source of M_UO | 8.82 ohm |
-| M_FL at 1 um, source from the vsense pin, drain to node a | 15.66 ohm, 12.03 ohm |
-| wiring capacitance (core.wiring_fF) | 4,512 fF |
+| M_UL drains to the source of M_UO | 8.98 ohm |
+| M_FL, source from the vsense pin, drain to node a | 9.49 ohm, 10.08 ohm |
+| vin, from the pin to the M_B2 sources on the Kelvin feed | 5.99 ohm |
+| wiring capacitance (core.wiring_fF) | 4,515 fF |
 | core_vout on the extracted core, tt, ss, ff and ff_cold | 1.3416 V to 1.3581 V |
-| phase margin with wire resistance, 0 and 5 mA, 50 pF, 1.98 V | 51.28 deg to 65.99 deg, 0.07 deg to 0.73 deg above the sign-off extraction |
+| phase margin with wire resistance, 0 and 5 mA, 50 pF, 1.98 V | 51.52 deg to 66.15 deg, 0.22 deg to 0.89 deg above the sign-off extraction |
 
-The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml -j 2` on the drawing of commit d2dda92 (SIGNOFF PASS). The resistances and the margins with wire resistance were found on the drawing of commit f5160b9, before M_FL was widened from 1 um to 3 um, and have not been run again. The resistances are from `make resistance`, which solves each net on its drawn shapes at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq) with the via cuts counted in the GDS. Most of the gate bus is the bridge between the two gate lines, which has one row of five via3 cuts. The phase margins are from `make wires`, which runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction) beside the sign-off extraction at tt, ss, ff and ff_cold. The wire resistance raised every margin, and the lowest stays at ss and 5 mA (50.81 deg on the sign-off extraction). With wire resistance the output at 5 mA rises by 3.7 mV to 4.4 mV, which comes from the vin wiring (at ss the sources of M_B2 sit 2.85 mV below the vin pin), and at ss the loop gain then changes sign below 2 kHz, so the stab post refuses that run and `make wires` fails. The top bench on the same netlist at ss, 50 pF and 1.98 V holds vout steady at 5 mA (`signoff sim benches/wires.toml top`), so the closed loop is stable there. The note Wire resistance of the core gives the method, the tables and that run. `make layout-plot` draws the plot below from the GDS.
+The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml -j 2` at commit 3ca03c7 (SIGNOFF PASS). The resistances are from `make resistance` and the margins with wire resistance from `make wires`, both at the same commit. `make resistance` solves each net on its drawn shapes at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq) with the via cuts counted in the GDS. Most of the gate bus is the bridge between the two gate lines, which has one row of five via3 cuts. `make wires` runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction) beside the sign-off extraction at tt, ss, ff and ff_cold. The wire resistance raised every margin, and the lowest stays at ss and 5 mA (50.84 deg on the sign-off extraction). The vin lines of the spine are fed from the pin on a met4 line of their own over the vin bar, because the drop of the load current along the bar once lowered the V_SG of M_B2, whose gate is referred to vin at the pin. That raised the output at 5 mA by 3.2 mV to 4.1 mV with wire resistance and turned the sign of the loop gain below 2 kHz at ss, so the stab post refused the run. With the Kelvin feed the output with wire resistance is within 0.5 mV of the sign-off extraction at both loads (note Kelvin feed of the vin lines). The note Wire resistance of the core gives the method, the tables and those runs. `make layout-plot` draws the plot below from the GDS.
 
 ![core layout](doc/plots/core_layout.png)
 
