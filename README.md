@@ -22,15 +22,15 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 
 <!-- results: written by make datasheet from the last signoff run -->
 
-Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit d2dda92 (SIGNOFF OPEN). The datasheet, doc/datasheet.md, gives every row at every corner.
+Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit 43386d9 (SIGNOFF OPEN). The datasheet, doc/datasheet.md, gives every row at every corner.
 
 | Row | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|
 | iq | at most 80 uA | 78.235 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
 | vout_accuracy | 1.32 V to 1.38 V | 1.3608 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
 | vout_mismatch | 1.32 V to 1.38 V | 1.3629 V | tt, 0 mA, 1.98 V, sample 13 | met on the schematic | extracted core, bias and ref_filter schematic |
-| phase_margin | at least 45 deg | 50.842 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| undershoot | at most 150 mV | 115.14 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| phase_margin | at least 45 deg | 50.843 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| undershoot | at most 150 mV | 115.13 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | psrr_100k | at least 20 dB | 21.249 dB | ff_cold, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
 | noise_100k | at most 60 nV/rtHz | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
 | startup | at most 50 us | 17.628 us | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
@@ -43,13 +43,13 @@ Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit d2d
 | startup_monotonic (own row) | at most 10 mV | 1.5237 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | noise_peak (own row) | at most 60 nV/rtHz | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
 | overshoot (own row) | at most 150 mV | 139.40 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| dropout_overshoot (own row) | at most 50 mV | 175.78 mV | ff, 0 pF, 0 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
+| dropout_overshoot (own row) | at most 50 mV | 175.77 mV | ff, 0 pF, 0 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
 | settle (own row) | at most 5 mV | 2.6863 mV | ss, 50 pF, 0 mA | met on the schematic | extracted core, bias and ref_filter schematic |
 | restart_overshoot (own row) | at most 30 mV | 4.9509 mV | ff_cold, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
 | line_step (stretch) | at most 100 mV | 201.66 mV | ss, 50 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
 | psrr_10m (stretch) | at least 10 dB | 1.7289 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
 | model_psrr_100k (own row) | at least 20 dB | 21.522 dB | ff, 5 mA, 1.62 V | met on the schematic | model |
-| model_lines (own row) | at most 3 dB | 1.1234 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| model_lines (own row) | at most 3 dB | 1.1235 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
 
 ![load step](doc/plots/load_step.png)
 

@@ -130,7 +130,7 @@ The section names the static bias of the FVF and CAFVF cells as their limit, and
 
 ### Layout
 
-The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. A spine of met3 lines runs up the middle of the cell. Left of it stands the vin stack (M_B2 in four rows and the PMOS of the gate drive) with the pass array over it, and right of it the gnd stack (the NMOS mirrors, M_CN, M_FF, R_M and R_DU) with the common-centroid row of M_EA and M_R at its head (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well inside one p-tap ring). M_UL is a row of ten pass units over the array. Each row's tracks run to the lines of its own side, and a net with rows on both sides has a line on each, joined by a met4 bridge across the spine. C_FF and C_DV stand in MIM columns over the vin stack, and C_M and C_C in two columns over the gnd stack whose bottom plates form the sense line. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short trace from that point, so the sense line does not carry the load current. The design notes Core redrawn for the continuous gate drive and Wire resistance of the core give the floorplan and the resistances.
+The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. A spine of met3 lines runs up the middle of the cell. Left of it stands the vin stack (M_B2 in four rows and the PMOS of the gate drive) with the pass array over it, and right of it the gnd stack (the NMOS mirrors, M_CN, M_FF, R_M and R_DU) with the common-centroid row of M_EA and M_R at its head (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well inside one p-tap ring). M_UL is a row of ten pass units over the array. Each row's tracks run to the lines of its own side, and a net with rows on both sides has a line on each, joined by a met4 bridge across the spine. C_FF and C_DV stand in MIM columns over the vin stack, and C_M and C_C in two columns over the gnd stack whose bottom plates form the sense line. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short trace from that point, so the sense line does not carry the load current. The vin lines of both stacks are fed from the pin on a met4 line of their own over the vin bar, so the pass current's drop along the bar stays off M_B2, whose gate line vbp is referred to vin at the pin (design note Kelvin feed of the vin lines). The design notes Core redrawn for the continuous gate drive and Wire resistance of the core give the floorplan and the resistances.
 
 ## Open items
 

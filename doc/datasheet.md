@@ -25,15 +25,15 @@ The specification table is judged at four corners of process, supply and tempera
 
 ## Specification table
 
-Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit d2dda92, whose source files match the inputs recorded by both runs.
+Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 43386d9, whose source files match the inputs recorded by both runs.
 
 | Row | Limit | tt | ss | ff | ff_cold | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
 | iq | at most 80 uA | 78.235 | tt only | tt only | tt only | 78.235 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
 | vout_accuracy | 1.32 V to 1.38 V | 1.3496 to 1.3549 | 1.3501 to 1.3533 | 1.3487 to 1.3608 | 1.3482 to 1.3541 | 1.3608 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
 | vout_mismatch | 1.32 V to 1.38 V | 1.3432 to 1.3629 | tt only | tt only | tt only | 1.3629 V | tt, 0 mA, 1.98 V, sample 13 | met on the schematic | extracted core, bias and ref_filter schematic |
-| phase_margin | at least 45 deg | 52.908 | 50.842 | 51.143 | 51.889 | 50.842 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| undershoot | at most 150 mV | 107.72 | 98.967 | 115.14 | 86.510 | 115.14 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| phase_margin | at least 45 deg | 52.908 | 50.843 | 51.143 | 51.889 | 50.843 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| undershoot | at most 150 mV | 107.72 | 98.963 | 115.13 | 86.508 | 115.13 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | psrr_100k | at least 20 dB | 24.485 | 29.894 | 21.277 | 21.249 | 21.249 dB | ff_cold, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
 | noise_100k | at most 60 nV/rtHz | 48.758 | 47.520 | 47.465 | 44.807 | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
 | startup | at most 50 us | 13.334 | 16.886 | 17.628 | 12.290 | 17.628 us | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
@@ -43,16 +43,16 @@ Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and 
 | model_psrr | at most 3 dB | 0.39300 | 0.47100 | 0.24560 | 0.32140 | 0.47100 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
 | noise_integrated (stretch) | at most 70 uVrms | 46.585 | 45.673 | 44.131 | 40.446 | 46.585 uVrms | tt, 1 mA | met on the schematic (stretch) | model |
 | psrr_1m (stretch) | at least 15 dB | 23.211 | 17.821 | 27.112 | 28.276 | 17.821 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| startup_monotonic (own row) | at most 10 mV | 0.0000 | 0.85582 | 1.5237 | 0.0000 | 1.5237 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| startup_monotonic (own row) | at most 10 mV | 0.0000 | 0.85580 | 1.5237 | 0.0000 | 1.5237 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | noise_peak (own row) | at most 60 nV/rtHz | 48.758 | 47.520 | 47.465 | 44.807 | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| overshoot (own row) | at most 150 mV | 127.72 | 125.93 | 139.40 | 103.95 | 139.40 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| dropout_overshoot (own row) | at most 50 mV | 165.10 | 139.03 | 175.78 | 50.124 | 175.78 mV | ff, 0 pF, 0 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
+| overshoot (own row) | at most 150 mV | 127.71 | 125.92 | 139.40 | 103.93 | 139.40 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| dropout_overshoot (own row) | at most 50 mV | 165.09 | 139.02 | 175.77 | 50.123 | 175.77 mV | ff, 0 pF, 0 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
 | settle (own row) | at most 5 mV | 1.3098 | 2.6863 | 1.5069 | 1.1130 | 2.6863 mV | ss, 50 pF, 0 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| restart_overshoot (own row) | at most 30 mV | 0.82654 | 0.64062 | 1.9464 | 4.9509 | 4.9509 mV | ff_cold, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| line_step (stretch) | at most 100 mV | 130.63 | 201.66 | 87.825 | 137.26 | 201.66 mV | ss, 50 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| restart_overshoot (own row) | at most 30 mV | 0.82653 | 0.64061 | 1.9464 | 4.9509 | 4.9509 mV | ff_cold, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| line_step (stretch) | at most 100 mV | 130.62 | 201.66 | 87.822 | 137.25 | 201.66 mV | ss, 50 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
 | psrr_10m (stretch) | at least 10 dB | 2.0438 | 1.7289 | 2.5318 | 2.4673 | 1.7289 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
 | model_psrr_100k (own row) | at least 20 dB | 24.878 | 30.365 | 21.522 | 21.570 | 21.522 dB | ff, 5 mA, 1.62 V | met on the schematic | model |
-| model_lines (own row) | at most 3 dB | 0.69730 | 1.1234 | 0.66010 | 0.61780 | 1.1234 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| model_lines (own row) | at most 3 dB | 0.69730 | 1.1235 | 0.66010 | 0.61790 | 1.1235 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
 
 Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. signoff labels a row "on the schematic" whenever any cell is simulated from its schematic. In this run core is simulated from its drawn layout, extracted, and bias and ref_filter from their schematics, which the Netlist column says. The rows model_psrr, noise_integrated, model_psrr_100k and model_lines come from the model bench. Stretch rows are printed and gate nothing. The project adds its own rows to the specification's. startup_monotonic holds the largest fall of vout after it first passes 0.3 V at power-up. noise_peak holds the highest output density from 100 kHz to 10 MHz, where the spot row does not look. overshoot holds the rise after the load release, dropout_overshoot the rise after 2 us of supply at 1.2 V, and restart_overshoot the rise after a 20 us brown-out to 0.5 V, each above the output settled over the 1 us before the event, with vref held at 1.35 V behind 1 kOhm because the reference comes from another domain. line_step (the largest move within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges) and psrr_10m are stretch rows. model_psrr_100k and model_lines are described under Model.
 
@@ -156,10 +156,10 @@ The record is simulated on the model by `make ripple CORNER=ss`, which writes bu
 
 | Figure | Value |
 |---|---|
-| output ripple, rms | 617 uV |
-| largest output spur | 753.9 uV |
+| output ripple, rms | 614.3 uV |
+| largest output spur | 756.3 uV |
 | frequency of that spur | 100 MHz |
-| supply ripple, rms | 0.8502 mV |
+| supply ripple, rms | 0.8474 mV |
 
 ![supply ripple](plots/ripple.png)
 
@@ -172,7 +172,7 @@ Supply-ripple record of the model from `make ripple CORNER=ss`, the first period
 | area of the drawn core (core.area_um2, `signoff run signoff/core.toml`) | 34,339 um2 |
 | MIM in the core | 18 of 30 by 30 um, 16,200 um2 |
 | MIM in the whole regulator | 227 of 30 by 30 um, 1 of 30 by 15 um and 1 of 15 by 15 um, 204,975 um2 (0.205 mm2) |
-| wiring capacitance of the drawn core (core.wiring_fF) | 4,512 fF |
+| wiring capacitance of the drawn core (core.wiring_fF) | 4,515 fF |
 
 The MIM capacitors are counted from the netlists in build/netlist (bias.spice, ref_filter.spice, level_shift.spice, cafvf_loop.spice, pass_array.spice), W times L times MF for each sky130_fd_pr__cap_mim_m3_1.
 
@@ -234,7 +234,7 @@ The section names the static bias of the FVF and CAFVF cells as their limit, and
 
 ### Layout
 
-The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. A spine of met3 lines runs up the middle of the cell. Left of it stands the vin stack (M_B2 in four rows and the PMOS of the gate drive) with the pass array over it, and right of it the gnd stack (the NMOS mirrors, M_CN, M_FF, R_M and R_DU) with the common-centroid row of M_EA and M_R at its head (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well inside one p-tap ring). M_UL is a row of ten pass units over the array. Each row's tracks run to the lines of its own side, and a net with rows on both sides has a line on each, joined by a met4 bridge across the spine. C_FF and C_DV stand in MIM columns over the vin stack, and C_M and C_C in two columns over the gnd stack whose bottom plates form the sense line. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short trace from that point, so the sense line does not carry the load current. The design notes Core redrawn for the continuous gate drive and Wire resistance of the core give the floorplan and the resistances.
+The drawn core (level_shift, cafvf_loop and pass_array) is one layout cell and is simulated from its extraction with capacitance. A spine of met3 lines runs up the middle of the cell. Left of it stands the vin stack (M_B2 in four rows and the PMOS of the gate drive) with the pass array over it, and right of it the gnd stack (the NMOS mirrors, M_CN, M_FF, R_M and R_DU) with the common-centroid row of M_EA and M_R at its head (dummy, EA, EA, R, EA, EA, dummy, each unit in its own n-well inside one p-tap ring). M_UL is a row of ten pass units over the array. Each row's tracks run to the lines of its own side, and a net with rows on both sides has a line on each, joined by a met4 bridge across the spine. C_FF and C_DV stand in MIM columns over the vin stack, and C_M and C_C in two columns over the gnd stack whose bottom plates form the sense line. vout leaves the pass array's bar on met4 for the load point, and vsense is a separate short trace from that point, so the sense line does not carry the load current. The vin lines of both stacks are fed from the pin on a met4 line of their own over the vin bar, so the pass current's drop along the bar stays off M_B2, whose gate line vbp is referred to vin at the pin (design note Kelvin feed of the vin lines). The design notes Core redrawn for the continuous gate drive and Wire resistance of the core give the floorplan and the resistances.
 
 ## Open items
 
@@ -242,6 +242,6 @@ The items below stand in signoff/pending with their reasons. No release is cut w
 
 | Item | Reason |
 |---|---|
-| donreg:spec:dropout_overshoot | own row, missed at 0 mA on the extracted core (signoff run at d2dda92): 175.8 mV at ff, 0 mA, 0 pF, 165.1 mV at tt, 139.0 mV at ss and 50.1 mV at ff_cold with 50 pF, against at most 50 mV; met at 5 mA at every corner (45.6 mV at worst, ff, 50 pF). The floor holds the gate a threshold below vout whatever the load, lower than the pass device needs at 0 mA, and the recorded attempts (doc/notes/dropout-light-load-attempt-1.md to doc/notes/dropout-light-load-attempt-4.md, and the floor widths of doc/notes/dropout-floor-width.md) found no floor that follows the load without a replica at the wrong drain voltage |
-| line_step | own stretch row, missed at light load on the extracted core (signoff run at d2dda92): 201.7 mV at ss, 0 mA, 50 pF, 120.4 mV to 152.0 mV at 0 mA at tt and ss, 137.3 mV at ff_cold, 0 mA, 50 pF; below 100 mV at 5 mA at every corner (77.4 mV at worst, ss) and at every load at ff. At 0 mA the 100 ns edge moves the gate faster than M_B2 and the supply-edge pull-up follow it; no attempt has been made on it with the continuous drive |
-| psrr_10m | own stretch row, missed on the extracted core (signoff run at d2dda92): 1.73 dB at ss, 5 mA, 1.62 V (2.0 dB to 2.5 dB at tt, ff and ff_cold) against at least 10 dB; the cascode's transconductance would need about three times its branch current, which the iq row does not leave (doc/notes/psrr-1m-attempt-6.md) |
+| donreg:spec:dropout_overshoot | own row, missed at 0 mA on the extracted core (signoff run at 43386d9): 175.8 mV at ff, 0 mA, 0 pF, 165.1 mV at tt, 139.0 mV at ss and 50.1 mV at ff_cold with 50 pF, against at most 50 mV; met at 5 mA at every corner (45.6 mV at worst, ff, 50 pF). The floor holds the gate a threshold below vout whatever the load, lower than the pass device needs at 0 mA, and the recorded attempts (doc/notes/dropout-light-load-attempt-1.md to doc/notes/dropout-light-load-attempt-4.md, and the floor widths of doc/notes/dropout-floor-width.md) found no floor that follows the load without a replica at the wrong drain voltage |
+| line_step | own stretch row, missed at light load on the extracted core (signoff run at 43386d9): 201.7 mV at ss, 0 mA, 50 pF, 120.4 mV to 152.0 mV at 0 mA at tt and ss, 137.3 mV at ff_cold, 0 mA, 50 pF; below 100 mV at 5 mA at every corner (77.4 mV at worst, ss) and at every load at ff. At 0 mA the 100 ns edge moves the gate faster than M_B2 and the supply-edge pull-up follow it; no attempt has been made on it with the continuous drive |
+| psrr_10m | own stretch row, missed on the extracted core (signoff run at 43386d9): 1.73 dB at ss, 5 mA, 1.62 V (2.0 dB to 2.5 dB at tt, ff and ff_cold) against at least 10 dB; the cascode's transconductance would need about three times its branch current, which the iq row does not leave (doc/notes/psrr-1m-attempt-6.md) |
