@@ -187,6 +187,12 @@ def settle_edges(times):
     return edges
 
 
+def edge_settle(time, vout, edge, following):
+    """Largest distance of vout from its final level in the settle window after the edge, and that level."""
+    final = settled(time, vout, following)
+    return transient.settle_distance(time, vout, edge + SETTLE_START, edge + LINE_WINDOW, final), final
+
+
 def supply(folder):
     times = deck_params("benches/supply.sp", ["tup", "tdown", "tmove", "tline", "tdip", "tdip_edge",
                                                "tdip_hold", "tbrown", "tbrown_edge", "tbrown_hold",
@@ -214,9 +220,7 @@ def supply(folder):
 
     settles, turns = {}, {}
     for name, (edge, following) in settle_edges(times).items():
-        final = settled(time, vout, following)
-        settles[name] = transient.settle_distance(time, vout, edge + SETTLE_START, edge + LINE_WINDOW,
-                                                  final) * 1e3
+        settles[name] = edge_settle(time, vout, edge, following)[0] * 1e3
         turns[name] = transient.reversals(time, vout, edge, edge + LINE_WINDOW, REVERSAL_V)
     figures |= {f"settle_{name}_mv": value for name, value in settles.items()}
     figures["settle_mv"] = max(settles.values())

@@ -5,29 +5,20 @@ import sys
 import numpy as np
 
 from measure import transient
-from measure.bench import deck_params, run_folder
+from measure.bench import LINE_WINDOW, SETTLE_START, SETTLED_SPAN, deck_params, run_folder, settle_edges
 from measure.errors import MeasureError
 from measure.spicedata import read_wrdata
 
-SETTLE_START = 2e-6
-SETTLE_STOP = 10e-6
-SETTLED_SPAN = 1e-6
 CURRENTS = ("feed_forward", "pull_up", "floor", "source")
 LINES = ("vbn", "vbp", "vbc", "vsh", "vg")
 
 
-def events(times):
-    """Each event's time and the time of the next one, whose preceding span is the final level."""
-    dip_return = times["tdip"] + times["tdip_edge"] + times["tdip_hold"]
-    return {"up": (times["tup"], times["tdown"]), "dn": (times["tdown"], times["tmove"]),
-            "dip": (dip_return, times["tbrown"])}
-
-
 def distances(time, columns, edge, following):
-    """Largest distance of each column from its final level, from 2 us to 10 us after the edge."""
-    stop = min(edge + SETTLE_STOP, following - SETTLED_SPAN)
-    if stop <= edge + SETTLE_START:
-        raise MeasureError(f"no settle window between {edge * 1e6:g} us and {following * 1e6:g} us")
+    """Largest distance of each column from its final level, from 2 us to 10 us after the edge.
+
+    settle_edges has already checked that the window ends before the span of the final level.
+    """
+    stop = edge + LINE_WINDOW
     found = {}
     for name, value in columns.items():
         final = transient.settled_before(time, value, following, SETTLED_SPAN)
@@ -55,8 +46,8 @@ def from_lines(time, columns, times):
 
     The frozen regulator's core keeps its lines from SETTLE_START after the return on.
     """
-    edge = events(times)["dip"][0]
-    start, stop = edge + SETTLE_START, min(edge + SETTLE_STOP, times["tbrown"] - SETTLED_SPAN)
+    edge = settle_edges(times)["dip"][0]
+    start, stop = edge + SETTLE_START, edge + LINE_WINDOW
     difference = columns["v(vout)"] - columns["v(vout_frozen)"]
     return transient.settle_distance(time, difference, start, stop, 0.0)
 
@@ -71,7 +62,7 @@ def budget(path, deck):
     time = data["time"]
     columns = {name: np.real(data[name]) for name in names}
     figures = {}
-    for event, (edge, following) in events(times).items():
+    for event, (edge, following) in settle_edges(times).items():
         found = distances(time, columns, edge, following)
         figures[f"vout_{event}_mv"] = found["v(vout)"] * 1e3
         figures |= {f"{name}_{event}_ua": found[name] * 1e6 for name in CURRENTS}

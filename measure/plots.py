@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import bench, transient
+from measure import bench
 from measure.errors import MeasureError
 from measure.spicedata import read_wrdata
 
@@ -99,12 +99,9 @@ def plot_settle(record, times, where, path):
     time, _, vout = record
     distances = {}
     for name, (edge, following) in bench.settle_edges(times).items():
-        final = transient.settled_before(time, vout, following, bench.SETTLED_SPAN)
-        distance = transient.settle_distance(time, vout, edge + bench.SETTLE_START,
-                                             edge + bench.LINE_WINDOW, final)
-        distances[name] = (distance, edge, final)
+        distances[name] = (*bench.edge_settle(time, vout, edge, following), edge)
     name = max(distances, key=lambda key: distances[key][0])
-    distance, edge, final = distances[name]
+    distance, final, edge = distances[name]
     near = (time >= edge - 1e-6) & (time <= edge + bench.LINE_WINDOW + 2e-6)
     if np.count_nonzero(near) < 10:
         raise MeasureError(f"fewer than 10 points about the edge at {edge * 1e6:g} us")
