@@ -110,15 +110,10 @@ proc fingers {name x y} {
         device $name $type $x $y w $w l $l nf $nf guard 1 viagb 100 viagl 50
         set strip [expr {$x - $pitch / 2.0}]
         rect metal1 [expr {$strip - 0.65}] [expr {$y - 0.2}] [expr {$strip + 0.115}] [expr {$y + 0.2}]
-        rect metal1 [expr {$x - 0.3}] [expr {$y - $pad - 0.3}] [expr {$x + 0.3}] [expr {$y - $pad}]
         via1 [expr {$strip + $pitch}] [expr {$y - $half + 0.15}] [expr {$y + $half - 0.15}]
         track $drain $left $right [expr {$y - $half + 0.1}] [expr {$y + $half - 0.1}]
     } else {
         device $name $type $x $y w $w l $l nf $nf guard 1 viagb 100
-        # below L 0.26 um the bottom gate pad alone is under the met1 minimum area
-        if {$l < 0.26} {
-            rect metal1 [expr {$x - 0.3}] [expr {$y - $pad - 0.3}] [expr {$x + 0.3}] [expr {$y - $pad}]
-        }
         set reach [expr {$half - 0.1}]
         if {$drain in $quiet_nets} {
             set reach [expr {min($reach, 1.15)}]
@@ -133,6 +128,11 @@ proc fingers {name x y} {
         }
         track $source $left $right [expr {$y - $half + 0.1}] [expr {$y - 0.15}]
         track $drain $left $right [expr {$y + 0.15}] [expr {$y + $reach}]
+    }
+
+    # the bottom gate pad alone is under the met1 minimum area on a narrow finger or below L 0.26 um
+    if {$tied || $l < 0.26} {
+        rect metal1 [expr {$x - 0.3}] [expr {$y - $pad - 0.3}] [expr {$x + 0.3}] [expr {$y - $pad}]
     }
 
     # gate pads joined on met1
