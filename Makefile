@@ -81,7 +81,7 @@ ripple: deps netlist layout
 
 # outside CI: the shortest bench of each block at the crossings of the ranges
 crossings: deps netlist layout
-	signoff sim benches/crossings.toml dc stab bias_start --samples 0 -j 2 --out build/crossings
+	signoff sim benches/crossings.toml dc stab bias_start psrr --samples 0 -j 2 --out build/crossings
 
 # outside CI: the phase margin with the core's wire resistance extracted, beside the sign-off extraction,
 # at the two loads of the lowest margins; the RC netlist has some 37,000 resistors. Every corner runs,
