@@ -150,13 +150,14 @@ N 1920 470 1920 450 {lab=vsense}
 C {lab_pin.sym} 1920 450 0 1 {name=l47 sig_type=std_logic lab=vsense}
 N 1920 530 1920 550 {lab=a}
 C {lab_pin.sym} 1920 550 0 1 {name=l48 sig_type=std_logic lab=a}
-N 1920 500 1950 500 {lab=vsense}
-C {lab_pin.sym} 1950 500 0 1 {name=l49 sig_type=std_logic lab=vsense}
+N 1920 500 1950 500 {lab=vin}
+C {lab_pin.sym} 1950 500 0 1 {name=l49 sig_type=std_logic lab=vin}
 T {dropout floor: a pass finger from the sense line to node a,
 on only once the pass device leaves saturation. 3 um outweighs
-M_B1 less M_EA in deep dropout at ss (about 24 uA), and no wider,
-because at ff and 5 mA it sits at its threshold at rest, where its
-current lowers the supply rejection at 100 kHz} 1990 470 0 0 0.25 0.25 {}
+M_B1 less M_EA in deep dropout at ss (about 24 uA). Its well is on
+vin, so that the pass device's V_SD raises its threshold at rest,
+where its current would carry the supply into node a, and no
+longer once the pass device is in dropout} 1990 470 0 0 0.25 0.25 {}
 T {pull-up on the output} 100 840 0 0 0.35 0.35 {}
 N 100 900 1900 900 {lab=vin}
 C {lab_pin.sym} 100 900 0 0 {name=l50 sig_type=std_logic lab=vin}

@@ -35,7 +35,7 @@ array set size {
 array set nets {
     M_B2  {vbp vin gate vin}
     M_GH  {holdb vin gate vin}
-    M_FL  {gate vsense a vsense}
+    M_FL  {gate vsense a vin}
     M_UO  {um ul gate vin}
     M_UB  {vbp vin um vin}
     M_UM  {um vin um vin}

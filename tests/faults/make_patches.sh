@@ -143,3 +143,26 @@ Deliberate test bug: the drains of the pull-ups M_UO and M_VO go to vin instead 
 in the schematic and in the layout script. After a load release or a rising supply edge the gate
 is then lifted only by M_B2's current through the cascode, so the output overshoots further.
 TEXT
+
+typeout floor_well '
+import pathlib, re, sys
+root = pathlib.Path(sys.argv[1])
+schematic = root / "cells/cafvf_loop.sch"
+text = schematic.read_text()
+place = re.search(r"C \{sky130_fd_pr/pfet_01v8.sym\} (\S+) (\S+) .*name=M_FL ", text)
+assert place, "M_FL not found"
+x, y = float(place[1]) + 20, float(place[2])
+stub = re.compile(rf"N {x:g} {y:g} (\S+) {y:g} \{{lab=vin\}}\nC \{{lab_pin.sym\}} (\S+) {y:g} (.*)lab=vin\}}\n")
+text, count = stub.subn(rf"N {x:g} {y:g} \1 {y:g} {{lab=vsense}}\nC {{lab_pin.sym}} \2 {y:g} \3lab=vsense}}\n", text)
+assert count == 1, "body wire of M_FL to vin not found"
+schematic.write_text(text)
+script = root / "layout/mirrors.tcl"
+text = script.read_text()
+row = "    M_FL  {gate vsense a vin}\n"
+assert text.count(row) == 1, "nets of M_FL not found"
+script.write_text(text.replace(row, "    M_FL  {gate vsense a vsense}\n"))
+' cells/cafvf_loop.sch layout/mirrors.tcl <<'TEXT'
+Deliberate test bug: the n-well of the dropout floor M_FL is tied to its source on vsense instead of vin,
+in the schematic and in the layout script. At rest its threshold is then lower by the body effect of the
+pass device's V_SD, and its current carries the supply into node a at fast transistors with high passives.
+TEXT
