@@ -230,3 +230,9 @@ The drawn regulator with the comparator drive was read again from its waveforms 
      - Every tap of the drive, the floor's included, is on vsense.
      - tests/test_netlist.py fails on any transistor other than the pass device and the bleed that touches vout, and the compensation_on_vout fault.
      - After: the test passes on the design, and signoff's faults check catches compensation_on_vout (5 of 5 faults caught).
+   * - K1
+     - ff, high R and C, 1.62 V: the floor's rest current carries the supply into node a (psrr_100k 18.2 dB).
+     - serious
+     - M_FL's n-well on vin.
+     - signoff/crossing.toml, fault floor_well.
+     - After: 22.9 dB (signoff run of crossing.toml, e5e7c3f).

@@ -61,7 +61,7 @@ Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest 
 
 <!-- end of results -->
 
-signoff labels every row "on the schematic" because bias and ref_filter have no layout, and the Netlist column says what was simulated. The project's own rows are startup_monotonic (the largest fall of vout after it first passes 0.3 V at power-up), noise_peak (the highest density from 100 kHz to 10 MHz), overshoot (after the load release), dropout_overshoot and restart_overshoot (after a 2 us dip to 1.2 V and a 20 us brown-out to 0.5 V), settle (the largest distance of vout from its final level from 2 us to 10 us after each supply edge and after the dip's return), model_psrr_100k and model_lines, with the stretch rows line_step and psrr_10m. The supply bench also prints the count of reversals larger than 5 mV after each edge. The rejection at 1 MHz meets its stretch limit since the supply feed-forward (the notes Rejection at 1 MHz, attempts 1 to 6). dropout_overshoot is missed at ff on the extracted core and stands in signoff/pending with its attempts, as do the stretch rows line_step, missed at light load, and psrr_10m. The crossings of the ranges and 200 mismatch samples at two corners were run outside CI, and are given in the notes Crossings of the ranges and Mismatch of the operating point. The open items, with their reasons, are listed in signoff/pending, which `make check` prints.
+signoff labels every row "on the schematic" because bias and ref_filter have no layout, and the Netlist column says what was simulated. The project's own rows are startup_monotonic (the largest fall of vout after it first passes 0.3 V at power-up), noise_peak (the highest density from 100 kHz to 10 MHz), overshoot (after the load release), dropout_overshoot and restart_overshoot (after a 2 us dip to 1.2 V and a 20 us brown-out to 0.5 V), settle (the largest distance of vout from its final level from 2 us to 10 us after each supply edge and after the dip's return), model_psrr_100k and model_lines, with the stretch rows line_step and psrr_10m. The supply bench also prints the count of reversals larger than 5 mV after each edge. The rejection at 1 MHz meets its stretch limit since the supply feed-forward (the notes Rejection at 1 MHz, attempts 1 to 6). dropout_overshoot is missed at ff on the extracted core and stands in signoff/pending with its attempts, as do the stretch rows line_step, missed at light load, and psrr_10m. The crossings of the ranges and 200 mismatch samples at two corners were run outside CI, and are given in the notes Crossings of the ranges and Mismatch of the operating point. One crossing is kept as a row in CI. signoff/crossing.toml holds psrr_100k on the extracted core with ff transistors, high R and C and 1.62 V, at -20 C and 85 C, and reads 22.88 dB at worst (85 C) in `signoff run signoff/crossing.toml` at commit e5e7c3f. Its planted fault floor_well ties the floor's n-well back to its source. The open items, with their reasons, are listed in signoff/pending, which `make check` prints.
 
 ## Use
 
@@ -71,7 +71,7 @@ make check
 make model datasheet
 ```
 
-`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise with the band's peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the ranges (doc/notes/crossings.md), `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md), `make wires` runs the stab bench on the core extracted with its wire resistance and `make resistance` solves the resistance of the wires in the loop on the drawn shapes (doc/notes/layout-wire-resistance.md), `make headroom` prints a table of V_DS above V_DSAT for the loop's listed devices at the operating point, at 0 and 5 mA, for tt, ss and ff at -20 C and 85 C and at both supply ends (benches/headroom.toml, on the schematic, doc/notes/headroom.md), `make budget` gives how far each slow source at the pass gate and each bias line is from its final value from 2 us to 10 us after the supply events, how far each line moves in the dip, and how far the lines' recovery moves vout (benches/budget.toml, doc/notes/settle-budget.md and doc/notes/bias-dip.md), `make branches` prints the quiescent current by branch at tt (doc/notes/iq-branches.md), and `make hold` checks the core's drive nodes with holdb low and the bias lines forced off (benches/hold.toml). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
+`make sim` runs the top bench (power-up from a 10 us ramp, then a 0.1 to 5 mA step with 100 ns edges) and prints its figures. `make psrr CORNER=ss VIN=1.62 ILOAD=5m` prints the rejection at 100 kHz, `make noise CORNER=ff TEMP=85` the density at 100 kHz and the noise integrated from 10 kHz to 1 MHz from .noise with the band's peak from 100 kHz to 10 MHz, the 10 kHz density and the integral to 10 MHz, and `make pz CORNER=tt` the pole-zero table of the loop gain. `make layout` draws the core and `make pex` signs it off alone. Outside CI, `make crossings` runs the shortest bench of each block and the psrr bench at the crossings of the ranges (doc/notes/crossings.md), `make mismatch` runs 200 mismatch samples of dc at two corners (doc/notes/mismatch.md), `make wires` runs the stab bench on the core extracted with its wire resistance and `make resistance` solves the resistance of the wires in the loop on the drawn shapes (doc/notes/layout-wire-resistance.md), `make headroom` prints a table of V_DS above V_DSAT for the loop's listed devices at the operating point, at 0 and 5 mA, for tt, ss and ff at -20 C and 85 C and at both supply ends (benches/headroom.toml, on the schematic, doc/notes/headroom.md), `make budget` gives how far each slow source at the pass gate and each bias line is from its final value from 2 us to 10 us after the supply events, how far each line moves in the dip, and how far the lines' recovery moves vout (benches/budget.toml, doc/notes/settle-budget.md and doc/notes/bias-dip.md), `make branches` prints the quiescent current by branch at tt (doc/notes/iq-branches.md), and `make hold` checks the core's drive nodes with holdb low and the bias lines forced off (benches/hold.toml). `make check` installs the Python packages, netlists the cells, draws the core, runs the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run calls it. `make model` fits and checks the model, and `make datasheet` then writes doc/datasheet.md and the Results table above from the last `signoff run` in build/signoff, with its plots in doc/plots. It fails if a source file has changed since that run.
 
 ## Cells
 
@@ -89,7 +89,7 @@ The leaf cells are drawn xschem schematics in cells/, each beside its symbol, an
 
 Two choices differ from the usual CAFVF arrangement. Both compensation capacitors return to the sense line, so that the stability bench's probe at vsense breaks every feedback path. M_EA runs at 12 uA and a 12 uA bleed (M_B3) keeps the pass device at about 28 uA at zero load with the pull-up's sense unit, because the damping at 0 mA and 50 pF grows with gm_pass over gm_EA. R_M in series with C_M adds a zero near 24 MHz, which raises the lowest margin and lets the gate return quickly after a load release. doc/notes/compensation.md gives the runs and the pole-zero tables behind these choices.
 
-Above the loop's bandwidth C_M ties the pass gate to the output, so the rejection at 1 MHz followed C_M alone, and a fast supply edge or a load release moved the gate only at the bias currents. Two additions act there. The supply feed-forward couples s2 to vin through C_FF and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, so that the gate follows the supply without more gate capacitance (doc/notes/psrr-1m-attempt-6.md). M_FF's gate is the bias line vbc, so it conducts through both supply edges and has no filter of its own to recover. The gate drive beside it has no trip point. An output pull-up mirrors the excess of one M_EA unit over 1.25 units of M_B1 onto the gate, limited to a tenth of the pass current by ten pass units in series. A supply-edge pull-up follows dvin/dt through a 45 ns high-pass. The floor M_FL, one pass finger from the sense line to node a, conducts only once the pass device leaves saturation (doc/notes/continuous-gate-drive.md).
+Above the loop's bandwidth C_M ties the pass gate to the output, so the rejection at 1 MHz followed C_M alone, and a fast supply edge or a load release moved the gate only at the bias currents. Two additions act there. The supply feed-forward couples s2 to vin through C_FF and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, so that the gate follows the supply without more gate capacitance (doc/notes/psrr-1m-attempt-6.md). M_FF's gate is the bias line vbc, so it conducts through both supply edges and has no filter of its own to recover. The gate drive beside it has no trip point. An output pull-up mirrors the excess of one M_EA unit over 1.25 units of M_B1 onto the gate, limited to a tenth of the pass current by ten pass units in series. A supply-edge pull-up follows dvin/dt through a 45 ns high-pass. The floor M_FL, one pass finger from the sense line to node a with its n-well on vin, conducts only once the pass device leaves saturation (doc/notes/continuous-gate-drive.md).
 
 The MIM capacitors come to 227 units of 30 by 30 um, one of 30 by 15 um (C_FC on vbc) and one of 15 by 15 um (C_S), about 0.21 mm2 counted from the netlists. 180 of the large units are in the bias line filters and 22 in ref_filter. The drawn core holds 18 large units, 16,200 um2 of MIM, and covers 34,339 um2 (core.area_um2 from lvs in `signoff run signoff/core.toml`).
 
@@ -134,6 +134,6 @@ The project needs `signoff`, the sign-off command of this machine, which runs th
 | layout | the Magic script of the drawn core and of its blocks |
 | benches | one ngspice deck for each bench: top, dc, iq, stab, psrr, noise, supply, bias_start, model_blocks, core_dc, and the decks run outside CI (headroom, budget, hold, ripple, model_check), with the configurations of those runs |
 | measure | Tian loop gain, PSRR, noise, transient figures, pole-zero fit and the benches' post scripts |
-| signoff | the configuration, the copied limits and the pending list |
+| signoff | the configurations donreg, core and crossing, the copied limits and the pending list |
 | tests | pytest suite, its inputs (tests/cases) and the planted faults (tests/faults) |
 | doc | design review table, design notes and plots |

@@ -13,7 +13,7 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 
 ## Operating conditions
 
-The specification table is judged at four corners of process, supply and temperature. Passives follow the corner (high R and C at ss, low at ff). Mismatch is run with fixed seeds at the typical corner.
+The specification table is judged at four corners of process, supply and temperature. Passives follow the corner (high R and C at ss, low at ff). Mismatch is run with fixed seeds at the typical corner. psrr_100k is also held with ff transistors and high R and C at 1.62 V, at -20 C and 85 C (signoff/crossing.toml), where `signoff run signoff/crossing.toml` at commit e5e7c3f gave 22.88 dB at worst (85 C) on the extracted core.
 
 {{corners}}
 
@@ -126,7 +126,7 @@ With a supply ramp and no logic, the output must rise once. The bias block holds
 
 ### Supply side
 
-The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward couples a node s2 to vin through C_FF (10.9 pF) and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, whose gate is the bias line vbc, so that the gate follows the supply without more gate capacitance and M_FF conducts through both supply edges. A gate drive with no trip point acts beside it. An output pull-up mirrors the excess of one M_EA unit (M_EU) over 1.25 units of M_B1 onto the gate, in series with ten pass units (M_UL) that limit it to a tenth of the pass current, a supply-edge pull-up follows dvin/dt through a 45 ns high-pass (C_DV, R_DU), and a floor M_FL, a 3 um pass finger from the sense line to node a, conducts only once the pass device leaves saturation. An earlier drive of two current comparators with inverters limit-cycled after every falling supply edge. The design notes Rejection at 1 MHz, attempts 4 to 6, Continuous gate drive, Settle budget and Dropout overshoot at light load, attempts 1 to 4 give the runs.
+The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward couples a node s2 to vin through C_FF (10.9 pF) and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, whose gate is the bias line vbc, so that the gate follows the supply without more gate capacitance and M_FF conducts through both supply edges. A gate drive with no trip point acts beside it. An output pull-up mirrors the excess of one M_EA unit (M_EU) over 1.25 units of M_B1 onto the gate, in series with ten pass units (M_UL) that limit it to a tenth of the pass current, a supply-edge pull-up follows dvin/dt through a 45 ns high-pass (C_DV, R_DU), and a floor M_FL, a 3 um pass finger from the sense line to node a, conducts only once the pass device leaves saturation. Its n-well is on vin, so that the pass device's V_SD keeps it further from conducting at rest, where its current would carry the supply into node a. An earlier drive of two current comparators with inverters limit-cycled after every falling supply edge. The design notes Rejection at 1 MHz, attempts 4 to 6, Continuous gate drive, Settle budget and Dropout overshoot at light load, attempts 1 to 4 give the runs.
 
 ### Layout
 

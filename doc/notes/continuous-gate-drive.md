@@ -10,7 +10,7 @@ The pass gate is pulled up by M_B2 (27.6 uA at tt) and pulled down by the cascod
 | output pull-up | M_EU (one M_EA unit on vg and vsense) against M_XS (1.25 M_B1 units), M_XD and M_XM (1:1), M_UM and M_UO (1:10), M_UL (ten pass units) in series | vout above regulation | x held low, M_UO off |
 | supply-edge pull-up | C_DV (one MIM unit) and R_DU (23 kOhm, 45 ns) into up, M_DU, M_VM and M_VO (1:6) | the rate of a rising vin | 0.05 uA in M_DU, 0.1 uA in M_VO |
 | pull-down | M_CN from node a, with C_C from the sense line | vout below regulation | the loop's own current |
-| dropout floor | M_FL, a 3 um pass finger from vsense to node a, gate on the pass gate | the pass device leaving saturation | 0.33 uA (ss) to 1.04 uA (ff_cold), 5 mA, 1.62 V |
+| dropout floor | M_FL, a 3 um pass finger from vsense to node a, gate on the pass gate, n-well on vin | the pass device leaving saturation | 0.13 uA (ss) to 0.67 uA (ff), 5 mA, 1.62 V |
 
 The feed-forward cascode is an NMOS whose gate is the bias line vbc itself, so it has no filter of its own to recover from. On a falling supply C_FF pulls s2 down and M_FF's V_GS rises, so M_FF pulls the gate down with vin and is never cut off. On a rising supply C_FF lifts s2, M_FF's current falls toward zero and M_B2 lifts the gate. M_FF can lower its current only by its 7.4 uA, and the supply-edge pull-up adds the rest for the 100 ns edges of the supply bench. Its current follows dvin/dt through the 45 ns high-pass of C_DV and R_DU, so it is gone within a few hundred nanoseconds of the edge.
 
@@ -18,7 +18,7 @@ The output pull-up is a current mirror of the excess of one M_EA unit over 1.25 
 
 The pull-down needs nothing from vsense. M_B1 and M_CN take their supply from vbn and the gate, so the gate is pulled down at any output voltage.
 
-M_FL is the floor. Its source is the pass device's drain (through vsense) and its gate is the pass gate, so it conducts once the gate falls a threshold below vout, which is where the pass device leaves saturation. Its current lifts node a, M_CN then draws less, and the gate stops winding down. It is a linear clamp at the pass device's own drain voltage, unlike the earlier replica M_DX, which saw 0.96 V across it where the pass device had 0.32 V and conducted statically at ff and -20 C. The floor's distance from engaging at rest is given in the note Settle budget, and its width in the note Dropout floor width.
+M_FL is the floor. Its source is the pass device's drain (through vsense) and its gate is the pass gate, so it conducts once the gate falls a threshold below vout, which is where the pass device leaves saturation. Its n-well is on vin, so the pass device's V_SD raises that threshold at rest and no longer in dropout, where vin meets vout. Its current lifts node a, M_CN then draws less, and the gate stops winding down. It is a linear clamp at the pass device's own drain voltage, unlike the earlier replica M_DX, which saw 0.96 V across it where the pass device had 0.32 V and conducted statically at ff and -20 C. The floor's distance from engaging at rest is given in the note Settle budget, and its width in the note Dropout floor width.
 
 Every tap of the drive is on vsense, not vout, so the stab bench's probe breaks every path that acts at rest. tests/test_netlist.py fails if any transistor other than the pass device and the bleed M_B3 touches vout.
 

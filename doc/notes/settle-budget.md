@@ -36,4 +36,4 @@ Before the bias lines were made to ride through the dip (note Bias lines through
 
 ## The floor at rest
 
-M_FL engages where the pass device leaves saturation, which at 5 mA and 1.62 V is close to the operating point. `make headroom` prints its threshold less its V_SG at rest (the column M_FL_off) at -20 C and 85 C. At 5 mA and 1.62 V the floor at 3 um is 105 mV (-20 C) and 106 mV (85 C) below its threshold at ss, 79 mV and 84 mV at tt, and 41 mV (-20 C, the corner ff_cold) and 52 mV (85 C) at ff. It then carries 0.33 uA at ss and 1.04 uA at ff_cold in weak inversion (1.39 uA at ff and 85 C), against the 12.8 uA of M_EA. At 0 mA, or at 1.98 V, it stays at least 0.34 V below its threshold at every corner. The current at rest is part of the loop that the stab bench opens, and it lowers the rejection at 100 kHz at ff and ff_cold, which is why the floor is no wider (note Dropout floor width). The floor enters the settle budget only by its change, which is at most 0.026 uA.
+M_FL engages where the pass device leaves saturation, which at 5 mA and 1.62 V is close to the operating point. Its n-well is on vin, so its V_SB is the pass device's V_SD and its threshold at rest is raised by the body effect. `make headroom` prints its threshold less its V_SG at rest (the column M_FL_off) at -20 C and 85 C. At 5 mA and 1.62 V the floor is 153 mV (-20 C) and 163 mV (85 C) below its threshold at ss, 126 mV and 141 mV at tt, and 88 mV (-20 C, the corner ff_cold) and 109 mV (85 C) at ff (`make headroom` at commit e5e7c3f). On the psrr decks of the schematic at the same commit it carries 0.13 uA at ss, 0.32 uA at tt, 0.44 uA at ff_cold and 0.67 uA at ff in weak inversion, against 9.5 uA to 16.2 uA in M_EA. At 0 mA, or at 1.98 V, it stays at least 0.39 V below its threshold at every corner. Its current at rest follows the supply into node a, which lowers the rejection at 100 kHz (note Rejection with fast transistors and high passives). The floor enters the settle budget only by its change, which is at most 0.026 uA in the run above.
