@@ -61,7 +61,7 @@ Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest 
 
 <!-- end of results -->
 
-signoff labels every row "on the schematic" because bias and ref_filter have no layout, and the Netlist column says what was simulated. The project's own rows are startup_monotonic (the largest fall of vout after it first passes 0.3 V at power-up), noise_peak (the highest density from 100 kHz to 10 MHz), overshoot (after the load release), dropout_overshoot and restart_overshoot (after a 2 us dip to 1.2 V and a 20 us brown-out to 0.5 V), settle (the largest distance of vout from its final level from 2 us to 10 us after each supply edge and after the dip's return), model_psrr_100k and model_lines, with the stretch rows line_step and psrr_10m. The supply bench also prints the count of reversals larger than 5 mV after each edge. The rejection at 1 MHz meets its stretch limit since the supply feed-forward (the notes Rejection at 1 MHz, attempts 1 to 6). dropout_overshoot is missed at ff on the extracted core and stands in signoff/pending with its attempts, as do the stretch rows line_step, missed at light load, and psrr_10m. The crossings of the ranges and 200 mismatch samples at two corners were run outside CI, and are given in the notes Crossings of the ranges and Mismatch of the operating point. One crossing is kept as a row in CI. signoff/crossing.toml holds psrr_100k on the extracted core with ff transistors, high R and C and 1.62 V, at -20 C and 85 C, and reads 22.88 dB at worst (85 C) in `signoff run signoff/crossing.toml` at commit e5e7c3f. Its planted fault floor_well ties the floor's n-well back to its source. The open items, with their reasons, are listed in signoff/pending, which `make check` prints.
+signoff labels every row "on the schematic" because bias and ref_filter have no layout, and the Netlist column says what was simulated. The project's own rows are startup_monotonic (the largest fall of vout after it first passes 0.3 V at power-up into 0.1 mA, with the reference ramping with the supply), noise_peak (the highest density from 100 kHz to 10 MHz), overshoot (after the load release), dropout_overshoot and restart_overshoot (after a 2 us dip to 1.2 V and a 20 us brown-out to 0.5 V), settle (the largest distance of vout from its final level from 2 us to 10 us after each supply edge and after the dip's return), model_psrr_100k and model_lines, with the stretch rows line_step and psrr_10m. The supply bench also prints the count of reversals larger than 5 mV after each edge. The rejection at 1 MHz meets its stretch limit since the supply feed-forward (the notes Rejection at 1 MHz, attempts 1 to 6). dropout_overshoot is missed at ff on the extracted core and stands in signoff/pending with its attempts, as do the stretch rows line_step, missed at light load, and psrr_10m. The crossings of the ranges and 200 mismatch samples at two corners were run outside CI, and are given in the notes Crossings of the ranges and Mismatch of the operating point. One crossing is kept as a row in CI. signoff/crossing.toml holds psrr_100k on the extracted core with ff transistors, high R and C and 1.62 V, at -20 C and 85 C, and reads 22.88 dB at worst (85 C) in `signoff run signoff/crossing.toml` at commit e5e7c3f. Its planted fault floor_well ties the floor's n-well back to its source. The open items, with their reasons, are listed in signoff/pending, which `make check` prints.
 
 ## Use
 

@@ -7,7 +7,7 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 | Pin | Direction | Description |
 |---|---|---|
 | vin | supply | 1.62 V to 1.98 V |
-| vref | input | 1.35 V reference, which also carries the 2.5 uA of M_R |
+| vref | input | 1.35 V reference. It supplies the current of M_R, 2.85 uA at tt, which follows the bias block's current over the corners. The rows are measured with vref behind 1 kOhm, and each kOhm of source resistance lowers vout by about 2.85 mV at tt. |
 | vout | output | 1.35 V, 0 to 5 mA, 0 to 50 pF |
 | gnd | ground | |
 
@@ -23,7 +23,7 @@ The specification table is judged at four corners of process, supply and tempera
 
 {{spec_table}}
 
-Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. {{netlist_note}} Stretch rows are printed and gate nothing. The project adds its own rows to the specification's. startup_monotonic holds the largest fall of vout after it first passes 0.3 V at power-up. noise_peak holds the highest output density from 100 kHz to 10 MHz, where the spot row does not look. overshoot holds the rise after the load release, dropout_overshoot the rise after 2 us of supply at 1.2 V, and restart_overshoot the rise after a 20 us brown-out to 0.5 V, each above the output settled over the 1 us before the event, with vref held at 1.35 V behind 1 kOhm because the reference comes from another domain. line_step (the largest move within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges) and psrr_10m are stretch rows. model_psrr_100k and model_lines are described under Model.
+Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. {{netlist_note}} Stretch rows are printed and gate nothing. The project adds its own rows to the specification's. startup_monotonic holds the largest fall of vout after it first passes 0.3 V at power-up into 0.1 mA, with the reference ramping with the supply. noise_peak holds the highest output density from 100 kHz to 10 MHz, where the spot row does not look. overshoot holds the rise after the load release, dropout_overshoot the rise after 2 us of supply at 1.2 V, and restart_overshoot the rise after a 20 us brown-out to 0.5 V, each above the output settled over the 1 us before the event, with vref held at 1.35 V behind 1 kOhm because the reference comes from another domain. line_step (the largest move within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges) and psrr_10m are stretch rows. model_psrr_100k and model_lines are described under Model.
 
 The rows, their benches and the conditions swept at each corner are listed below.
 
@@ -43,7 +43,7 @@ The load steps from 0.1 mA to 5 mA and back with 100 ns edges. The undershoot ro
 
 {{plot_load_step}}
 
-The supply and the reference ramp together from 0 V. The output rises once after the bias block releases vbc, which startup_monotonic holds from the first time vout passes 0.3 V. Below that level, early in the ramp and before the pass gate is held, vout can follow the supply part of the way and fall back, as it does in the run below.
+The supply and the reference ramp together from 0 V, and the load is 0.1 mA. The output then rises once after the bias block releases vbc, which startup_monotonic holds from the first time vout passes 0.3 V. Below that level, early in the ramp and before the pass gate is held, vout can follow the supply part of the way and fall back, as it does in the run below. At 0 mA vout follows the supply above 0.3 V before the pass gate is held, then falls back and rises a second time. With the reference present before the supply ramps, vout overshoots at power-up and falls back. startup_monotonic fails in both cases.
 
 {{plot_power_up}}
 
@@ -122,7 +122,7 @@ Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of
 
 ### Power-up
 
-With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and the comparator's tail is cut once the hold is released, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
+With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and the comparator's tail is cut once the hold is released, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up into 0.1 mA with the reference ramping with the supply. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
 
 ### Supply side
 
