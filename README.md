@@ -22,42 +22,42 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 
 <!-- results: written by make datasheet from the last signoff run -->
 
-Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit 43386d9 (SIGNOFF OPEN). The datasheet, doc/datasheet.md, gives every row at every corner.
+Written by `make datasheet` from `signoff run signoff/donreg.toml` at commit 6031805 (SIGNOFF OPEN). The datasheet, doc/datasheet.md, gives every row at every corner.
 
 | Row | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|
 | iq | at most 80 uA | 78.235 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
 | vout_accuracy | 1.32 V to 1.38 V | 1.3608 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
 | vout_mismatch | 1.32 V to 1.38 V | 1.3629 V | tt, 0 mA, 1.98 V, sample 13 | met on the schematic | extracted core, bias and ref_filter schematic |
-| phase_margin | at least 45 deg | 50.843 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| undershoot | at most 150 mV | 115.13 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| psrr_100k | at least 20 dB | 21.249 dB | ff_cold, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| noise_100k | at most 60 nV/rtHz | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| phase_margin | at least 45 deg | 50.788 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| undershoot | at most 150 mV | 115.15 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| psrr_100k | at least 20 dB | 25.770 dB | ff, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_100k | at most 60 nV/rtHz | 48.768 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
 | startup | at most 50 us | 17.628 us | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function_tt | at most 30 mV | 4.3129 mV | tt, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function | at most 30 mV | 7.7895 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function_tt | at most 30 mV | 4.3165 mV | tt, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function | at most 30 mV | 7.7897 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | bias_startup | at most 20 us | 14.155 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
-| model_psrr | at most 3 dB | 0.47100 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
-| noise_integrated (stretch) | at most 70 uVrms | 46.585 uVrms | tt, 1 mA | met on the schematic (stretch) | model |
-| psrr_1m (stretch) | at least 15 dB | 17.821 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| startup_monotonic (own row) | at most 10 mV | 1.5237 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| noise_peak (own row) | at most 60 nV/rtHz | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| overshoot (own row) | at most 150 mV | 139.40 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| dropout_overshoot (own row) | at most 50 mV | 175.77 mV | ff, 0 pF, 0 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
-| settle (own row) | at most 5 mV | 2.6863 mV | ss, 50 pF, 0 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| restart_overshoot (own row) | at most 30 mV | 4.9509 mV | ff_cold, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| line_step (stretch) | at most 100 mV | 201.66 mV | ss, 50 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| psrr_10m (stretch) | at least 10 dB | 1.7289 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| model_psrr_100k (own row) | at least 20 dB | 21.522 dB | ff, 5 mA, 1.62 V | met on the schematic | model |
-| model_lines (own row) | at most 3 dB | 1.1235 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| model_psrr | at most 3 dB | 0.65290 dB | tt, 5 mA, 1.62 V | met on the schematic | model |
+| noise_integrated (stretch) | at most 70 uVrms | 46.601 uVrms | tt, 1 mA | met on the schematic (stretch) | model |
+| psrr_1m (stretch) | at least 15 dB | 16.923 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| startup_monotonic (own row) | at most 10 mV | 1.5231 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_peak (own row) | at most 60 nV/rtHz | 48.768 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| overshoot (own row) | at most 150 mV | 139.70 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| dropout_overshoot (own row) | at most 50 mV | 175.82 mV | ff, 0 pF, 0 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
+| settle (own row) | at most 5 mV | 2.6869 mV | ss, 50 pF, 0 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| restart_overshoot (own row) | at most 30 mV | 4.9456 mV | ff_cold, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| line_step (stretch) | at most 100 mV | 201.62 mV | ss, 50 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| psrr_10m (stretch) | at least 10 dB | 1.7128 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| model_psrr_100k (own row) | at least 20 dB | 26.056 dB | ff, 5 mA, 1.62 V | met on the schematic | model |
+| model_lines (own row) | at most 3 dB | 0.90220 dB | tt, 5 mA, 1.62 V | met on the schematic | model |
 
 ![load step](doc/plots/load_step.png)
 
-Load step of the top bench at ff, 50 pF, the point of the largest undershoot (115.1 mV), at the step (60 us) and at the release (80 us).
+Load step of the top bench at ff, 50 pF, the point of the largest undershoot (115.2 mV), at the step (60 us) and at the release (80 us).
 
 ![loop gain](doc/plots/loop_gain.png)
 
-Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (50.84 deg, crossover at 108 MHz).
+Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (50.79 deg, crossover at 108 MHz).
 
 <!-- end of results -->
 
@@ -113,11 +113,11 @@ signoff/core.toml (`make pex`) signs the core off alone: DRC in the kit's KLayou
 | M_UL drains to the source of M_UO | 8.98 ohm |
 | M_FL, source from the vsense pin, drain to node a | 9.49 ohm, 10.08 ohm |
 | vin, from the pin to the M_B2 sources on the Kelvin feed | 5.99 ohm |
-| wiring capacitance (core.wiring_fF) | 4,515 fF |
-| core_vout on the extracted core, tt, ss, ff and ff_cold | 1.3416 V to 1.3581 V |
+| wiring capacitance (core.wiring_fF) | 4,514 fF |
+| core_vout on the extracted core, tt, ss, ff and ff_cold | 1.3465 V to 1.3581 V |
 | phase margin with wire resistance, 0 and 5 mA, 50 pF, 1.98 V | 51.52 deg to 66.15 deg, 0.22 deg to 0.89 deg above the sign-off extraction |
 
-The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml -j 2` at commit 3ca03c7 (SIGNOFF PASS). The resistances are from `make resistance` and the margins with wire resistance from `make wires`, both at the same commit. `make resistance` solves each net on its drawn shapes at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq) with the via cuts counted in the GDS. Most of the gate bus is the bridge between the two gate lines, which has one row of five via3 cuts. `make wires` runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction) beside the sign-off extraction at tt, ss, ff and ff_cold. The wire resistance raised every margin, and the lowest stays at ss and 5 mA (50.84 deg on the sign-off extraction). The vin lines of the spine are fed from the pin on a met4 line of their own over the vin bar, because the drop of the load current along the bar once lowered the V_SG of M_B2, whose gate is referred to vin at the pin. That raised the output at 5 mA by 3.2 mV to 4.1 mV with wire resistance and turned the sign of the loop gain below 2 kHz at ss, so the stab post refused the run. With the Kelvin feed the output with wire resistance is within 0.5 mV of the sign-off extraction at both loads (note Kelvin feed of the vin lines). The note Wire resistance of the core gives the method, the tables and those runs. `make layout-plot` draws the plot below from the GDS.
+The area, the wiring capacitance and core_vout are from `signoff run signoff/core.toml -j 2` at commit e5e7c3f (SIGNOFF PASS). The resistances are from `make resistance` and the margins with wire resistance from `make wires`, both at commit 3ca03c7, before the floor's n-well moved to vin. `make resistance` solves each net on its drawn shapes at the kit's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq) with the via cuts counted in the GDS. Most of the gate bus is the bridge between the two gate lines, which has one row of five via3 cuts. `make wires` runs the stab bench on the core extracted with its wire resistance (Magic's RC extraction) beside the sign-off extraction at tt, ss, ff and ff_cold. The wire resistance raised every margin, and the lowest stays at ss and 5 mA (50.84 deg on the sign-off extraction). The vin lines of the spine are fed from the pin on a met4 line of their own over the vin bar, because the drop of the load current along the bar once lowered the V_SG of M_B2, whose gate is referred to vin at the pin. That raised the output at 5 mA by 3.2 mV to 4.1 mV with wire resistance and turned the sign of the loop gain below 2 kHz at ss, so the stab post refused the run. With the Kelvin feed the output with wire resistance is within 0.5 mV of the sign-off extraction at both loads (note Kelvin feed of the vin lines). The note Wire resistance of the core gives the method, the tables and those runs. `make layout-plot` draws the plot below from the GDS.
 
 ![core layout](doc/plots/core_layout.png)
 

@@ -74,7 +74,7 @@ The model bench (`signoff run`, bench model, and `make model CORNER=...`) simula
 
 The bench then compiles the model, runs it between the same sources as the psrr bench, and prints its rejection at 100 kHz (model.psrr_100k_db), its difference from the transistors' closed loop of the same run (model.psrr_error_db), the largest such difference from 1 kHz to 10 MHz (model.psrr_residual_db, held by the project's row model_lines at 3 dB) and the noise of its own .noise analysis from 10 kHz to 1 MHz (model.noise_int_uv). It stops with an error if the compiled model and the fitted equations part by more than 0.2 dB at 100 kHz.
 
-In the signoff run named above the model's rejection agrees with the transistors' within 0.32 dB at 100 kHz (model_psrr) and within 2.3 dB from 1 kHz to 10 MHz (model_lines, 1.75 dB at tt, 2.27 dB at ss and 1.16 dB at ff, residuals.csv of each run folder), at 5 mA and 1.62 V. With two real poles a line and no feed-forward in the model, the same gap had reached 3.65 dB between 4 kHz and 9 kHz on the core before the supply-side change. Above 3 MHz the model's noise reads high, because its output node has almost no capacitance of its own.
+In the signoff run named above the model's rejection agrees with the transistors' within 0.66 dB at 100 kHz (model_psrr) and within 0.91 dB from 1 kHz to 10 MHz (model_lines, 0.90 dB at tt, 0.62 dB at ss, 0.67 dB at ff and 0.85 dB at ff_cold, residuals.csv of each run folder), at 5 mA and 1.62 V. With two real poles a line and no feed-forward in the model, the same gap had reached 3.65 dB between 4 kHz and 9 kHz on the core before the supply-side change. Above 3 MHz the model's noise reads high, because its output node has almost no capacitance of its own.
 
 The project's own row model_psrr_100k holds the model's rejection at 100 kHz to the specification's 20 dB, and a goal repeats it, so that a supply fault in the transistors must show in the model too. With the vbp filter capacitor returned to ground (the bias_ground_ref fault), a run at ss, 5 mA, 1.62 V gave -3.4 dB from the transistors and -3.5 dB from the model fitted to them.
 

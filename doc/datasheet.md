@@ -8,13 +8,13 @@ donreg is a capacitor-less 1.35 V linear regulator on SKY130 (sky130A) for the V
 | Pin | Direction | Description |
 |---|---|---|
 | vin | supply | 1.62 V to 1.98 V |
-| vref | input | 1.35 V reference, which also carries the 2.5 uA of M_R |
+| vref | input | 1.35 V reference. It supplies the current of M_R, 2.85 uA at tt, which follows the bias block's current over the corners. The rows are measured with vref behind 1 kOhm, and each kOhm of source resistance lowers vout by about 2.85 mV at tt. |
 | vout | output | 1.35 V, 0 to 5 mA, 0 to 50 pF |
 | gnd | ground | |
 
 ## Operating conditions
 
-The specification table is judged at four corners of process, supply and temperature. Passives follow the corner (high R and C at ss, low at ff). Mismatch is run with fixed seeds at the typical corner.
+The specification table is judged at four corners of process, supply and temperature. Passives follow the corner (high R and C at ss, low at ff). Mismatch is run with fixed seeds at the typical corner. psrr_100k is also held with ff transistors and high R and C at 1.62 V, at -20 C and 85 C (signoff/crossing.toml), where `signoff run signoff/crossing.toml` at commit e5e7c3f gave 22.88 dB at worst (85 C) on the extracted core.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -25,36 +25,36 @@ The specification table is judged at four corners of process, supply and tempera
 
 ## Specification table
 
-Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 43386d9, whose source files match the inputs recorded by both runs.
+Every figure below is from `signoff run signoff/donreg.toml` (SIGNOFF OPEN) and the area from `signoff run signoff/core.toml` (SIGNOFF PASS), both at commit 6031805, whose source files match the inputs recorded by both runs.
 
 | Row | Limit | tt | ss | ff | ff_cold | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
 | iq | at most 80 uA | 78.235 | tt only | tt only | tt only | 78.235 uA | tt | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_accuracy | 1.32 V to 1.38 V | 1.3496 to 1.3549 | 1.3501 to 1.3533 | 1.3487 to 1.3608 | 1.3482 to 1.3541 | 1.3608 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| vout_mismatch | 1.32 V to 1.38 V | 1.3432 to 1.3629 | tt only | tt only | tt only | 1.3629 V | tt, 0 mA, 1.98 V, sample 13 | met on the schematic | extracted core, bias and ref_filter schematic |
-| phase_margin | at least 45 deg | 52.908 | 50.843 | 51.143 | 51.889 | 50.843 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| undershoot | at most 150 mV | 107.72 | 98.963 | 115.13 | 86.508 | 115.13 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| psrr_100k | at least 20 dB | 24.485 | 29.894 | 21.277 | 21.249 | 21.249 dB | ff_cold, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
-| noise_100k | at most 60 nV/rtHz | 48.758 | 47.520 | 47.465 | 44.807 | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| startup | at most 50 us | 13.334 | 16.886 | 17.628 | 12.290 | 17.628 us | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function_tt | at most 30 mV | 4.3129 | tt only | tt only | tt only | 4.3129 mV | tt, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| function | at most 30 mV | 4.3129 | 2.1377 | 7.7895 | 2.9265 | 7.7895 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_accuracy | 1.32 V to 1.38 V | 1.3517 to 1.3549 | 1.3512 to 1.3533 | 1.3519 to 1.3608 | 1.3508 to 1.3541 | 1.3608 V | ff, 0 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| vout_mismatch | 1.32 V to 1.38 V | 1.3452 to 1.3629 | tt only | tt only | tt only | 1.3629 V | tt, 0 mA, 1.98 V, sample 13 | met on the schematic | extracted core, bias and ref_filter schematic |
+| phase_margin | at least 45 deg | 52.904 | 50.788 | 51.129 | 51.884 | 50.788 deg | ss, 50 pF, 5 mA, 1.98 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| undershoot | at most 150 mV | 107.73 | 98.924 | 115.15 | 86.493 | 115.15 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| psrr_100k | at least 20 dB | 30.456 | 37.519 | 25.770 | 27.299 | 25.770 dB | ff, 5 mA, 1.62 V | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_100k | at most 60 nV/rtHz | 48.768 | 47.537 | 47.461 | 44.991 | 48.768 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| startup | at most 50 us | 13.333 | 16.885 | 17.628 | 12.294 | 17.628 us | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function_tt | at most 30 mV | 4.3165 | tt only | tt only | tt only | 4.3165 mV | tt, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| function | at most 30 mV | 4.3165 | 2.1684 | 7.7897 | 3.0050 | 7.7897 mV | ff, 50 pF | met on the schematic | extracted core, bias and ref_filter schematic |
 | bias_startup | at most 20 us | 11.608 | 14.155 | 8.6552 | 10.347 | 14.155 us | ss | met on the schematic | extracted core, bias and ref_filter schematic |
-| model_psrr | at most 3 dB | 0.39300 | 0.47100 | 0.24560 | 0.32140 | 0.47100 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
-| noise_integrated (stretch) | at most 70 uVrms | 46.585 | 45.673 | 44.131 | 40.446 | 46.585 uVrms | tt, 1 mA | met on the schematic (stretch) | model |
-| psrr_1m (stretch) | at least 15 dB | 23.211 | 17.821 | 27.112 | 28.276 | 17.821 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| startup_monotonic (own row) | at most 10 mV | 0.0000 | 0.85580 | 1.5237 | 0.0000 | 1.5237 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| noise_peak (own row) | at most 60 nV/rtHz | 48.758 | 47.520 | 47.465 | 44.807 | 48.758 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| overshoot (own row) | at most 150 mV | 127.71 | 125.92 | 139.40 | 103.93 | 139.40 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
-| dropout_overshoot (own row) | at most 50 mV | 165.09 | 139.02 | 175.77 | 50.123 | 175.77 mV | ff, 0 pF, 0 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
-| settle (own row) | at most 5 mV | 1.3098 | 2.6863 | 1.5069 | 1.1130 | 2.6863 mV | ss, 50 pF, 0 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| restart_overshoot (own row) | at most 30 mV | 0.82653 | 0.64061 | 1.9464 | 4.9509 | 4.9509 mV | ff_cold, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
-| line_step (stretch) | at most 100 mV | 130.62 | 201.66 | 87.822 | 137.25 | 201.66 mV | ss, 50 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| psrr_10m (stretch) | at least 10 dB | 2.0438 | 1.7289 | 2.5318 | 2.4673 | 1.7289 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
-| model_psrr_100k (own row) | at least 20 dB | 24.878 | 30.365 | 21.522 | 21.570 | 21.522 dB | ff, 5 mA, 1.62 V | met on the schematic | model |
-| model_lines (own row) | at most 3 dB | 0.69730 | 1.1235 | 0.66010 | 0.61790 | 1.1235 dB | ss, 5 mA, 1.62 V | met on the schematic | model |
+| model_psrr | at most 3 dB | 0.65290 | 0.57270 | 0.28560 | 0.49380 | 0.65290 dB | tt, 5 mA, 1.62 V | met on the schematic | model |
+| noise_integrated (stretch) | at most 70 uVrms | 46.601 | 45.708 | 44.127 | 40.546 | 46.601 uVrms | tt, 1 mA | met on the schematic (stretch) | model |
+| psrr_1m (stretch) | at least 15 dB | 20.794 | 16.923 | 25.978 | 25.609 | 16.923 dB | ss, 5 mA, 1.62 V | met on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| startup_monotonic (own row) | at most 10 mV | 0.0000 | 0.85698 | 1.5231 | 0.0000 | 1.5231 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| noise_peak (own row) | at most 60 nV/rtHz | 48.768 | 47.537 | 47.461 | 44.991 | 48.768 nV/rtHz | tt, 1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| overshoot (own row) | at most 150 mV | 127.64 | 123.33 | 139.70 | 99.180 | 139.70 mV | ff, 0 pF | met on the schematic | extracted core, bias and ref_filter schematic |
+| dropout_overshoot (own row) | at most 50 mV | 165.18 | 139.11 | 175.82 | 50.688 | 175.82 mV | ff, 0 pF, 0 mA | missed on the schematic | extracted core, bias and ref_filter schematic |
+| settle (own row) | at most 5 mV | 1.3200 | 2.6869 | 1.4893 | 1.1239 | 2.6869 mV | ss, 50 pF, 0 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| restart_overshoot (own row) | at most 30 mV | 0.82628 | 0.63968 | 1.9502 | 4.9456 | 4.9456 mV | ff_cold, 50 pF, 0.1 mA | met on the schematic | extracted core, bias and ref_filter schematic |
+| line_step (stretch) | at most 100 mV | 130.63 | 201.62 | 87.779 | 137.28 | 201.62 mV | ss, 50 pF, 0 mA | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| psrr_10m (stretch) | at least 10 dB | 2.0076 | 1.7128 | 2.4699 | 2.3926 | 1.7128 dB | ss, 5 mA, 1.62 V | missed on the schematic (stretch) | extracted core, bias and ref_filter schematic |
+| model_psrr_100k (own row) | at least 20 dB | 31.108 | 38.092 | 26.056 | 27.793 | 26.056 dB | ff, 5 mA, 1.62 V | met on the schematic | model |
+| model_lines (own row) | at most 3 dB | 0.90220 | 0.62090 | 0.66990 | 0.84700 | 0.90220 dB | tt, 5 mA, 1.62 V | met on the schematic | model |
 
-Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. signoff labels a row "on the schematic" whenever any cell is simulated from its schematic. In this run core is simulated from its drawn layout, extracted, and bias and ref_filter from their schematics, which the Netlist column says. The rows model_psrr, noise_integrated, model_psrr_100k and model_lines come from the model bench. Stretch rows are printed and gate nothing. The project adds its own rows to the specification's. startup_monotonic holds the largest fall of vout after it first passes 0.3 V at power-up. noise_peak holds the highest output density from 100 kHz to 10 MHz, where the spot row does not look. overshoot holds the rise after the load release, dropout_overshoot the rise after 2 us of supply at 1.2 V, and restart_overshoot the rise after a 20 us brown-out to 0.5 V, each above the output settled over the 1 us before the event, with vref held at 1.35 V behind 1 kOhm because the reference comes from another domain. line_step (the largest move within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges) and psrr_10m are stretch rows. model_psrr_100k and model_lines are described under Model.
+Each corner column gives the worst value at that corner in the row's own sense: the largest for an upper limit, the smallest for a lower limit, and both ends for a range. Worst and Where give the value with the least margin to its limit over every corner and condition. The Status column is as signoff printed it. signoff labels a row "on the schematic" whenever any cell is simulated from its schematic. In this run core is simulated from its drawn layout, extracted, and bias and ref_filter from their schematics, which the Netlist column says. The rows model_psrr, noise_integrated, model_psrr_100k and model_lines come from the model bench. Stretch rows are printed and gate nothing. The project adds its own rows to the specification's. startup_monotonic holds the largest fall of vout after it first passes 0.3 V at power-up into 0.1 mA, with the reference ramping with the supply. noise_peak holds the highest output density from 100 kHz to 10 MHz, where the spot row does not look. overshoot holds the rise after the load release, dropout_overshoot the rise after 2 us of supply at 1.2 V, and restart_overshoot the rise after a 20 us brown-out to 0.5 V, each above the output settled over the 1 us before the event, with vref held at 1.35 V behind 1 kOhm because the reference comes from another domain. line_step (the largest move within 10 us of a 1.62 V to 1.98 V supply edge or its return, 100 ns edges) and psrr_10m are stretch rows. model_psrr_100k and model_lines are described under Model.
 
 The rows, their benches and the conditions swept at each corner are listed below.
 
@@ -74,7 +74,7 @@ The rows, their benches and the conditions swept at each corner are listed below
 | model_psrr | model against transistors, supply rejection at 100 kHz, 5 mA | `model.psrr_error_db` | 1.62 V, 5 mA | tt, ss, ff and ff_cold |
 | noise_integrated (stretch) | integrated output noise from 10 kHz to 1 MHz, from the model's .noise | `model.noise_int_uv` | 1 mA | tt, ss, ff and ff_cold |
 | psrr_1m (stretch) | supply rejection at 1 MHz and 5 mA | `psrr.psrr_1m_db` | 1.62 V, 5 mA | tt, ss, ff and ff_cold |
-| startup_monotonic (own row) | largest fall of vout after it first passes 0.3 V at power-up | `top.startup_fall_mv` | 0 pF and 50 pF | tt, ss, ff and ff_cold |
+| startup_monotonic (own row) | largest fall of vout after it first passes 0.3 V at power-up into 0.1 mA, with the reference ramping with the supply | `top.startup_fall_mv` | 0 pF and 50 pF | tt, ss, ff and ff_cold |
 | noise_peak (own row) | highest output noise density from 100 kHz to 10 MHz | `noise.vn_peak_nv` | 1 mA | tt, ss, ff and ff_cold |
 | overshoot (own row) | largest rise of vout above its settled level after the 5 mA to 0.1 mA release | `top.overshoot_mv` | 0 pF and 50 pF | tt, ss, ff and ff_cold |
 | dropout_overshoot (own row) | largest rise of vout above its settled level after 2 us of supply at 1.2 V | `supply.dropout_over_mv` | 0 mA and 5 mA, 0 pF and 50 pF | tt, ss, ff and ff_cold |
@@ -91,7 +91,7 @@ The loop gain is measured with a Tian probe between vout and vsense, so the retu
 
 ![loop gain](plots/loop_gain.png)
 
-Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (50.84 deg, crossover at 108 MHz).
+Loop gain of the stab bench at ss, 50 pF, 5 mA, 1.98 V, the point of the lowest phase margin (50.79 deg, crossover at 108 MHz).
 
 ![supply rejection](plots/psrr.png)
 
@@ -105,9 +105,9 @@ The load steps from 0.1 mA to 5 mA and back with 100 ns edges. The undershoot ro
 
 ![load step](plots/load_step.png)
 
-Load step of the top bench at ff, 50 pF, the point of the largest undershoot (115.1 mV), at the step (60 us) and at the release (80 us).
+Load step of the top bench at ff, 50 pF, the point of the largest undershoot (115.2 mV), at the step (60 us) and at the release (80 us).
 
-The supply and the reference ramp together from 0 V. The output rises once after the bias block releases vbc, which startup_monotonic holds from the first time vout passes 0.3 V. Below that level, early in the ramp and before the pass gate is held, vout can follow the supply part of the way and fall back, as it does in the run below.
+The supply and the reference ramp together from 0 V, and the load is 0.1 mA. The output then rises once after the bias block releases vbc, which startup_monotonic holds from the first time vout passes 0.3 V. Below that level, early in the ramp and before the pass gate is held, vout can follow the supply part of the way and fall back, as it does in the run below. At 0 mA vout follows the supply above 0.3 V before the pass gate is held, then falls back and rises a second time. With the reference present before the supply ramps, vout overshoots at power-up and falls back. startup_monotonic fails in both cases.
 
 ![power-up](plots/power_up.png)
 
@@ -140,13 +140,13 @@ The model bench (`signoff run`, bench model, and `make model CORNER=...`) simula
 
 The bench then compiles the model, runs it between the same sources as the psrr bench, and prints its rejection at 100 kHz (model.psrr_100k_db), its difference from the transistors' closed loop of the same run (model.psrr_error_db), the largest such difference from 1 kHz to 10 MHz (model.psrr_residual_db, held by the project's row model_lines at 3 dB) and the noise of its own .noise analysis from 10 kHz to 1 MHz (model.noise_int_uv). It stops with an error if the compiled model and the fitted equations part by more than 0.2 dB at 100 kHz.
 
-In the signoff run named above the model's rejection agrees with the transistors' within 0.32 dB at 100 kHz (model_psrr) and within 2.3 dB from 1 kHz to 10 MHz (model_lines, 1.75 dB at tt, 2.27 dB at ss and 1.16 dB at ff, residuals.csv of each run folder), at 5 mA and 1.62 V. With two real poles a line and no feed-forward in the model, the same gap had reached 3.65 dB between 4 kHz and 9 kHz on the core before the supply-side change. Above 3 MHz the model's noise reads high, because its output node has almost no capacitance of its own.
+In the signoff run named above the model's rejection agrees with the transistors' within 0.66 dB at 100 kHz (model_psrr) and within 0.91 dB from 1 kHz to 10 MHz (model_lines, 0.90 dB at tt, 0.62 dB at ss, 0.67 dB at ff and 0.85 dB at ff_cold, residuals.csv of each run folder), at 5 mA and 1.62 V. With two real poles a line and no feed-forward in the model, the same gap had reached 3.65 dB between 4 kHz and 9 kHz on the core before the supply-side change. Above 3 MHz the model's noise reads high, because its output node has almost no capacitance of its own.
 
 The project's own row model_psrr_100k holds the model's rejection at 100 kHz to the specification's 20 dB, and a goal repeats it, so that a supply fault in the transistors must show in the model too. With the vbp filter capacitor returned to ground (the bias_ground_ref fault), a run at ss, 5 mA, 1.62 V gave -3.4 dB from the transistors and -3.5 dB from the model fitted to them.
 
 ![model residuals](plots/model_residuals.png)
 
-Model against transistors, model_db - transistor_db from residuals.csv of the model bench at ss, 5 mA, 1.62 V, the worst point of model_psrr. The dashed lines are 3 dB either side.
+Model against transistors, model_db - transistor_db from residuals.csv of the model bench at tt, 5 mA, 1.62 V, the worst point of model_psrr. The dashed lines are 3 dB either side.
 
 ## Supply ripple
 
@@ -156,10 +156,10 @@ The record is simulated on the model by `make ripple CORNER=ss`, which writes bu
 
 | Figure | Value |
 |---|---|
-| output ripple, rms | 614.3 uV |
-| largest output spur | 756.3 uV |
+| output ripple, rms | 615.2 uV |
+| largest output spur | 753.5 uV |
 | frequency of that spur | 100 MHz |
-| supply ripple, rms | 0.8474 mV |
+| supply ripple, rms | 0.8485 mV |
 
 ![supply ripple](plots/ripple.png)
 
@@ -172,7 +172,7 @@ Supply-ripple record of the model from `make ripple CORNER=ss`, the first period
 | area of the drawn core (core.area_um2, `signoff run signoff/core.toml`) | 34,339 um2 |
 | MIM in the core | 18 of 30 by 30 um, 16,200 um2 |
 | MIM in the whole regulator | 227 of 30 by 30 um, 1 of 30 by 15 um and 1 of 15 by 15 um, 204,975 um2 (0.205 mm2) |
-| wiring capacitance of the drawn core (core.wiring_fF) | 4,515 fF |
+| wiring capacitance of the drawn core (core.wiring_fF) | 4,514 fF |
 
 The MIM capacitors are counted from the netlists in build/netlist (bias.spice, ref_filter.spice, level_shift.spice, cafvf_loop.spice, pass_array.spice), W times L times MF for each sky130_fd_pr__cap_mim_m3_1.
 
@@ -226,11 +226,11 @@ Output noise is the main figure, and the mirrors M_B1 and M_B2 copy the noise of
 
 ### Power-up
 
-With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and the comparator's tail is cut once the hold is released, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
+With a supply ramp and no logic, the output must rise once. The bias block holds vbc, the gate of M_CN, at ground until its filtered lines have settled, so the release of vbc is the only event that starts the output. While vin lies between the threshold of the pass device and that of M_B2, nothing else drives the pass gate, so a low-threshold PMOS M_GH in cafvf_loop ties it to vin from about 0.4 V of supply. M_GH is driven by holdb from the bias block's hold timer, and the gate and vbc are released together. The timer runs only while a current comparator (M_VP against M_VN) finds vbn within about 20 mV of its settled value, and the comparator's tail is cut once the hold is released, and while the lines are boosted M_FB ties vg to vsh across R_F, so the lines and vg have both resettled when the output starts. A brown-out re-arms the hold and the same sequence runs again. The row startup_monotonic holds the power-up into 0.1 mA with the reference ramping with the supply. The design notes Output pulled back at power-up, Pass gate held at power-up and Restart overshoot after a brown-out give the failures and the attempts.
 
 ### Supply side
 
-The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward couples a node s2 to vin through C_FF (10.9 pF) and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, whose gate is the bias line vbc, so that the gate follows the supply without more gate capacitance and M_FF conducts through both supply edges. A gate drive with no trip point acts beside it. An output pull-up mirrors the excess of one M_EA unit (M_EU) over 1.25 units of M_B1 onto the gate, in series with ten pass units (M_UL) that limit it to a tenth of the pass current, a supply-edge pull-up follows dvin/dt through a 45 ns high-pass (C_DV, R_DU), and a floor M_FL, a 3 um pass finger from the sense line to node a, conducts only once the pass device leaves saturation. An earlier drive of two current comparators with inverters limit-cycled after every falling supply edge. The design notes Rejection at 1 MHz, attempts 4 to 6, Continuous gate drive, Settle budget and Dropout overshoot at light load, attempts 1 to 4 give the runs.
+The section names the static bias of the FVF and CAFVF cells as their limit, and the first drawn core showed it: the pass gate was pulled up only by M_B2's 20 uA and down by the net 10 uA of M_CN, so a 100 ns supply edge moved the output by about 250 mV, a dropout recovery overshot by 355 mV at tt, and the load release by up to 181 mV. Above the loop's bandwidth C_M ties the gate to the output, so the rejection at 1 MHz was 7.9 dB at ss. donreg adds two things to the cell. A supply feed-forward couples a node s2 to vin through C_FF (10.9 pF) and passes the current s·C_FF·v_in into the gate through the NMOS cascode M_FF, whose gate is the bias line vbc, so that the gate follows the supply without more gate capacitance and M_FF conducts through both supply edges. A gate drive with no trip point acts beside it. An output pull-up mirrors the excess of one M_EA unit (M_EU) over 1.25 units of M_B1 onto the gate, in series with ten pass units (M_UL) that limit it to a tenth of the pass current, a supply-edge pull-up follows dvin/dt through a 45 ns high-pass (C_DV, R_DU), and a floor M_FL, a 3 um pass finger from the sense line to node a, conducts only once the pass device leaves saturation. Its n-well is on vin, so that the pass device's V_SD keeps it further from conducting at rest, where its current would carry the supply into node a. An earlier drive of two current comparators with inverters limit-cycled after every falling supply edge. The design notes Rejection at 1 MHz, attempts 4 to 6, Continuous gate drive, Settle budget and Dropout overshoot at light load, attempts 1 to 4 give the runs.
 
 ### Layout
 
@@ -242,6 +242,6 @@ The items below stand in signoff/pending with their reasons. No release is cut w
 
 | Item | Reason |
 |---|---|
-| donreg:spec:dropout_overshoot | own row, missed at 0 mA on the extracted core (signoff run at 43386d9): 175.8 mV at ff, 0 mA, 0 pF, 165.1 mV at tt, 139.0 mV at ss and 50.1 mV at ff_cold with 50 pF, against at most 50 mV; met at 5 mA at every corner (45.6 mV at worst, ff, 50 pF). The floor holds the gate a threshold below vout whatever the load, lower than the pass device needs at 0 mA, and the recorded attempts (doc/notes/dropout-light-load-attempt-1.md to doc/notes/dropout-light-load-attempt-4.md, and the floor widths of doc/notes/dropout-floor-width.md) found no floor that follows the load without a replica at the wrong drain voltage |
-| line_step | own stretch row, missed at light load on the extracted core (signoff run at 43386d9): 201.7 mV at ss, 0 mA, 50 pF, 120.4 mV to 152.0 mV at 0 mA at tt and ss, 137.3 mV at ff_cold, 0 mA, 50 pF; below 100 mV at 5 mA at every corner (77.4 mV at worst, ss) and at every load at ff. At 0 mA the 100 ns edge moves the gate faster than M_B2 and the supply-edge pull-up follow it; no attempt has been made on it with the continuous drive |
-| psrr_10m | own stretch row, missed on the extracted core (signoff run at 43386d9): 1.73 dB at ss, 5 mA, 1.62 V (2.0 dB to 2.5 dB at tt, ff and ff_cold) against at least 10 dB; the cascode's transconductance would need about three times its branch current, which the iq row does not leave (doc/notes/psrr-1m-attempt-6.md) |
+| donreg:spec:dropout_overshoot | own row, missed at 0 mA on the extracted core (signoff run on the circuit of e5e7c3f): 175.8 mV at ff, 0 mA, 0 pF, 165.2 mV at tt, 139.1 mV at ss and 50.7 mV at ff_cold with 50 pF, against at most 50 mV; met at 5 mA at every corner (47.2 mV at worst, tt, 50 pF). The floor holds the gate a threshold below vout whatever the load, lower than the pass device needs at 0 mA, and the recorded attempts (doc/notes/dropout-light-load-attempt-1.md to doc/notes/dropout-light-load-attempt-4.md, and the floor widths of doc/notes/dropout-floor-width.md) found no floor that follows the load without a replica at the wrong drain voltage |
+| line_step | own stretch row, missed at light load on the extracted core (signoff run on the circuit of e5e7c3f): 201.6 mV at ss, 0 mA, 50 pF, 120.4 mV to 152.0 mV at 0 mA at tt and ss, 137.3 mV at ff_cold, 0 mA, 50 pF; below 100 mV at 5 mA at every corner (77.1 mV at worst, ss) and at every load at ff. At 0 mA the 100 ns edge moves the gate faster than M_B2 and the supply-edge pull-up follow it; no attempt has been made on it with the continuous drive |
+| psrr_10m | own stretch row, missed on the extracted core (signoff run on the circuit of e5e7c3f): 1.71 dB at ss, 5 mA, 1.62 V (2.0 dB to 2.5 dB at tt, ff and ff_cold) against at least 10 dB; the cascode's transconductance would need about three times its branch current, which the iq row does not leave (doc/notes/psrr-1m-attempt-6.md) |
