@@ -8,15 +8,15 @@ M_B2 now has 32 units at the same 20 uA, and the vbp diode M_P5 and its boost co
 
 ## 200 samples
 
-`make mismatch` runs the dc bench with 200 fixed-seed mismatch samples at two points, outside CI, and prints the spread of vout, of the pass gate and of node a. The figures below are from that run on the circuit of the signoff run at d2dda92 (the floor M_FL at 3 um and the bias lines that ride through a supply dip), started at commit a75818b, with the drawn core extracted and bias and ref_filter as schematics.
+`make mismatch` runs the dc bench with 200 fixed-seed mismatch samples at two points, outside CI, and prints the spread of vout, of the pass gate and of node a. The figures below are from that run at commit e5e7c3f (the floor M_FL at 3 um with its n-well on vin, and the bias lines that ride through a supply dip), with the drawn core extracted and bias and ref_filter as schematics.
 
 tt, 27 C, 5 mA, 1.62 V:
 
 | Figure | Mean | Sigma | Least | Greatest | Worst sample |
 |---|---|---|---|---|---|
-| vout | 1.3497 V | 3.08 mV | 1.3423 V | 1.3595 V | 1.3595 V (sample 197) |
-| pass gate | 0.7676 V | 0.63 mV | 0.7661 V | 0.7695 V | |
-| node a | 0.3799 V | 11.7 mV | 0.3484 V | 0.4111 V | |
+| vout | 1.3519 V | 3.01 mV | 1.3444 V | 1.3607 V | 1.3607 V (sample 197) |
+| pass gate | 0.7672 V | 0.58 mV | 0.7659 V | 0.7691 V | |
+| node a | 0.3799 V | 11.6 mV | 0.3484 V | 0.4111 V | |
 
 ff, 85 C, 0 mA, 1.98 V:
 
@@ -26,4 +26,4 @@ ff, 85 C, 0 mA, 1.98 V:
 | pass gate | 1.7861 V | 3.12 mV | 1.7773 V | 1.7956 V | 1.7956 V (sample 82) |
 | node a | 0.4819 V | 11.2 mV | 0.4515 V | 0.5114 V | |
 
-Every sample at both points keeps vout within the 1.32 V to 1.38 V of the specification, the worst by 20.5 mV at tt and 13.1 mV at ff. Against the run at commit 89f3256 (the same drawing with the floor at 1 um and the earlier bias block) the mean is 1.2 mV higher at tt and 2.4 mV higher at ff, the sigma is about the same (3.02 mV and 2.39 mV then), and the highest sample at ff moved up from 1.3641 V. The low-threshold bias block sets slightly different line currents, which moves M_EA's V_SG. The dc bench does not print M_B2's V_DSAT, so its headroom across the samples was not read in this run.
+Every sample at both points keeps vout within the 1.32 V to 1.38 V of the specification, the worst by 19.3 mV at tt and 13.1 mV at ff. Against the same run at commit a75818b, with the floor's n-well on its source, the mean at tt is 2.2 mV higher and the sigma about the same (3.08 mV then), because the floor takes less of M_EA's current at rest at 5 mA and 1.62 V. The figures at ff, 0 mA and 1.98 V, where the floor is far from its threshold, are unchanged. The dc bench does not print M_B2's V_DSAT, so its headroom across the samples was not read in this run.
