@@ -82,7 +82,7 @@ The leaf cells are drawn xschem schematics in cells/, each beside its symbol, an
 | bias | vin vbn vbp vbc holdb boost gnd | beta multiplier (I_U = 2.5 uA, low-Vt mirrors that keep running with vin at 1.2 V) with start-up, vbn from a two-unit and vbp from an eight-unit diode, each through an RC filter whose capacitor a series switch holds while vin is below about 1.4 V (the vbp capacitor returns to vin), vbc from a replica of M_CN on a res_high_po chain with an 89 kOhm and 0.9 pF shunt on the line, lowered to about 0.9 V while vin is low, line preset, boost, and a hold whose timer waits for vbn to settle (holdb low while held, boost high while the lines are boosted) |
 | ref_filter | vsh vg boost gnd | R_F = 150 kOhm res_high_po in series, C_F = 40 pF cap_mim_m3_1 to gnd, and M_FB across R_F while boost is high |
 | level_shift | vref vsh vbn gnd | M_R (one 20/1 um unit, well on vref) and its 2.75 uA sink |
-| cafvf_loop | vin vsense vout vg gate a vbn vbp vbc holdb gnd | M_EA (four 20/1 um units, 12 uA, well on vsense), M_CN, M_B1 (32 uA), M_B2 (27 uA in 44 units) into the gate, M_B3 (12 uA bleed on vout), the supply feed-forward (C_FF = 10.9 pF from vin to s2, the NMOS cascode M_FF from the gate to s2 with its gate on vbc, M_FS under s2), the output pull-up (M_EU against M_XS, mirrored by M_XD, M_XM, M_UM and M_UO, and limited by M_UL, ten pass units), the supply-edge pull-up (C_DV, R_DU, M_DP, M_DR, M_DU, M_VM, M_VO), the dropout floor M_FL, and the hold (M_GH holds the pass gate at vin, and M_HIP, M_HIN, M_HA, M_HS, M_HX, M_HU, M_HM, M_HV and M_HL every drive node, while holdb is low) |
+| cafvf_loop | vin vsense vout vg gate a vbn vbp vbc holdb gnd | M_EA (four 20/1 um units, 12 uA, well on vsense), M_CN, M_B1 (32 uA), M_B2 (27 uA in 44 units) into the gate, M_B3 (12 uA bleed on vout), the supply feed-forward (C_FF = 10.9 pF from vin to s2, the NMOS cascode M_FF from the gate to s2 with its gate on vbc, M_FS under s2), the output pull-up (M_EU against M_XS, mirrored by M_XD, M_XM, M_UM and M_UO, and limited by M_UL, ten pass units), the supply-edge pull-up (C_DV, R_DU, M_DP, M_DR, M_DU, M_VM, M_VO), the dropout floor M_FL (well on vin), and the hold (M_GH holds the pass gate at vin, and M_HIP, M_HIN, M_HA, M_HS, M_HX, M_HU, M_HM, M_HV and M_HL every drive node, while holdb is low) |
 | pass_array | vin gate a vout vsense | M_P (100 units of 4 x 5/0.15 um), C_M = 9.1 pF from gate to vsense through R_M = 0.73 kOhm res_high_po, C_C = 10.9 pF from node a to vsense |
 | core | vin vref vsh vg vsense vout vbn vbp vbc holdb gnd | level_shift, cafvf_loop and pass_array, drawn as one layout cell |
 | donreg | vin vref vout gnd | bias, ref_filter and core, with vsense on vout |
